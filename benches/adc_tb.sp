@@ -1,0 +1,77 @@
+* adc_tb: whole converter, one DC input, references, input and clock through real source impedances
+
+.param vin=0 tclk=40n tstop=485n tres=139n tphase=100n tcode=482n tpow0=60n tpow1=460n
+.csparam tstop={tstop} tres={tres} tphase={tphase} tcode={tcode} tpow0={tpow0} tpow1={tpow1} vhalf={vdd/2}
+
+* supply and references, the references as a buffered off-chip source through 10 ohm
+VDDS vdds 0 {vdd}
+RDDS vdds vdd 0.5
+VRP refp 0 {vcom + vref/2}
+RRP refp vrefp 10
+VRN refn 0 {vcom - vref/2}
+RRN refn vrefn 10
+VCM cm 0 {vcom}
+RCM cm vcm 10
+
+* differential input through 50 ohm a pin
+VIP sip 0 {vcom + vin/2}
+RIP sip inp 50
+VIN sin 0 {vcom - vin/2}
+RIN sin inn 50
+
+* clock with 100 ps edges from 50 ohm, first rising edge at tclk/2; reset released in the second phase
+VCK sck 0 pulse(0 {vdd} {tclk/2 - 50p} 100p 100p {tclk/2 - 100p} {tclk})
+RCK sck clk 50
+VRS srs 0 pwl(0 0 {1.75*tclk} 0 {1.75*tclk + 100p} {vdd})
+RRS srs rst_n 50
+
+XADC inp inn vrefp vrefn vcm clk rst_n c9 c8 c7 c6 c5 c4 c3 c2 c1 c0 valid vdd 0 adc
+
+* digital outputs loaded as a register bank would load them
+CL9 c9 0 5f
+CL8 c8 0 5f
+CL7 c7 0 5f
+CL6 c6 0 5f
+CL5 c5 0 5f
+CL4 c4 0 5f
+CL3 c3 0 5f
+CL2 c2 0 5f
+CL1 c1 0 5f
+CL0 c0 0 5f
+CLV valid 0 5f
+
+.control
+set num_threads=1
+option method=gear reltol=1e-4 rshunt=1e12
+save c9 c8 c7 c6 c5 c4 c3 c2 c1 c0 valid i(VDDS) i(VRP) i(VRN) i(VCM)
++ xadc.outp xadc.outn xadc.xp xadc.xn xadc.fh xadc.fl xadc.e1 xadc.e2 xadc.det xadc.start
+tran 20p $&tstop
+* results as 'result NAME VALUE' lines for the runner
+let bits = 0
+let k = 9
+foreach node c9 c8 c7 c6 c5 c4 c3 c2 c1 c0
+  meas tran vbit find v($node) at=$&tcode
+  echo "result bit$&k $&vbit"
+  let k = k - 1
+end
+meas tran vvalid find v(valid) at=$&tcode
+echo "result valid $&vvalid"
+meas tran ivdd avg i(VDDS) from=$&tpow0 to=$&tpow1
+meas tran ivrefp avg i(VRP) from=$&tpow0 to=$&tpow1
+meas tran ivrefn avg i(VRN) from=$&tpow0 to=$&tpow1
+meas tran ivcom avg i(VCM) from=$&tpow0 to=$&tpow1
+echo "result i_vdd $&ivdd"
+echo "result i_vrefp $&ivrefp"
+echo "result i_vrefn $&ivrefn"
+echo "result i_vcom $&ivcom"
+meas tran vres find v(xadc.outp)-v(xadc.outn) at=$&tres
+meas tran vfh find v(xadc.fh) at=$&tres
+meas tran vfl find v(xadc.fl) at=$&tres
+echo "result residue $&vres"
+echo "result fh $&vfh"
+echo "result fl $&vfl"
+meas tran te2 when v(xadc.e2)=$&vhalf fall=1 from=$&tphase
+echo "result e2_end $&te2"
+wrdata waves.txt v(xadc.outp)-v(xadc.outn) v(xadc.xp)-v(xadc.xn) v(xadc.e1) v(xadc.e2) v(xadc.det) v(xadc.start) v(xadc.fh) v(xadc.fl)
+.endc
+.end

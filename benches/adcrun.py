@@ -1,0 +1,183 @@
+#!/usr/bin/env python3
+"""Whole-converter benches: each input point is one single-threaded ngspice run of benches/adc_tb.sp,
+and the points of a bench run side by side."""
+
+import argparse
+import concurrent.futures
+import os
+import re
+import shutil
+import subprocess
+import sys
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "benches"))
+import adcmeas  # noqa: E402
+
+PARENTS = ["cells/mdac.spice", "cells/mdac_core.spice", "cells/adc.spice", "rtl/seq.spice"]
+
+# differential inputs in volts
+POINTS = {
+    # one within 10 mV of each end, one exactly on the +VREF/4 threshold
+    "dc": [-0.492, -0.31, -0.13, 0.011, 0.125, 0.23, 0.37, 0.492],
+    # both sides of each threshold and one exactly on +VREF/4
+    "residue": [-0.49, -0.4, -0.25, -0.127, -0.123, 0.0, 0.123, 0.125, 0.127, 0.25, 0.4, 0.49],
+    # just above +VREF/4 (digit +1, residue near its preset), just below it, and full scale
+    "transfer": [0.127, 0.123, 0.495],
+}
+
+
+def timing(bench, period_ns):
+    """Deck parameters for one conversion: reset, S from the second rising edge, T1..T9, next S."""
+    t = period_ns
+    first = t / 2
+    s_start = first + t
+    return {
+        "tclk": f"{t}n",
+        "tphase": f"{s_start + t}n",
+        "tres": f"{s_start + 2 * t - 1}n",
+        "tcode": f"{s_start + 10 * t + t / 2 + 2}n",
+        "tpow0": f"{s_start}n",
+        "tpow1": f"{s_start + 10 * t}n",
+        "tstop": f"{s_start + 2 * t + 0.5}n" if bench in ("residue", "transfer")
+        else f"{s_start + 10 * t + t / 2 + 5}n",
+    }
+
+
+def deck_text(vin, params):
+    header = os.environ["SIGNOFF_HEADER"]
+    netlist = os.environ["SIGNOFF_NETLIST"]
+    body = open(os.path.join(ROOT, "benches", "adc_tb.sp")).read()
+    lines = body.splitlines()
+    title, rest = lines[0], lines[1:]
+    includes = [f".include {header}", f".include {netlist}"]
+    for parent in PARENTS:
+        includes.append(f".include {os.path.join(ROOT, parent)}")
+    values = " ".join(f"{k}={v}" for k, v in params.items())
+    text = "\n".join(rest)
+    text = re.sub(r"^\.param vin=.*$", f".param vin={vin} {values}", text, count=1, flags=re.M)
+    return "\n".join([title] + includes + [text]) + "\n"
+
+
+def seq_copy(folder):
+    """seq.spice names the sequencer image under $ROOT, which ngspice does not expand."""
+    text = open(os.path.join(ROOT, "rtl", "seq.spice")).read().replace("$ROOT", ROOT)
+    path = os.path.join(folder, "seq.spice")
+    open(path, "w").write(text)
+    return path
+
+
+def run_point(folder, vin, params, minutes):
+    os.makedirs(folder, exist_ok=True)
+    kit = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.tech", "ngspice", ".spiceinit")
+    shutil.copy(kit, os.path.join(folder, ".spiceinit"))
+    text = deck_text(vin, params).replace(os.path.join(ROOT, "rtl/seq.spice"), seq_copy(folder))
+    deck = os.path.join(folder, "point.sp")
+    open(deck, "w").write(text)
+    env = dict(os.environ, PDK="ihp-sg13g2")
+    with open(os.path.join(folder, "point.log"), "w") as log:
+        done = subprocess.run(["ngspice", "-b", "point.sp"], cwd=folder, env=env, stdout=log,
+                              stderr=subprocess.STDOUT, timeout=60 * minutes)
+    output = open(os.path.join(folder, "point.log")).read()
+    results = {}
+    for match in re.finditer(r"^result (\S+) (\S+)$", output, flags=re.M):
+        results[match.group(1)] = match.group(2)
+    if done.returncode != 0:
+        raise RuntimeError(f"{folder}: ngspice exited {done.returncode}")
+    if re.search(r"^(Error|ERROR)|timestep too small|doAnalyses: TRAN", output, flags=re.M):
+        raise RuntimeError(f"{folder}: ngspice reported an error, see point.log")
+    return results
+
+
+def number(results, name, folder):
+    text = results.get(name)
+    if text is None:
+        raise RuntimeError(f"{folder}: no result {name}")
+    try:
+        return float(text)
+    except ValueError:
+        raise RuntimeError(f"{folder}: result {name} is {text!r}") from None
+
+
+def code_of(results, folder, vdd):
+    code = 0
+    for k in range(10):
+        level = number(results, f"bit{k}", folder)
+        if 0.2 * vdd < level < 0.8 * vdd:
+            raise RuntimeError(f"{folder}: CODE{k} at {level:.3f} V is no logic level")
+        code |= (level > vdd / 2) << k
+    if number(results, "valid", folder) < 0.8 * vdd:
+        raise RuntimeError(f"{folder}: VALID is not high when CODE is read")
+    return code
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("bench", choices=sorted(POINTS))
+    parser.add_argument("--period-ns", type=float, default=40.0)
+    parser.add_argument("--minutes", type=float, default=25.0, help="time limit of one run")
+    parser.add_argument("--jobs", type=int, default=os.cpu_count() or 2)
+    arguments = parser.parse_args()
+
+    out = os.environ["SIGNOFF_DIR"]
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    vref = float(os.environ.get("SIGNOFF_VREF", "0.5"))
+    points = POINTS[arguments.bench]
+    params = timing(arguments.bench, arguments.period_ns)
+
+    folders = [os.path.join(out, f"point{i}") for i in range(len(points))]
+    with concurrent.futures.ThreadPoolExecutor(max_workers=min(arguments.jobs, len(points))) as pool:
+        futures = [pool.submit(run_point, f, v, params, arguments.minutes) for f, v in zip(folders, points)]
+        results = [future.result() for future in futures]
+
+    if arguments.bench == "dc":
+        codes = [code_of(r, f, vdd) for r, f in zip(results, folders)]
+        with open(os.path.join(out, "dc.txt"), "w") as table:
+            table.write("vin code\n")
+            for v, c in zip(points, codes):
+                table.write(f"{v} {c}\n")
+        # mean over the points of the current each source delivers
+        currents = {}
+        for name in ("i_vdd", "i_vrefp", "i_vrefn", "i_vcom"):
+            drawn = [-number(r, name, f) for r, f in zip(results, folders)]
+            currents[name] = sum(drawn) / len(drawn)
+        with open(os.path.join(out, "power.txt"), "w") as table:
+            table.write(f"vdd_v {vdd}\nname mean_current_a\n")
+            for name, value in currents.items():
+                table.write(f"{name} {value}\n")
+        for v, c in zip(points, codes):
+            print(f"point vin {v:+.4f} V code {c}")
+        post = [sys.executable, os.path.join(ROOT, "benches", "post_dc.py"), "--points", str(len(points))]
+    elif arguments.bench == "residue":
+        with open(os.path.join(out, "residue.txt"), "w") as table:
+            table.write("vin digit vout\n")
+            for v, r, f in zip(points, results, folders):
+                high = number(r, "fh", f) > vdd / 2
+                low = number(r, "fl", f) > vdd / 2
+                digit = 1 if (high and low) else (-1 if not (high or low) else 0)
+                vout = number(r, "residue", f)
+                table.write(f"{v} {digit} {vout}\n")
+                print(f"point vin {v:+.4f} V digit {digit:+d} residue {vout:+.5f} V")
+        post = [sys.executable, os.path.join(ROOT, "benches", "post_residue.py"), "--points", str(len(points))]
+    else:
+        start = float(params["tphase"].rstrip("n"))
+        names = ["spare_ns", "spare_below_ns", "spare_full_ns"]
+        for name, v, r, f in zip(names, points, results, folders):
+            end = number(r, "e2_end", f) * 1e9
+            spare = adcmeas.spare_time(end, start, period_ns=arguments.period_ns)
+            print(f"point vin {v:+.4f} V fine phase ends {end - start:.2f} ns into T1")
+            print(f"{name} = {spare:.3f}")
+        return 0
+
+    done = subprocess.run(post, env=dict(os.environ, SIGNOFF_DIR=out), capture_output=True, text=True)
+    sys.stdout.write(done.stdout)
+    sys.stderr.write(done.stderr)
+    return done.returncode
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (RuntimeError, ValueError, KeyError, subprocess.TimeoutExpired) as error:
+        print(f"adcrun: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,31 @@
+* Coarse and fine charge-transfer currents, steered to OUT or to a dump
+.subckt ramp OUTP OUTN E1 E2 VBP VBN VBPC VBNC VDD VSS
+
+* steering levels
+XI1P E1N E1 VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XI1N E1N E1 VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XI2P E2N E2 VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XI2N E2N E2 VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
+* low-overdrive gate for the coarse PMOS source, so it keeps 80 uA with its drain at 0.9 V
+XMBN VBPL VBN VSS VSS sg13_lv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ one unit, 10 uA
+XMBP VBPL VBPL VDD VDD sg13_lv_pmos w=16u l=0.5u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u $ gm/ID about 17, Vdsat 0.1 V
+
+* coarse: I1 into OUTP, I1 out of OUTN
+XMP1 P1D VBPL VDD VDD sg13_lv_pmos w=128u l=0.5u ng=32 as=25.52p ad=24.32p ps=148.8u pd=140.2u $ 8 units of the diode, 80 uA
+XSP1 P1D E1N OUTP VDD sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 40 mV drop at 80 uA
+XDP1 P1D E1 VSS VDD sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ dump
+XMN1 N1D VBN VSS VSS sg13_lv_nmos w=7u l=1u as=2.38p ad=2.38p ps=14.68u pd=14.68u $ 7 units, matches the PMOS source within 10%
+XSN1 OUTN E1 N1D VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XDN1 VDD E1N N1D VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ dump
+
+* fine: I2 = I1/8 out of OUTP and into OUTN, cascoded so I2 and the overshoot stay flat over the output range
+XMN2 N2S VBN VSS VSS sg13_lv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ one unit, 10 uA
+XCN2 N2D VBNC N2S VSS sg13_lv_nmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ cascode
+XSN2 OUTP E2 N2D VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XDN2 VDD E2N N2D VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ dump
+XMP2 P2S VBP VDD VDD sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ one unit, 10 uA
+XCP2 P2D VBPC P2S VDD sg13_lv_pmos w=8u l=0.5u as=2.72p ad=2.72p ps=16.68u pd=16.68u $ cascode
+XSP2 P2D E2N OUTN VDD sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XDP2 P2D E2 VSS VDD sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ dump
+.ends ramp
