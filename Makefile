@@ -49,3 +49,8 @@ test:
 
 clean:
 	rm -rf $(RTL_BUILD) $(DEMO_RUN)
+
+# the main job: every check of the specification, slow (about an hour on eight cores)
+.PHONY: signoff
+signoff: all
+	signoff run signoff/adc.toml

@@ -1,7 +1,7 @@
 * adc_tb: whole converter, one DC input, references, input and clock through real source impedances
 
-.param vin=0 tclk=40n tstop=485n tres=139n tphase=100n tcode=482n tpow0=60n tpow1=460n
-.csparam tstop={tstop} tres={tres} tphase={tphase} tcode={tcode} tpow0={tpow0} tpow1={tpow1} vhalf={vdd/2}
+.param vin=0 tclk=40n tstop=485n tres=139n tphase=100n tcode=482n tpow0=60n tpow1=460n whole=1
+.csparam tstop={tstop} tres={tres} tphase={tphase} tcode={tcode} tpow0={tpow0} tpow1={tpow1} vhalf={vdd/2} whole={whole}
 
 * supply and references, the references as a buffered off-chip source through 10 ohm
 VDDS vdds 0 {vdd}
@@ -46,25 +46,28 @@ option method=gear reltol=1e-4 rshunt=1e12
 save c9 c8 c7 c6 c5 c4 c3 c2 c1 c0 valid i(VDDS) i(VRP) i(VRN) i(VCM)
 + xadc.outp xadc.outn xadc.xp xadc.xn xadc.fh xadc.fl xadc.e1 xadc.e2 xadc.det xadc.start
 tran 20p $&tstop
-* results as 'result NAME VALUE' lines for the runner
-let bits = 0
-let k = 9
-foreach node c9 c8 c7 c6 c5 c4 c3 c2 c1 c0
-  meas tran vbit find v($node) at=$&tcode
-  echo "result bit$&k $&vbit"
-  let k = k - 1
+* results as 'result NAME VALUE' lines for the runner; code and power only when the run holds a whole conversion
+if whole > 0
+  let k = 9
+  foreach node c9 c8 c7 c6 c5 c4 c3 c2 c1 c0
+    meas tran vbit find v($node) at=$&tcode
+    echo "result bit$&k $&vbit"
+    let k = k - 1
+  end
+  meas tran vvalid find v(valid) at=$&tcode
+  echo "result valid $&vvalid"
+  meas tran ivdd avg i(VDDS) from=$&tpow0 to=$&tpow1
+  meas tran ivrefp avg i(VRP) from=$&tpow0 to=$&tpow1
+  meas tran ivrefn avg i(VRN) from=$&tpow0 to=$&tpow1
+  meas tran ivcom avg i(VCM) from=$&tpow0 to=$&tpow1
+  echo "result i_vdd $&ivdd"
+  echo "result i_vrefp $&ivrefp"
+  echo "result i_vrefn $&ivrefn"
+  echo "result i_vcom $&ivcom"
 end
-meas tran vvalid find v(valid) at=$&tcode
-echo "result valid $&vvalid"
-meas tran ivdd avg i(VDDS) from=$&tpow0 to=$&tpow1
-meas tran ivrefp avg i(VRP) from=$&tpow0 to=$&tpow1
-meas tran ivrefn avg i(VRN) from=$&tpow0 to=$&tpow1
-meas tran ivcom avg i(VCM) from=$&tpow0 to=$&tpow1
-echo "result i_vdd $&ivdd"
-echo "result i_vrefp $&ivrefp"
-echo "result i_vrefn $&ivrefn"
-echo "result i_vcom $&ivcom"
-meas tran vres find v(xadc.outp)-v(xadc.outn) at=$&tres
+let outd = v(xadc.outp) - v(xadc.outn)
+let xd = v(xadc.xp) - v(xadc.xn)
+meas tran vres find outd at=$&tres
 meas tran vfh find v(xadc.fh) at=$&tres
 meas tran vfl find v(xadc.fl) at=$&tres
 echo "result residue $&vres"
@@ -72,6 +75,10 @@ echo "result fh $&vfh"
 echo "result fl $&vfl"
 meas tran te2 when v(xadc.e2)=$&vhalf fall=1 from=$&tphase
 echo "result e2_end $&te2"
-wrdata waves.txt v(xadc.outp)-v(xadc.outn) v(xadc.xp)-v(xadc.xn) v(xadc.e1) v(xadc.e2) v(xadc.det) v(xadc.start) v(xadc.fh) v(xadc.fl)
+meas tran xpmin min v(xadc.xp) from=$&tphase to=$&tres
+meas tran xnmin min v(xadc.xn) from=$&tphase to=$&tres
+echo "result xp_min $&xpmin"
+echo "result xn_min $&xnmin"
+wrdata waves.txt outd xd v(xadc.e1) v(xadc.e2) v(xadc.det) v(xadc.start) v(xadc.fh) v(xadc.fl)
 .endc
 .end

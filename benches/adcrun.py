@@ -41,6 +41,7 @@ def timing(bench, period_ns):
         "tpow1": f"{s_start + 10 * t}n",
         "tstop": f"{s_start + 2 * t + 0.5}n" if bench in ("residue", "transfer")
         else f"{s_start + 10 * t + t / 2 + 5}n",
+        "whole": "0" if bench in ("residue", "transfer") else "1",
     }
 
 
@@ -167,6 +168,9 @@ def main():
             spare = adcmeas.spare_time(end, start, period_ns=arguments.period_ns)
             print(f"point vin {v:+.4f} V fine phase ends {end - start:.2f} ns into T1")
             print(f"{name} = {spare:.3f}")
+        # lowest level of either X pin in T1: below about 0.1 V the off switches at X start to leak
+        lowest = min(min(number(r, "xp_min", f), number(r, "xn_min", f)) for r, f in zip(results, folders))
+        print(f"x_min_v = {lowest:.4f}")
         return 0
 
     done = subprocess.run(post, env=dict(os.environ, SIGNOFF_DIR=out), capture_output=True, text=True)

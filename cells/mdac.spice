@@ -10,8 +10,8 @@ XTXP TOPP TX XP VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68
 XTXN TOPN TX XN VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * top plates to VREFN while sampling
-XTRP TOPP TR VREFN VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ opens first, sets the sampling instant
-XTRN TOPN TR VREFN VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XTRP TOPP TR VREFN VSS sg13_lv_nmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u $ 170 ohm, settles within the preset; opens first, sets the sampling instant
+XTRN TOPN TR VREFN VSS sg13_lv_nmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u
 
 * bottom plates to OUT while sampling
 XOLP OUTP BOTP SMPN VDD VSS bootsw
