@@ -100,16 +100,37 @@ def number(results, name, folder):
         raise RuntimeError(f"{folder}: result {name} is {text!r}") from None
 
 
+def logic_level(level, vdd, name):
+    """True or False for a level within 20% of a rail; anything between is an error."""
+    if 0.2 * vdd < level < 0.8 * vdd:
+        raise RuntimeError(f"{name} at {level:.3f} V is no logic level")
+    return level > vdd / 2
+
+
 def code_of(results, folder, vdd):
+    """CODE[9:0] read from the bit levels bit9 .. bit0, which must be read while VALID is high."""
     code = 0
     for k in range(10):
-        level = number(results, f"bit{k}", folder)
-        if 0.2 * vdd < level < 0.8 * vdd:
-            raise RuntimeError(f"{folder}: CODE{k} at {level:.3f} V is no logic level")
-        code |= (level > vdd / 2) << k
-    if number(results, "valid", folder) < 0.8 * vdd:
+        code |= logic_level(number(results, f"bit{k}", folder), vdd, f"{folder}: CODE{k}") << k
+    if not logic_level(number(results, "valid", folder), vdd, f"{folder}: VALID"):
         raise RuntimeError(f"{folder}: VALID is not high when CODE is read")
     return code
+
+
+def digit_of(results, folder, vdd):
+    """Frozen digit from FH and FL: +1 for both high, -1 for both low, 0 otherwise (FH without FL too)."""
+    high = logic_level(number(results, "fh", folder), vdd, f"{folder}: FH")
+    low = logic_level(number(results, "fl", folder), vdd, f"{folder}: FL")
+    if high and low:
+        return 1
+    if not (high or low):
+        return -1
+    return 0
+
+
+def drawn(results, folder, name):
+    """Mean current a source delivers into the circuit; ngspice gives it as negative."""
+    return -number(results, name, folder)
 
 
 def main():
@@ -117,7 +138,8 @@ def main():
     parser.add_argument("bench", choices=sorted(POINTS))
     parser.add_argument("--period-ns", type=float, default=40.0)
     parser.add_argument("--minutes", type=float, default=25.0, help="time limit of one run")
-    parser.add_argument("--jobs", type=int, default=os.cpu_count() or 2)
+    # sign-off counts a command bench as one core and runs several at once, so each takes at most four
+    parser.add_argument("--jobs", type=int, default=min(4, os.cpu_count() or 2))
     arguments = parser.parse_args()
 
     out = os.environ["SIGNOFF_DIR"]
@@ -140,8 +162,8 @@ def main():
         # mean over the points of the current each source delivers
         currents = {}
         for name in ("i_vdd", "i_vrefp", "i_vrefn", "i_vcom"):
-            drawn = [-number(r, name, f) for r, f in zip(results, folders)]
-            currents[name] = sum(drawn) / len(drawn)
+            values = [drawn(r, f, name) for r, f in zip(results, folders)]
+            currents[name] = sum(values) / len(values)
         with open(os.path.join(out, "power.txt"), "w") as table:
             table.write(f"vdd_v {vdd}\nname mean_current_a\n")
             for name, value in currents.items():
@@ -153,9 +175,7 @@ def main():
         with open(os.path.join(out, "residue.txt"), "w") as table:
             table.write("vin digit vout\n")
             for v, r, f in zip(points, results, folders):
-                high = number(r, "fh", f) > vdd / 2
-                low = number(r, "fl", f) > vdd / 2
-                digit = 1 if (high and low) else (-1 if not (high or low) else 0)
+                digit = digit_of(r, f, vdd)
                 vout = number(r, "residue", f)
                 table.write(f"{v} {digit} {vout}\n")
                 print(f"point vin {v:+.4f} V digit {digit:+d} residue {vout:+.5f} V")

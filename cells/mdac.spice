@@ -13,9 +13,10 @@ XTXN TOPN TX XN VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68
 XTRP TOPP TR VREFN VSS sg13_lv_nmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u $ 170 ohm, settles within the preset; opens first, sets the sampling instant
 XTRN TOPN TR VREFN VSS sg13_lv_nmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u
 
-* bottom plates to OUT while sampling
-XOLP OUTP BOTP SMPN VDD VSS bootsw
-XOLN OUTN BOTN SMPN VDD VSS bootsw
+* bottom plates to OUT while sampling; the bootstrap sits on the plate side, because its turn-off
+* disturbs terminal A, and the plate floats harmlessly once the top plate has opened
+XOLP BOTP OUTP SMPN VDD VSS bootsw
+XOLN BOTN OUTN SMPN VDD VSS bootsw
 
 * DAC, p side: VREFP for +1, VCOM for 0, VREFN for -1
 XDPP BOTP DPN VREFP VDD sg13_lv_pmos w=24u l=0.13u ng=4 as=6.36p ad=4.56p ps=38.12u pd=25.52u $ 170 ohm at 0.85 V, the three DAC paths within 40 ohm

@@ -56,9 +56,12 @@ run has not been made yet says so.
    * - R6
      - With the DAC step and the preset at once, X briefly crosses the wrong way before E1.
      - moderate
-     - The preset and the DAC step now start together at T4 (see S1), and the ramp control is held
-       off until T7, about 2.5 ns after the preset and 1 ns after the boost, so the comparator has
-       recovered before DET is read.
+     - The DAC step now leads the preset (see S1), and the ramp control is held off until T7,
+       about 2 ns after the preset ends and 1.5 ns after the boost, so the comparator has
+       recovered before DET is read. The digit -1 preset also has a margin (the boost capacitors
+       step down by VREF, giving about -VREF - 150 mV), because a residue near -VREF that starts
+       above its preset takes the E2-from-above path, whose overshoot differs by about 0.7 mV at
+       X (doc/notes/preset-margin.md).
      - ``transfer`` bench, digit +1 with the residue near its preset, at every corner.
    * - R7
      - The noise budget left out terms.
@@ -82,7 +85,7 @@ run has not been made yet says so.
      - Fast corner, input +VREF, T1: with C1's bottom plate floating during the preset, X falls
        about 0.45 V to below ground, and the off NMOS switches at X leak.
      - serious
-     - The bottom plate steps to its DAC level at the same edge as the preset (T4), so C1 halves
-       the swing at X; DET is ignored until T7.
+     - The bottom plate steps to its DAC level first, and the preset follows once the DAC window
+       is open (doc/notes/preset-order.md), so C1 halves the swing at X; DET is ignored until T7.
      - ``transfer`` bench prints ``x_min_v``, the lowest level of either X pin in T1, held by a
        goal of at least 0.05 V in signoff/adc.toml at every corner.

@@ -1,0 +1,79 @@
+"""Readings of the whole-converter runner: code bits, frozen digit and source currents."""
+
+import os
+import sys
+
+import pytest
+
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "benches"))
+import adcrun  # noqa: E402
+
+VDD = 1.2
+
+
+def bits(code, valid=VDD):
+    results = {f"bit{k}": f"{VDD if code >> k & 1 else 0.0}" for k in range(10)}
+    results["valid"] = f"{valid}"
+    return results
+
+
+def test_code_known_answer():
+    assert adcrun.code_of(bits(0b1000000101), "p", VDD) == 517
+
+
+def test_code_bit_order():
+    # 1 and 512 differ only in which end of the bus is high
+    assert adcrun.code_of(bits(1), "p", VDD) == 1
+    assert adcrun.code_of(bits(512), "p", VDD) == 512
+
+
+def test_code_mid_level_fails():
+    results = bits(3)
+    results["bit4"] = "0.6"
+    with pytest.raises(RuntimeError, match="no logic level"):
+        adcrun.code_of(results, "p", VDD)
+
+
+def test_code_needs_valid():
+    with pytest.raises(RuntimeError, match="VALID"):
+        adcrun.code_of(bits(3, valid=0.0), "p", VDD)
+
+
+def test_code_missing_bit_fails():
+    results = bits(3)
+    del results["bit9"]
+    with pytest.raises(RuntimeError, match="no result bit9"):
+        adcrun.code_of(results, "p", VDD)
+
+
+def test_code_garbled_bit_fails():
+    results = bits(3)
+    results["bit0"] = "1.2V"
+    with pytest.raises(RuntimeError, match="bit0"):
+        adcrun.code_of(results, "p", VDD)
+
+
+@pytest.mark.parametrize("high, low, digit", [(VDD, VDD, 1), (0.0, 0.0, -1), (0.0, VDD, 0), (VDD, 0.0, 0)])
+def test_digit(high, low, digit):
+    assert adcrun.digit_of({"fh": f"{high}", "fl": f"{low}"}, "p", VDD) == digit
+
+
+def test_digit_mid_level_fails():
+    with pytest.raises(RuntimeError, match="FL"):
+        adcrun.digit_of({"fh": "1.2", "fl": "0.55"}, "p", VDD)
+
+
+def test_drawn_current_sign():
+    # ngspice gives a source that delivers 500 uA as -500 uA
+    assert adcrun.drawn({"i_vdd": "-5e-4"}, "p", "i_vdd") == pytest.approx(5e-4)
+    assert adcrun.drawn({"i_vrefn": "1.6e-5"}, "p", "i_vrefn") == pytest.approx(-1.6e-5)
+
+
+def test_timing_of_one_conversion():
+    params = adcrun.timing("dc", 40.0)
+    # S from the second rising edge at 60 ns, T1 at 100 ns, CODE read 2 ns after the falling edge in the next S
+    assert params["tphase"] == "100.0n"
+    assert params["tres"] == "139.0n"
+    assert params["tcode"] == "482.0n"
+    assert params["tpow0"] == "60.0n" and params["tpow1"] == "460.0n"
+    assert adcrun.timing("residue", 40.0)["whole"] == "0"

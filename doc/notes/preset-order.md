@@ -1,0 +1,16 @@
+# Preset and DAC step: order and length
+
+Starting the preset and the DAC step on the same edge still let XP dip to
+about 0 V at full scale (transfer bench, +0.495 V), because the DAC switch
+turned on about 0.2 ns after the preset switch (one more gate, and a 24 um
+PMOS gate to charge). For that moment C1's bottom plate floated and X took
+the whole preset step through CF.
+
+The preset now waits for a DAC window to be open (the preset latch's set
+stack includes TRB or WB), so the bottom plate is driven before OUT moves.
+That made the preset start about 0.8 ns after T4, and with the old T5 end it
+no longer settled: OUT stopped about 90 mV short of -VREF/2 - 100 mV, residues
+just above VREF/4 then began above their preset, and the E2-from-above path
+gave a 6 mV error on one point of the residue bench. The preset now ends at
+T6, which is about 0.8 ns after T5, and the boost follows it through the
+latch's slower set path. The ramp start, T7, sits about 2 ns after T6.
