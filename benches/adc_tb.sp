@@ -42,7 +42,7 @@ CLV valid 0 5f
 
 .control
 set num_threads=1
-option method=gear reltol=1e-4 rshunt=1e12
+option method=gear reltol=1e-4 rshunt=1e10
 save c9 c8 c7 c6 c5 c4 c3 c2 c1 c0 valid i(VDDS) i(VRP) i(VRN) i(VCM)
 + xadc.outp xadc.outn xadc.xp xadc.xn xadc.fh xadc.fl xadc.e1 xadc.e2 xadc.det xadc.start
 tran 20p $&tstop
