@@ -14,3 +14,9 @@ just above VREF/4 then began above their preset, and the E2-from-above path
 gave a 6 mV error on one point of the residue bench. The preset now ends at
 T6, which is about 0.8 ns after T5, and the boost follows it through the
 latch's slower set path. The ramp start, T7, sits about 2 ns after T6.
+
+At the slow corner the first full sign-off run showed no preset at all: the
+four-device set stack, opened only from the DAC window's rise to T5, was too
+weak against the latch keeper at -40 C and let go before the latch flipped.
+The stack is now 2 um wide and open until T6 (swdrv design run at slow: the
+preset lasts 1.35 ns and ends before the boost).
