@@ -137,7 +137,8 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("bench", choices=sorted(POINTS))
     parser.add_argument("--period-ns", type=float, default=40.0)
-    parser.add_argument("--minutes", type=float, default=25.0, help="time limit of one run")
+    # under sign-off several benches share the cores, so one point may take three times its own time
+    parser.add_argument("--minutes", type=float, default=85.0, help="time limit of one run")
     # sign-off counts a command bench as one core and runs several at once, so each takes at most four
     parser.add_argument("--jobs", type=int, default=min(4, os.cpu_count() or 2))
     arguments = parser.parse_args()

@@ -87,5 +87,6 @@ run has not been made yet says so.
      - serious
      - The bottom plate steps to its DAC level first, and the preset follows once the DAC window
        is open (doc/notes/preset-order.md), so C1 halves the swing at X; DET is ignored until T7.
-     - ``transfer`` bench prints ``x_min_v``, the lowest level of either X pin in T1, held by a
-       goal of at least 0.05 V in signoff/adc.toml at every corner.
+     - ``transfer`` bench prints ``x_min_v``, the lowest level of either X pin in T1, held to at
+       least 0.05 V at every corner by the project's row ``x_floor`` in signoff/adc.toml. Still
+       open: 0.044 V at tt, 0.031 V at slow, -0.049 V at fast (doc/notes/preset-order.md).

@@ -20,3 +20,10 @@ four-device set stack, opened only from the DAC window's rise to T5, was too
 weak against the latch keeper at -40 C and let go before the latch flipped.
 The stack is now 2 um wide and open until T6 (swdrv design run at slow: the
 preset lasts 1.35 ns and ends before the boost).
+
+Still open: with the wider, faster stack the preset now follows the DAC window
+latch within about 0.3 ns, ahead of the DAC switches themselves (a NAND3 with
+a 1 um stack drives the 24 um PMOS), and X dips again during the preset. The
+full sign-off run of this state gives x_min_v of 0.044 V at tt, 0.031 V at
+slow and -0.049 V at fast, under the 0.05 V goal. The next step is to start the
+preset window at T5, about 1.3 ns after the DAC step, and lengthen T5 to T6.
