@@ -56,7 +56,9 @@ def deck_text(vin, params):
         includes.append(f".include {os.path.join(ROOT, parent)}")
     values = " ".join(f"{k}={v}" for k, v in params.items())
     text = "\n".join(rest)
-    text = re.sub(r"^\.param vin=.*$", f".param vin={vin} {values}", text, count=1, flags=re.M)
+    text, found = re.subn(r"^\.param vin=.*$", f".param vin={vin} {values}", text, count=1, flags=re.M)
+    if not found:
+        raise RuntimeError("benches/adc_tb.sp has no '.param vin=' line to set the point")
     return "\n".join([title] + includes + [text]) + "\n"
 
 

@@ -77,3 +77,12 @@ def test_timing_of_one_conversion():
     assert params["tcode"] == "482.0n"
     assert params["tpow0"] == "60.0n" and params["tpow1"] == "460.0n"
     assert adcrun.timing("residue", 40.0)["whole"] == "0"
+
+
+def test_deck_sets_the_point(monkeypatch, tmp_path):
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
+    text = adcrun.deck_text(-0.31, adcrun.timing("dc", 40.0))
+    assert ".param vin=-0.31 tclk=40.0n" in text
+    assert text.count(".param vin=") == 1
+    assert f".include {tmp_path / 'cells.spice'}" in text
