@@ -36,9 +36,9 @@ block is drawn yet. Each names the run that made it.
 
 | row | limit | tt | slow | fast | status |
 |---|---|---|---|---|---|
-| dc_error_typ: code error after offset removal, eight DC inputs | 1 LSB at tt | 0.52 LSB (offset 0.46 LSB) [B] | | | met |
-| dc_error: the same at every corner | 2 LSB | 0.52 LSB [B] | 2.18 LSB (offset -1.20 LSB) [B] | 0.404 LSB (offset 1.90 LSB) [B] | not met at slow |
-| power, with reference charge at 1.2 V | 0.8 mW at tt | 0.649 mW [B] | (0.482 mW) [B] | (0.959 mW) [B] | met |
+| dc_error_typ: code error after offset removal, eight DC inputs | 1 LSB at tt | 0.52 LSB (offset 0.46 LSB) [A] | | | met |
+| dc_error: the same at every corner | 2 LSB | 0.52 LSB [A] | 2.18 LSB (offset -1.20 LSB) [A] | 0.404 LSB (offset 1.90 LSB) [A] | not met at slow |
+| power, with reference charge at 1.2 V | 0.8 mW at tt | 0.649 mW [A] | (0.482 mW) [A] | (0.959 mW) [A] | met |
 | transfer_spare: time left in T1 after the fine phase, input +VREF/4 + 2 mV | at least 4 ns | 27.78 ns [A] | 19.89 ns [A] | 29.25 ns [A] | met |
 | residue: departure from 2 Vin - D VREF after offset removal, 12 inputs | 0.5 mV | 0.5005 mV (offset 0.24 mV) [A] | 0.933 mV (offset 0.96 mV) [A] | 0.479 mV (offset 2.04 mV) [A] | not met at tt and slow |
 | sadc_offset: sub-ADC latch offset sigma, 30 mismatch samples | 10 mV | 8.98 mV [A] | | | met |
@@ -48,12 +48,11 @@ block is drawn yet. Each names the run that made it.
 | x_floor (own row): lowest X level in T1 | at least 0.05 V | 0.044 V [A] | 0.031 V [A] | -0.049 V [A] | not met |
 | model_sndr, model_agreement, logic_bench, flow_* | | | | | not built yet |
 
-Runs: [A] the full sign-off run, `signoff run signoff/adc.toml` in a clean clone through
-`.ci/run`, of commit 264d832; its dc points hit the runner's old 25-minute point limit. [B]
-`signoff sim signoff/adc.toml dc --corner tt|slow|fast` of the same cells with the runner's
-85-minute limit. Other figures from the same benches: the spare at full scale is 24.2, 22.5 and
-26.8 ns and just below +VREF/4 25.5, 19.3 and 27.7 ns (tt, slow, fast; [A]). One conversion takes
-about 8.5 minutes of one core at tt.
+Run [A]: the full sign-off run, `signoff run signoff/adc.toml` through `.ci/run` in a clean
+clone of commit 6f08379, which ended SIGNOFF OPEN in about 40 minutes on eight cores. Other
+figures from the same run: the spare at full scale is 24.2, 22.5 and 26.8 ns and just below
++VREF/4 25.5, 19.3 and 27.7 ns (tt, slow, fast). One conversion takes about 8.5 minutes of one
+core at tt.
 
 Rows still unmet, and parts not built yet, are listed in `signoff/pending`, which CI prints.
 
