@@ -6,6 +6,11 @@ concrete cases by hand. A second review of the plan added case S1. Each row give
 case, its severity, what the design does about it, and the test or run that covers it. A row whose
 run has not been made yet says so.
 
+Every figure here is from the schematic. Switch resistances come from the design runs recorded in
+doc/notes/bootsw-turnoff.md and doc/notes/dac-path-resistance.md, the comparator noise from the
+``.noise`` estimate of design/cmp_bench.py (doc/notes/cmp-noise-hot.md), and the conversion time
+and the x_min_v figures from the full sign-off run of commit 6f08379 cited in the README.
+
 .. list-table::
    :header-rows: 1
    :widths: 6 34 8 30 22
