@@ -1,6 +1,7 @@
 """Figures of the converter benches, computed from the tables that the decks write."""
 
 import math
+import os
 from collections.abc import Mapping
 
 import numpy as np
@@ -212,3 +213,16 @@ def read_power(path):
     if not currents:
         raise ValueError(f"{path}: no sources")
     return vdd, currents
+
+
+def environment_number(name, default=None):
+    """A number from the environment; a missing one without a default, or a garbled one, is an error."""
+    text = os.environ.get(name)
+    if text is None:
+        if default is None:
+            raise ValueError(f"{name} is not set")
+        return default
+    try:
+        return float(text)
+    except ValueError:
+        raise ValueError(f"{name} is not a number: {text!r}") from None

@@ -12,18 +12,6 @@ import sys
 import adcmeas
 
 
-def environment_number(name, default=None):
-    text = os.environ.get(name)
-    if text is None:
-        if default is None:
-            raise ValueError(f"{name} is not set")
-        return default
-    try:
-        return float(text)
-    except ValueError:
-        raise ValueError(f"{name} is not a number: {text!r}") from None
-
-
 def main():
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--points", type=int, help="number of DC inputs the deck must have written")
@@ -32,7 +20,7 @@ def main():
     folder = os.environ.get("SIGNOFF_DIR")
     if not folder:
         raise ValueError("SIGNOFF_DIR is not set")
-    vref = environment_number("SIGNOFF_VREF", 0.5)
+    vref = adcmeas.environment_number("SIGNOFF_VREF", 0.5)
 
     table = adcmeas.read_table(os.path.join(folder, "dc.txt"), ["vin", "code"])
     if arguments.points is not None and len(table["vin"]) != arguments.points:
@@ -42,7 +30,7 @@ def main():
     # A supply line that disagrees with the corner means the deck measured the wrong node
     vdd, currents = adcmeas.read_power(os.path.join(folder, "power.txt"))
     if "SIGNOFF_VDD" in os.environ:
-        corner_vdd = environment_number("SIGNOFF_VDD")
+        corner_vdd = adcmeas.environment_number("SIGNOFF_VDD")
         if abs(vdd - corner_vdd) > 0.01 * corner_vdd:
             raise ValueError(f"power.txt gives vdd_v {vdd}, the corner sets {corner_vdd}")
     power_mw = adcmeas.power(vdd, currents)

@@ -19,11 +19,7 @@ def main():
     folder = os.environ.get("SIGNOFF_DIR")
     if not folder:
         raise ValueError("SIGNOFF_DIR is not set")
-    text = os.environ.get("SIGNOFF_VREF", "0.5")
-    try:
-        vref = float(text)
-    except ValueError:
-        raise ValueError(f"SIGNOFF_VREF is not a number: {text!r}") from None
+    vref = adcmeas.environment_number("SIGNOFF_VREF", 0.5)
 
     table = adcmeas.read_table(os.path.join(folder, "residue.txt"), ["vin", "digit", "vout"])
     if arguments.points is not None and len(table["vin"]) != arguments.points:
