@@ -1,4 +1,4 @@
-cosim_demo: cyclic_seq through d_cosim with fixed digit levels
+seq_cosim_tb: cyclic_seq through d_cosim, four conversions from fixed digit levels, self-checking
 
 .param vdd=1.2
 .include $ROOT/rtl/seq.spice
@@ -22,30 +22,54 @@ set num_threads=1
 save clk ps po valid c9 c8 c7 c6 c5 c4 c3 c2 c1 c0
 tran 100p 1900n
 
+* first S after reset, then the first odd phase
+let failures = 0
+let ps_fall = -1
+let po_rise = -1
 meas tran ps_fall when v(ps)=0.6 fall=1
 meas tran po_rise when v(po)=0.6 rise=1
 let ps_fall_ns = ps_fall * 1e9
 let po_rise_ns = po_rise * 1e9
 echo "ps_fall_ns = $&ps_fall_ns"
 echo "po_rise_ns = $&po_rise_ns"
+if abs(po_rise - ps_fall) > 1n
+  echo "seq_cosim_tb: PO does not rise where PS falls"
+  let failures = failures + 1
+end
 
+* codes of the four conversions, each VALID one period high
+compose expected values 512 1023 0 853
 let n = 1
 while n le 4
+  let valid_rise = -1
+  let valid_fall = -1
   meas tran valid_rise when v(valid)=0.6 rise=$&n
   meas tran valid_fall when v(valid)=0.6 fall=$&n
-  let at = valid_rise + 20n
-  let code = 0
-  let weight = 512
-  foreach bit c9 c8 c7 c6 c5 c4 c3 c2 c1 c0
-    meas tran level find v($bit) at=$&at
-    let code = code + weight * (level gt 0.6)
-    let weight = weight / 2
+  if valid_rise < 0 | valid_fall < 0
+    echo "seq_cosim_tb: VALID pulse $&n missing"
+    let failures = failures + 1
+  else
+    let at = valid_rise + 20n
+    let code = 0
+    let weight = 512
+    foreach bit c9 c8 c7 c6 c5 c4 c3 c2 c1 c0
+      meas tran level find v($bit) at=$&at
+      let code = code + weight * (level gt 0.6)
+      let weight = weight / 2
+    end
+    let want = expected[n - 1]
+    let width_ns = (valid_fall - valid_rise) * 1e9
+    echo "conversion $&n code = $&code expected = $&want valid_ns = $&width_ns"
+    if code ne want
+      let failures = failures + 1
+    end
+    if abs(width_ns - 40) > 1
+      let failures = failures + 1
+    end
   end
-  let rise_ns = valid_rise * 1e9
-  let fall_ns = valid_fall * 1e9
-  echo "valid_rise_ns = $&rise_ns valid_fall_ns = $&fall_ns code = $&code"
   let n = n + 1
 end
+echo "failures = $&failures"
 .endc
 
 .end

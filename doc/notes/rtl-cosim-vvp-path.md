@@ -16,6 +16,6 @@ ngspice expands an environment variable in an `.include` path, but not in the `s
 
 ## Fix
 
-`rtl/seq.spice` names the image as `$ROOT/build/rtl/cyclic_seq.vvp`. The sign-off runs inline the include and replace that path by a link in the run folder (`sim_args=["./cosimNNN"]`), which was checked with a bench in a copy of the project at the slow corner, where the outputs also came out at 1.14 V from `out_high={vdd}`. For the hand-run demo, `make cosim-demo` writes copies of both files into `build/cosim_demo/` with `$ROOT` replaced by the project root, and fails if the log mentions an unopened file or a mismatched port count.
+`rtl/seq.spice` names the image as `$ROOT/build/rtl/cyclic_seq.vvp`. The sign-off runs inline the include and replace that path by a link in the run folder (`sim_args=["./cosimNNN"]`), which was checked with a bench in a copy of the project at the slow corner, where the outputs also came out at 1.14 V from `out_high={vdd}`. The d_cosim bench `rtl/seq_cosim_tb.sp` is run by `make cosim-test`, which writes copies of both files into `build/seq_cosim/` with `$ROOT` replaced by the project root. It fails if the log mentions an unopened file or a mismatched port count, or if the four codes and VALID pulses the deck checks are not all right.
 
 The image must exist before any bench runs, so `make` (target `all`) builds it. A bench that hangs at its first transient step should be checked for this warning first.
