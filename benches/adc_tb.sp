@@ -2,6 +2,7 @@
 
 .param vin=0 tclk=40n tstop=485n tres=139n tphase=100n tcode=482n tpow0=60n tpow1=460n whole=1
 .csparam tstop={tstop} tres={tres} tphase={tphase} tcode={tcode} tpow0={tpow0} tpow1={tpow1} vhalf={vdd/2} whole={whole}
+.csparam tclk={tclk}
 
 * supply and references, the references as a buffered off-chip source through 10 ohm
 VDDS vdds 0 {vdd}
@@ -45,6 +46,8 @@ set num_threads=1
 option method=gear reltol=1e-4 rshunt=1e10
 save c9 c8 c7 c6 c5 c4 c3 c2 c1 c0 valid i(VDDS) i(VRP) i(VRN) i(VCM)
 + xadc.outp xadc.outn xadc.xp xadc.xn xadc.fh xadc.fl xadc.e1 xadc.e2 xadc.det xadc.start
++ xadc.tra xadc.trb xadc.xmda.topp xadc.xmda.topn xadc.xmda.botp xadc.xmda.botn
++ xadc.xmdb.topp xadc.xmdb.topn xadc.xmdb.botp xadc.xmdb.botn
 tran 20p $&tstop
 * results as 'result NAME VALUE' lines for the runner; code and power only when the run holds a whole conversion
 if whole > 0
@@ -64,15 +67,42 @@ if whole > 0
   echo "result i_vrefp $&ivrefp"
   echo "result i_vrefn $&ivrefn"
   echo "result i_vcom $&ivcom"
+
+  * Every transfer T1..T9: the level its capacitor held when its top plate opened (C1 in odd
+  * phases, C3 in even ones), the digit frozen in that phase, and OUT at the end of the phase
+  let heldA = v(xadc.xmda.botp) - v(xadc.xmda.topp) - v(xadc.xmda.botn) + v(xadc.xmda.topn)
+  let heldB = v(xadc.xmdb.botp) - v(xadc.xmdb.topp) - v(xadc.xmdb.botn) + v(xadc.xmdb.topn)
+  let outdiff = v(xadc.outp) - v(xadc.outn)
+  let k = 1
+  while k le 9
+    let edge = tphase + (k - 1) * tclk
+    let tfrom = edge - 100p
+    let late = edge + tclk - 300p
+    let topen = -1
+    if k % 2 eq 1
+      meas tran topen when v(xadc.tra)=$&vhalf fall=1 from=$&tfrom
+      let thold = topen + 100p
+      meas tran vheld find heldA at=$&thold
+    else
+      meas tran topen when v(xadc.trb)=$&vhalf fall=1 from=$&tfrom
+      let thold = topen + 100p
+      meas tran vheld find heldB at=$&thold
+    end
+    meas tran vend find outdiff at=$&late
+    meas tran vfhk find v(xadc.fh) at=$&late
+    meas tran vflk find v(xadc.fl) at=$&late
+    * no held level is reported when the top plate did not open, so the runner fails
+    if topen > edge - 100p & topen < edge + 2n
+      echo "result held$&k $&vheld"
+    end
+    echo "result vout$&k $&vend"
+    echo "result fh$&k $&vfhk"
+    echo "result fl$&k $&vflk"
+    let k = k + 1
+  end
 end
 let outd = v(xadc.outp) - v(xadc.outn)
 let xd = v(xadc.xp) - v(xadc.xn)
-meas tran vres find outd at=$&tres
-meas tran vfh find v(xadc.fh) at=$&tres
-meas tran vfl find v(xadc.fl) at=$&tres
-echo "result residue $&vres"
-echo "result fh $&vfh"
-echo "result fl $&vfl"
 meas tran te2 when v(xadc.e2)=$&vhalf fall=1 from=$&tphase
 echo "result e2_end $&te2"
 meas tran xpmin min v(xadc.xp) from=$&tphase to=$&tres

@@ -104,6 +104,45 @@ def residue_deviation(vin, vout, digits, vref=0.5):
     return _centre(deviation_mv)
 
 
+def transfer_group(transfer):
+    """Residue group of transfer T1..T9: the first transfer, MDAC A's later ones or MDAC B's.
+
+    The first transfer carries about 2.1 times the end error of X, because C1 and CF were both
+    sampled with X reset, and every later transfer about once, so each group has its own constant.
+    """
+    number = _scalar(transfer, "transfer")
+    if number != round(number) or not 1 <= number <= 9:
+        raise ValueError(f"transfer: expected 1..9, got {transfer!r}")
+    if number == 1:
+        return "first"
+    return "mdac_a" if int(number) % 2 else "mdac_b"
+
+
+def grouped_residue_deviation(held, vout, digits, transfers, vref=0.5):
+    """Offset of each residue group and the largest deviation left once each is removed, in mV.
+
+    held is the differential level the transferring capacitor held, vout the differential OUT at
+    the end of the transfer, digits its frozen decision and transfers the phase number 1..9. The
+    offsets are returned as a dict keyed by transfer_group, with only the groups present.
+    """
+    held = _vector(held, "held")
+    vout = _vector(vout, "vout")
+    digits = _vector(digits, "digits")
+    transfers = _vector(transfers, "transfers")
+    _same_length(held=held, vout=vout, digits=digits, transfers=transfers)
+    labels = np.array([transfer_group(t) for t in transfers])
+
+    offsets = {}
+    worst = 0.0
+    for label in ("first", "mdac_a", "mdac_b"):
+        chosen = labels == label
+        if not np.any(chosen):
+            continue
+        offsets[label], deviation = residue_deviation(held[chosen], vout[chosen], digits[chosen], vref=vref)
+        worst = max(worst, deviation)
+    return offsets, worst
+
+
 def spare_time(t_end_fine_ns, t_phase_start_ns, period_ns=40.0):
     """Time left in the phase after the fine phase ends, in ns.
 

@@ -20,10 +20,11 @@ PARENTS = ["cells/mdac.spice", "cells/mdac_core.spice", "cells/adc.spice", "rtl/
 POINTS = {
     # one within 10 mV of each end, one exactly on the +VREF/4 threshold
     "dc": [-0.492, -0.31, -0.13, 0.011, 0.125, 0.23, 0.37, 0.492],
-    # both sides of each threshold and one exactly on +VREF/4
-    "residue": [-0.49, -0.4, -0.25, -0.127, -0.123, 0.0, 0.123, 0.125, 0.127, 0.25, 0.4, 0.49],
-    # just above +VREF/4 (digit +1, residue near its preset), just below it, and full scale
-    "transfer": [0.127, 0.123, 0.495],
+    # first inputs of whole conversions: both sides of each threshold and one exactly on +VREF/4
+    "residue": [-0.127, -0.123, 0.123, 0.125, 0.127],
+    # just above +VREF/4 (digit +1, residue near its preset), just below it, full scale, and just
+    # below -VREF/4 (digit -1, the longest coarse ramp, from the -VREF - 150 mV preset to about +VREF/2)
+    "transfer": [0.127, 0.123, 0.495, -0.127],
 }
 
 
@@ -39,9 +40,8 @@ def timing(bench, period_ns):
         "tcode": f"{s_start + 10 * t + t / 2 + 2}n",
         "tpow0": f"{s_start}n",
         "tpow1": f"{s_start + 10 * t}n",
-        "tstop": f"{s_start + 2 * t + 0.5}n" if bench in ("residue", "transfer")
-        else f"{s_start + 10 * t + t / 2 + 5}n",
-        "whole": "0" if bench in ("residue", "transfer") else "1",
+        "tstop": f"{s_start + 2 * t + 0.5}n" if bench == "transfer" else f"{s_start + 10 * t + t / 2 + 5}n",
+        "whole": "0" if bench == "transfer" else "1",
     }
 
 
@@ -119,10 +119,10 @@ def code_of(results, folder, vdd):
     return code
 
 
-def digit_of(results, folder, vdd):
+def digit_of(results, folder, vdd, suffix=""):
     """Frozen digit from FH and FL: +1 for both high, -1 for both low, 0 otherwise (FH without FL too)."""
-    high = logic_level(number(results, "fh", folder), vdd, f"{folder}: FH")
-    low = logic_level(number(results, "fl", folder), vdd, f"{folder}: FL")
+    high = logic_level(number(results, f"fh{suffix}", folder), vdd, f"{folder}: FH{suffix}")
+    low = logic_level(number(results, f"fl{suffix}", folder), vdd, f"{folder}: FL{suffix}")
     if high and low:
         return 1
     if not (high or low):
@@ -143,12 +143,13 @@ def main():
     parser.add_argument("--minutes", type=float, default=85.0, help="time limit of one run")
     # sign-off counts a command bench as one core and runs several at once, so each takes at most four
     parser.add_argument("--jobs", type=int, default=min(4, os.cpu_count() or 2))
+    parser.add_argument("--vin", type=float, nargs="+", help="design runs: these inputs in volts in place of the bench's")
     arguments = parser.parse_args()
 
     out = os.environ["SIGNOFF_DIR"]
     vdd = float(os.environ["SIGNOFF_VDD"])
     vref = float(os.environ.get("SIGNOFF_VREF", "0.5"))
-    points = POINTS[arguments.bench]
+    points = arguments.vin or POINTS[arguments.bench]
     params = timing(arguments.bench, arguments.period_ns)
 
     folders = [os.path.join(out, f"point{i}") for i in range(len(points))]
@@ -176,16 +177,21 @@ def main():
         post = [sys.executable, os.path.join(ROOT, "benches", "post_dc.py"), "--points", str(len(points))]
     elif arguments.bench == "residue":
         with open(os.path.join(out, "residue.txt"), "w") as table:
-            table.write("vin digit vout\n")
+            table.write("vin transfer held digit vout\n")
             for v, r, f in zip(points, results, folders):
-                digit = digit_of(r, f, vdd)
-                vout = number(r, "residue", f)
-                table.write(f"{v} {digit} {vout}\n")
-                print(f"point vin {v:+.4f} V digit {digit:+d} residue {vout:+.5f} V")
-        post = [sys.executable, os.path.join(ROOT, "benches", "post_residue.py"), "--points", str(len(points))]
+                for k in range(1, 10):
+                    held = number(r, f"held{k}", f)
+                    digit = digit_of(r, f, vdd, suffix=str(k))
+                    vout = number(r, f"vout{k}", f)
+                    table.write(f"{v} {k} {held} {digit} {vout}\n")
+                    error = 1e3 * (vout - (2 * held - digit * vref))
+                    print(f"point vin {v:+.4f} V T{k} held {held:+.5f} V digit {digit:+d} "
+                          f"residue {vout:+.5f} V error {error:+.3f} mV")
+        post = [sys.executable, os.path.join(ROOT, "benches", "post_residue.py"),
+                "--points", str(9 * len(points))]
     else:
         start = float(params["tphase"].rstrip("n"))
-        names = ["spare_ns", "spare_below_ns", "spare_full_ns"]
+        names = ["spare_ns", "spare_below_ns", "spare_full_ns", "spare_long_ns"]
         for name, v, r, f in zip(names, points, results, folders):
             end = number(r, "e2_end", f) * 1e9
             spare = adcmeas.spare_time(end, start, period_ns=arguments.period_ns)

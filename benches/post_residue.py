@@ -1,7 +1,9 @@
 #!/usr/bin/env python3
 """Residue deviation of the residue bench, from the table in $SIGNOFF_DIR.
 
-residue.txt: header `vin digit vout`, then one row per input (differential volts, digit -1, 0 or +1, differential volts).
+residue.txt: header `vin transfer held digit vout`, then one row per transfer of each conversion (first
+input, phase 1..9, level held by the transferring capacitor, frozen digit -1, 0 or +1, OUT at the end of
+the phase; levels in differential volts).
 """
 
 import argparse
@@ -13,7 +15,7 @@ import adcmeas
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    parser.add_argument("--points", type=int, help="number of inputs the deck must have written")
+    parser.add_argument("--points", type=int, help="number of transfers the table must hold")
     arguments = parser.parse_args()
 
     folder = os.environ.get("SIGNOFF_DIR")
@@ -21,12 +23,18 @@ def main():
         raise ValueError("SIGNOFF_DIR is not set")
     vref = adcmeas.environment_number("SIGNOFF_VREF", 0.5)
 
-    table = adcmeas.read_table(os.path.join(folder, "residue.txt"), ["vin", "digit", "vout"])
-    if arguments.points is not None and len(table["vin"]) != arguments.points:
-        raise ValueError(f"residue.txt has {len(table['vin'])} inputs, expected {arguments.points}")
-    offset, worst = adcmeas.residue_deviation(table["vin"], table["vout"], table["digit"], vref=vref)
+    table = adcmeas.read_table(os.path.join(folder, "residue.txt"), ["transfer", "held", "digit", "vout"])
+    if arguments.points is not None and len(table["held"]) != arguments.points:
+        raise ValueError(f"residue.txt has {len(table['held'])} transfers, expected {arguments.points}")
+    offsets, worst = adcmeas.grouped_residue_deviation(
+        table["held"], table["vout"], table["digit"], table["transfer"], vref=vref)
+    missing = [group for group in ("first", "mdac_a", "mdac_b") if group not in offsets]
+    if missing:
+        raise ValueError(f"residue.txt has no transfer of group {missing}")
 
-    print(f"offset_mv = {offset:.4f}")
+    print(f"offset_first_mv = {offsets['first']:.4f}")
+    print(f"offset_a_mv = {offsets['mdac_a']:.4f}")
+    print(f"offset_b_mv = {offsets['mdac_b']:.4f}")
     print(f"max_deviation_mv = {worst:.4f}")
 
 

@@ -125,6 +125,66 @@ def test_residue_rejects(vin, vout, digits):
         adcmeas.residue_deviation(vin, vout, digits)
 
 
+# grouped_residue_deviation
+
+@pytest.mark.parametrize("transfer, group", [(1, "first"), (3, "mdac_a"), (9, "mdac_a"), (2, "mdac_b"), (8, "mdac_b")])
+def test_transfer_group(transfer, group):
+    assert adcmeas.transfer_group(transfer) == group
+
+
+@pytest.mark.parametrize("transfer", [0, 10, 1.5, "x", None])
+def test_transfer_group_rejects(transfer):
+    with pytest.raises(ValueError):
+        adcmeas.transfer_group(transfer)
+
+
+GROUPED = dict(
+    held=[0.1, -0.2, 0.3, -0.05, 0.2, -0.3],
+    vout=[0.204, 0.102, 0.099, -0.1015, -0.0997, -0.0973],
+    digits=[0, -1, 1, 0, 1, -1],
+    transfers=[1, 1, 3, 5, 2, 4],
+)
+
+
+def test_grouped_residue_known_answer():
+    # errors +4, +2 (first), -1, -1.5 (A), +0.3, +2.7 mV (B); one common offset would leave 2.75 mV
+    offsets, worst = adcmeas.grouped_residue_deviation(**GROUPED)
+    assert offsets["first"] == pytest.approx(3.0, abs=1e-9)
+    assert offsets["mdac_a"] == pytest.approx(-1.25, abs=1e-9)
+    assert offsets["mdac_b"] == pytest.approx(1.5, abs=1e-9)
+    assert worst == pytest.approx(1.2, abs=1e-9)
+
+
+@pytest.mark.parametrize("order", [[0, 1, 2, 3, 4, 5], [5, 4, 3, 2, 1, 0], [2, 5, 0, 3, 1, 4]])
+def test_grouped_residue_any_order(order):
+    shuffled = {key: np.array(values)[order] for key, values in GROUPED.items()}
+    offsets, worst = adcmeas.grouped_residue_deviation(**shuffled)
+    assert offsets["mdac_b"] == pytest.approx(1.5, abs=1e-9)
+    assert worst == pytest.approx(1.2, abs=1e-9)
+
+
+def test_grouped_residue_worst_group_either_way():
+    # the group with the larger spread decides, whichever it is
+    swapped = dict(GROUPED, vout=[0.2032, 0.1028, 0.099, -0.1015, -0.0997, -0.0973])
+    _, worst = adcmeas.grouped_residue_deviation(**swapped)
+    assert worst == pytest.approx(1.2, abs=1e-9)
+    wider = dict(GROUPED, vout=[0.205, 0.101, 0.099, -0.1015, -0.0997, -0.0973])
+    _, worst = adcmeas.grouped_residue_deviation(**wider)
+    assert worst == pytest.approx(2.0, abs=1e-9)
+
+
+@pytest.mark.parametrize("change", [
+    dict(transfers=[1, 1, 3, 5, 2]),
+    dict(transfers=[1, 1, 3, 5, 2, 11]),
+    dict(digits=[0, -1, 1, 0, 1, 2]),
+    dict(held=[0.1, -0.2, 0.3, float("nan"), 0.2, -0.3]),
+    dict(vout=None),
+])
+def test_grouped_residue_rejects(change):
+    with pytest.raises(ValueError):
+        adcmeas.grouped_residue_deviation(**dict(GROUPED, **change))
+
+
 # spare_time
 
 def test_spare_known_answer():
@@ -268,11 +328,19 @@ def test_post_dc_needs_run_folder():
 
 
 def test_post_residue_good():
-    result = run_post("post_residue.py", CASES / "residue" / "good", "--points", "4")
+    result = run_post("post_residue.py", CASES / "residue" / "good", "--points", "6")
     assert result.returncode == 0, result.stderr
     values = figures(result.stdout)
-    assert values["offset_mv"] == pytest.approx(2.5, abs=1e-4)
-    assert values["max_deviation_mv"] == pytest.approx(1.5, abs=1e-4)
+    assert values["offset_first_mv"] == pytest.approx(3.0, abs=1e-4)
+    assert values["offset_a_mv"] == pytest.approx(-1.25, abs=1e-4)
+    assert values["offset_b_mv"] == pytest.approx(1.5, abs=1e-4)
+    assert values["max_deviation_mv"] == pytest.approx(1.2, abs=1e-4)
+
+
+def test_post_residue_rejects_transfer_count():
+    result = run_post("post_residue.py", CASES / "residue" / "good", "--points", "45")
+    assert result.returncode != 0
+    assert "expected 45" in result.stderr
 
 
 @pytest.mark.parametrize("case, message", [
@@ -280,6 +348,8 @@ def test_post_residue_good():
     ("bad_digit", "digits"),
     ("missing_column", "missing columns"),
     ("garbled_cell", "not a number"),
+    ("bad_transfer", "transfer"),
+    ("missing_group", "no transfer of group"),
 ])
 def test_post_residue_rejects(case, message):
     result = run_post("post_residue.py", CASES / "residue" / case)

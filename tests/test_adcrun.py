@@ -76,7 +76,18 @@ def test_timing_of_one_conversion():
     assert params["tres"] == "139.0n"
     assert params["tcode"] == "482.0n"
     assert params["tpow0"] == "60.0n" and params["tpow1"] == "460.0n"
-    assert adcrun.timing("residue", 40.0)["whole"] == "0"
+    # the residue bench measures every transfer of whole conversions, the transfer bench only T1
+    assert adcrun.timing("residue", 40.0)["whole"] == "1"
+    assert adcrun.timing("transfer", 40.0)["whole"] == "0"
+    assert adcrun.timing("transfer", 40.0)["tstop"] == "140.5n"
+
+
+def test_digit_of_a_transfer():
+    results = {"fh3": "1.2", "fl3": "1.2", "fh4": "0.0", "fl4": "0.0", "fh": "0.0", "fl": "1.2"}
+    assert adcrun.digit_of(results, "p", VDD, suffix="3") == 1
+    assert adcrun.digit_of(results, "p", VDD, suffix="4") == -1
+    with pytest.raises(RuntimeError, match="no result fh5"):
+        adcrun.digit_of(results, "p", VDD, suffix="5")
 
 
 def test_deck_sets_the_point(monkeypatch, tmp_path):
