@@ -9,11 +9,11 @@ XCP CKB CK VDD VDD sg13_lv_pmos w=4.0u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.6
 * HI latch, right side wins when OUTP - OUTN > THP - THN
 * tail
 XHT TH CKB VDD VDD sg13_lv_pmos w=8.0u l=0.13u as=2.72p ad=2.72p ps=16.68u pd=16.68u
-* inputs, W L = 0.6 um2 for delvto sigma 2.8 mV each, 3 to 7 fF a gate
-XH1 DHL OUTP TH VDD sg13_lv_pmos w=3.0u l=0.2u as=1.02p ad=1.02p ps=6.68u pd=6.68u
-XH2 DHL THN TH VDD sg13_lv_pmos w=3.0u l=0.2u as=1.02p ad=1.02p ps=6.68u pd=6.68u
-XH3 DHR OUTN TH VDD sg13_lv_pmos w=3.0u l=0.2u as=1.02p ad=1.02p ps=6.68u pd=6.68u
-XH4 DHR THP TH VDD sg13_lv_pmos w=3.0u l=0.2u as=1.02p ad=1.02p ps=6.68u pd=6.68u
+* inputs, W L = 1.2 um2 for delvto sigma 2.0 mV each, 6 to 14 fF a gate
+XH1 DHL OUTP TH VDD sg13_lv_pmos w=6.0u l=0.2u as=2.04p ad=2.04p ps=12.68u pd=12.68u
+XH2 DHL THN TH VDD sg13_lv_pmos w=6.0u l=0.2u as=2.04p ad=2.04p ps=12.68u pd=12.68u
+XH3 DHR OUTN TH VDD sg13_lv_pmos w=6.0u l=0.2u as=2.04p ad=2.04p ps=12.68u pd=12.68u
+XH4 DHR THP TH VDD sg13_lv_pmos w=6.0u l=0.2u as=2.04p ad=2.04p ps=12.68u pd=12.68u
 * regenerative pair, small for speed at the slow corner
 XH5 XHL XHR DHL VDD sg13_lv_pmos w=0.7u l=0.13u as=0.238p ad=0.238p ps=2.08u pd=2.08u
 XH6 XHR XHL DHR VDD sg13_lv_pmos w=0.7u l=0.13u as=0.238p ad=0.238p ps=2.08u pd=2.08u
@@ -35,10 +35,10 @@ XH18 HI AHR VDD VDD sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68
 * tail
 XLT TL CKB VDD VDD sg13_lv_pmos w=8.0u l=0.13u as=2.72p ad=2.72p ps=16.68u pd=16.68u
 * inputs
-XL1 DLL OUTP TL VDD sg13_lv_pmos w=3.0u l=0.2u as=1.02p ad=1.02p ps=6.68u pd=6.68u
-XL2 DLL THP TL VDD sg13_lv_pmos w=3.0u l=0.2u as=1.02p ad=1.02p ps=6.68u pd=6.68u
-XL3 DLR OUTN TL VDD sg13_lv_pmos w=3.0u l=0.2u as=1.02p ad=1.02p ps=6.68u pd=6.68u
-XL4 DLR THN TL VDD sg13_lv_pmos w=3.0u l=0.2u as=1.02p ad=1.02p ps=6.68u pd=6.68u
+XL1 DLL OUTP TL VDD sg13_lv_pmos w=6.0u l=0.2u as=2.04p ad=2.04p ps=12.68u pd=12.68u
+XL2 DLL THP TL VDD sg13_lv_pmos w=6.0u l=0.2u as=2.04p ad=2.04p ps=12.68u pd=12.68u
+XL3 DLR OUTN TL VDD sg13_lv_pmos w=6.0u l=0.2u as=2.04p ad=2.04p ps=12.68u pd=12.68u
+XL4 DLR THN TL VDD sg13_lv_pmos w=6.0u l=0.2u as=2.04p ad=2.04p ps=12.68u pd=12.68u
 * regenerative pair, small for speed at the slow corner
 XL5 XLL XLR DLL VDD sg13_lv_pmos w=0.7u l=0.13u as=0.238p ad=0.238p ps=2.08u pd=2.08u
 XL6 XLR XLL DLR VDD sg13_lv_pmos w=0.7u l=0.13u as=0.238p ad=0.238p ps=2.08u pd=2.08u
