@@ -47,7 +47,7 @@ option method=gear reltol=1e-4 rshunt=1e10
 save c9 c8 c7 c6 c5 c4 c3 c2 c1 c0 valid i(VDDS) i(VRP) i(VRN) i(VCM)
 + xadc.outp xadc.outn xadc.xp xadc.xn xadc.fh xadc.fl xadc.e1 xadc.e2 xadc.det xadc.start
 + xadc.tra xadc.trb xadc.xmda.topp xadc.xmda.topn xadc.xmda.botp xadc.xmda.botn
-+ xadc.xmdb.topp xadc.xmdb.topn xadc.xmdb.botp xadc.xmdb.botn
++ xadc.xmdb.topp xadc.xmdb.topn xadc.xmdb.botp xadc.xmdb.botn vrefp vrefn
 tran 20p $&tstop
 * results as 'result NAME VALUE' lines for the runner; code and power only when the run holds a whole conversion
 if whole > 0
@@ -69,10 +69,12 @@ if whole > 0
   echo "result i_vcom $&ivcom"
 
   * Every transfer T1..T9: the level its capacitor held when its top plate opened (C1 in odd
-  * phases, C3 in even ones), the digit frozen in that phase, and OUT at the end of the phase
+  * phases, C3 in even ones), the digit frozen in that phase, OUT at the end of the phase, and the
+  * reference at the converter's pins, which sits below the bench's by the ladder current's drop
   let heldA = v(xadc.xmda.botp) - v(xadc.xmda.topp) - v(xadc.xmda.botn) + v(xadc.xmda.topn)
   let heldB = v(xadc.xmdb.botp) - v(xadc.xmdb.topp) - v(xadc.xmdb.botn) + v(xadc.xmdb.topn)
   let outdiff = v(xadc.outp) - v(xadc.outn)
+  let refdiff = v(vrefp) - v(vrefn)
   let k = 1
   while k le 9
     let edge = tphase + (k - 1) * tclk
@@ -91,11 +93,13 @@ if whole > 0
     meas tran vend find outdiff at=$&late
     meas tran vfhk find v(xadc.fh) at=$&late
     meas tran vflk find v(xadc.fl) at=$&late
+    meas tran vrefk find refdiff at=$&late
     * no held level is reported when the top plate did not open, so the runner fails
     if topen > edge - 100p & topen < edge + 2n
       echo "result held$&k $&vheld"
     end
     echo "result vout$&k $&vend"
+    echo "result vref$&k $&vrefk"
     echo "result fh$&k $&vfhk"
     echo "result fl$&k $&vflk"
     let k = k + 1

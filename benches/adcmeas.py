@@ -85,18 +85,31 @@ def code_error(vin, codes, vref=0.5, bits=10):
     return _centre(codes - ideal)
 
 
+def _reference(vref, count):
+    """One positive reference, or one per row, as a vector of count values."""
+    if np.ndim(vref) == 0:
+        return np.full(count, _scalar(vref, "vref", positive=True))
+    values = _vector(vref, "vref")
+    _same_length(vref=values, rows=np.zeros(count))
+    if np.any(values <= 0):
+        raise ValueError("vref: must be positive")
+    return values
+
+
 def residue_deviation(vin, vout, digits, vref=0.5):
     """Offset and largest deviation of the residue from 2 vin - D vref, in mV.
 
     vin and vout are differential volts and digits the decision D of the
-    transfer (-1, 0 or +1). The offset is the midpoint of the largest and
-    smallest deviation, as in code_error.
+    transfer (-1, 0 or +1). vref is one reference for every row, or one per
+    row (the reference at the converter's pins during that transfer). The
+    offset is the midpoint of the largest and smallest deviation, as in
+    code_error.
     """
     vin = _vector(vin, "vin")
     vout = _vector(vout, "vout")
     digits = _vector(digits, "digits")
     _same_length(vin=vin, vout=vout, digits=digits)
-    vref = _scalar(vref, "vref", positive=True)
+    vref = _reference(vref, len(vin))
     if not np.all(np.isin(digits, (-1.0, 0.0, 1.0))):
         raise ValueError("digits: expected -1, 0 or +1")
 
@@ -122,14 +135,15 @@ def grouped_residue_deviation(held, vout, digits, transfers, vref=0.5):
     """Offset of each residue group and the largest deviation left once each is removed, in mV.
 
     held is the differential level the transferring capacitor held, vout the differential OUT at
-    the end of the transfer, digits its frozen decision and transfers the phase number 1..9. The
-    offsets are returned as a dict keyed by transfer_group, with only the groups present.
+    the end of the transfer, digits its frozen decision, transfers the phase number 1..9 and vref
+    the reference, one value or one per row. The offsets are returned as a dict keyed by transfer_group, with only the groups present.
     """
     held = _vector(held, "held")
     vout = _vector(vout, "vout")
     digits = _vector(digits, "digits")
     transfers = _vector(transfers, "transfers")
     _same_length(held=held, vout=vout, digits=digits, transfers=transfers)
+    vref = _reference(vref, len(held))
     labels = np.array([transfer_group(t) for t in transfers])
 
     offsets = {}
@@ -138,7 +152,7 @@ def grouped_residue_deviation(held, vout, digits, transfers, vref=0.5):
         chosen = labels == label
         if not np.any(chosen):
             continue
-        offsets[label], deviation = residue_deviation(held[chosen], vout[chosen], digits[chosen], vref=vref)
+        offsets[label], deviation = residue_deviation(held[chosen], vout[chosen], digits[chosen], vref=vref[chosen])
         worst = max(worst, deviation)
     return offsets, worst
 

@@ -177,14 +177,15 @@ def main():
         post = [sys.executable, os.path.join(ROOT, "benches", "post_dc.py"), "--points", str(len(points))]
     elif arguments.bench == "residue":
         with open(os.path.join(out, "residue.txt"), "w") as table:
-            table.write("vin transfer held digit vout\n")
+            table.write("vin transfer held digit vout vref\n")
             for v, r, f in zip(points, results, folders):
                 for k in range(1, 10):
                     held = number(r, f"held{k}", f)
                     digit = digit_of(r, f, vdd, suffix=str(k))
                     vout = number(r, f"vout{k}", f)
-                    table.write(f"{v} {k} {held} {digit} {vout}\n")
-                    error = 1e3 * (vout - (2 * held - digit * vref))
+                    pins = number(r, f"vref{k}", f)
+                    table.write(f"{v} {k} {held} {digit} {vout} {pins}\n")
+                    error = 1e3 * (vout - (2 * held - digit * pins))
                     print(f"point vin {v:+.4f} V T{k} held {held:+.5f} V digit {digit:+d} "
                           f"residue {vout:+.5f} V error {error:+.3f} mV")
         post = [sys.executable, os.path.join(ROOT, "benches", "post_residue.py"),

@@ -125,6 +125,22 @@ def test_residue_rejects(vin, vout, digits):
         adcmeas.residue_deviation(vin, vout, digits)
 
 
+def test_residue_reference_per_row():
+    # the second transfer saw a 0.4 mV lower reference at the pins, which accounts for its output
+    offset, worst = adcmeas.residue_deviation([0.2, 0.2], [-0.1, -0.0996], [1, 1], vref=[0.5, 0.4996])
+    assert offset == pytest.approx(0.0, abs=1e-9)
+    assert worst == pytest.approx(0.0, abs=1e-9)
+    offset, worst = adcmeas.residue_deviation([0.2, 0.2], [-0.1, -0.0996], [1, 1], vref=0.5)
+    assert offset == pytest.approx(0.2, abs=1e-9)
+    assert worst == pytest.approx(0.2, abs=1e-9)
+
+
+@pytest.mark.parametrize("vref", [[0.5], [0.5, -0.5], [0.5, "x"], -0.5])
+def test_residue_reference_rejects(vref):
+    with pytest.raises(ValueError):
+        adcmeas.residue_deviation([0.2, 0.2], [-0.1, -0.1], [1, 1], vref=vref)
+
+
 # grouped_residue_deviation
 
 @pytest.mark.parametrize("transfer, group", [(1, "first"), (3, "mdac_a"), (9, "mdac_a"), (2, "mdac_b"), (8, "mdac_b")])
@@ -350,6 +366,7 @@ def test_post_residue_rejects_transfer_count():
     ("garbled_cell", "not a number"),
     ("bad_transfer", "transfer"),
     ("missing_group", "no transfer of group"),
+    ("far_reference", "pin reference"),
 ])
 def test_post_residue_rejects(case, message):
     result = run_post("post_residue.py", CASES / "residue" / case)
