@@ -2,7 +2,7 @@
 
 .param vin=0 tclk=40n tstop=485n tres=139n tphase=100n tcode=482n tpow0=60n tpow1=460n whole=1
 .csparam tstop={tstop} tres={tres} tphase={tphase} tcode={tcode} tpow0={tpow0} tpow1={tpow1} vhalf={vdd/2} whole={whole}
-.csparam tclk={tclk}
+.csparam tclk={tclk} vtopen={vcom - vref/2 + 0.1}
 
 * supply and references, the references as a buffered off-chip source through 10 ohm
 VDDS vdds 0 {vdd}
@@ -69,8 +69,11 @@ if whole > 0
   echo "result i_vcom $&ivcom"
 
   * Every transfer T1..T9: the level its capacitor held when its top plate opened (C1 in odd
-  * phases, C3 in even ones), the digit frozen in that phase, OUT at the end of the phase, and the
-  * reference at the converter's pins, which sits below the bench's by the ladder current's drop
+  * phases, C3 in even ones), the digit frozen in that phase, OUT at the end of the phase, and
+  * the reference at the converter's pins, which sits below the bench's by the ladder's drop.
+  * The held level is read as the gate of the top-plate switch falls to 0.1 V above VREFN: the
+  * floating plates move soon after, and their parasitics then shift the voltage across the
+  * capacitor without changing its charge.
   let heldA = v(xadc.xmda.botp) - v(xadc.xmda.topp) - v(xadc.xmda.botn) + v(xadc.xmda.topn)
   let heldB = v(xadc.xmdb.botp) - v(xadc.xmdb.topp) - v(xadc.xmdb.botn) + v(xadc.xmdb.topn)
   let outdiff = v(xadc.outp) - v(xadc.outn)
@@ -82,13 +85,11 @@ if whole > 0
     let late = edge + tclk - 300p
     let topen = -1
     if k % 2 eq 1
-      meas tran topen when v(xadc.tra)=$&vhalf fall=1 from=$&tfrom
-      let thold = topen + 100p
-      meas tran vheld find heldA at=$&thold
+      meas tran topen when v(xadc.tra)=$&vtopen fall=1 from=$&tfrom
+      meas tran vheld find heldA at=$&topen
     else
-      meas tran topen when v(xadc.trb)=$&vhalf fall=1 from=$&tfrom
-      let thold = topen + 100p
-      meas tran vheld find heldB at=$&thold
+      meas tran topen when v(xadc.trb)=$&vtopen fall=1 from=$&tfrom
+      meas tran vheld find heldB at=$&topen
     end
     meas tran vend find outdiff at=$&late
     meas tran vfhk find v(xadc.fh) at=$&late
