@@ -1,0 +1,384 @@
+"""Layout of the drawn core (cmp, rampctl, ramp): kit PCells in hand-placed rows, wired by gdstk."""
+import json
+import os
+import subprocess
+import sys
+
+# Device tables. MOS: kind, total w (um), l (um), drawn fingers, fingers per placed unit, "d g s b".
+# rppd: kind, w, total l, series segments, "a b". DUM* entries are dummies, the rest are schematic
+# instances, and a resize is an edit of one line here.
+DEVICES = {
+    "cmp": {
+        "XMT1": ("pmos", 48, 1, 6, 2, "S1 VBP VDD VDD"),
+        "XM1A": ("pmos", 40, 0.13, 4, 2, "O1N XP S1 S1"),
+        "XM1B": ("pmos", 40, 0.13, 4, 2, "O1P XN S1 S1"),
+        "XR1A": ("rppd", 0.5, 11.3, 2, "O1P VSS"),
+        "XR1B": ("rppd", 0.5, 11.3, 2, "O1N VSS"),
+        "XMC1": ("nmos", 1, 0.13, 1, 1, "O1P O1P O1N VSS"),
+        "XMC2": ("nmos", 1, 0.13, 1, 1, "O1N O1N O1P VSS"),
+        "XMSW": ("nmos", 1, 0.13, 1, 1, "O1P E2 NSH VSS"),
+        "XMSH": ("nmos", 0.8, 1, 1, 1, "NSH VBN VSS VSS"),
+        "XMT2": ("pmos", 24, 1, 4, 2, "S2 VBP VDD VDD"),
+        "XM2A": ("pmos", 6, 0.13, 1, 1, "O2N O1P S2 S2"),
+        "XM2B": ("pmos", 6, 0.13, 1, 1, "O2P O1N S2 S2"),
+        "XR2A": ("rppd", 0.5, 18.5, 2, "O2P VSS"),
+        "XR2B": ("rppd", 0.5, 18.5, 2, "O2N VSS"),
+        "XMT3": ("pmos", 24, 1, 4, 2, "S3 VBP VDD VDD"),
+        "XM3A": ("pmos", 4, 0.13, 1, 1, "O3 O2P S3 S3"),
+        "XM3B": ("pmos", 4, 0.13, 1, 1, "D3 O2N S3 S3"),
+        "XMN3A": ("nmos", 2, 0.5, 1, 1, "O3 D3 VSS VSS"),
+        "XMN3B": ("nmos", 2, 0.5, 1, 1, "D3 D3 VSS VSS"),
+        "XR3": ("rppd", 0.5, 100, 10, "O3 D3"),
+        "XMDP": ("pmos", 0.6, 0.13, 1, 1, "DET O3 VDD VDD"),
+        "XMDN": ("nmos", 2, 0.13, 1, 1, "DET O3 VSS VSS"),
+        "DUMT": ("pmos", 8, 1, 1, 1, "VDD VDD VDD VDD"),
+        "DUM1": ("pmos", 10, 0.13, 1, 1, "S1 S1 S1 S1"),
+        "DUM2": ("pmos", 6, 0.13, 1, 1, "S2 S2 S2 S2"),
+        "DUM3": ("pmos", 4, 0.13, 1, 1, "S3 S3 S3 S3"),
+        "DUMN": ("nmos", 1, 0.13, 1, 1, "VSS VSS VSS VSS"),
+        "DUMS": ("nmos", 0.8, 1, 1, 1, "VSS VSS VSS VSS"),
+        "DUMR": ("rppd", 0.5, 5.65, 1, "VSS VSS"),
+    },
+    "rampctl": {
+        "XMSP": ("pmos", 0.5, 0.13, 1, 1, "STARTN START VDD VDD"),
+        "XMSN": ("nmos", 0.5, 0.13, 1, 1, "STARTN START VSS VSS"),
+        "XMAP1": ("pmos", 0.5, 0.13, 1, 1, "AN START VDD VDD"),
+        "XMAP2": ("pmos", 0.5, 0.13, 1, 1, "AP DET VDD VDD"),
+        "XMAP3": ("pmos", 0.5, 0.13, 1, 1, "AN A AP VDD"),
+        "XMAN1": ("nmos", 1.5, 0.13, 1, 1, "AM START VSS VSS"),
+        "XMAN2": ("nmos", 1.5, 0.13, 1, 1, "AN DET AM VSS"),
+        "XMAN3": ("nmos", 0.5, 0.13, 1, 1, "AN A AM VSS"),
+        "XMAIP": ("pmos", 0.5, 0.13, 1, 1, "A AN VDD VDD"),
+        "XMAIN": ("nmos", 0.5, 0.13, 1, 1, "A AN VSS VSS"),
+        "XMBP1": ("pmos", 1.5, 0.13, 1, 1, "BP AN VDD VDD"),
+        "XMBP2": ("pmos", 1.5, 0.13, 1, 1, "B DET BP VDD"),
+        "XMBP3": ("pmos", 0.5, 0.13, 1, 1, "B BN BP VDD"),
+        "XMBN1": ("nmos", 0.5, 0.13, 1, 1, "B AN VSS VSS"),
+        "XMBN2": ("nmos", 0.5, 0.13, 1, 1, "BM DET VSS VSS"),
+        "XMBN3": ("nmos", 0.5, 0.13, 1, 1, "B BN BM VSS"),
+        "XMBIP": ("pmos", 0.5, 0.13, 1, 1, "BN B VDD VDD"),
+        "XMBIN": ("nmos", 0.5, 0.13, 1, 1, "BN B VSS VSS"),
+        "XME1P1": ("pmos", 2, 0.13, 1, 1, "E1M1 STARTN VDD VDD"),
+        "XME1P2": ("pmos", 2, 0.13, 1, 1, "E1M2 A E1M1 VDD"),
+        "XME1P3": ("pmos", 2, 0.13, 1, 1, "E1 DET E1M2 VDD"),
+        "XME1N1": ("nmos", 0.5, 0.13, 1, 1, "E1 STARTN VSS VSS"),
+        "XME1N2": ("nmos", 0.5, 0.13, 1, 1, "E1 A VSS VSS"),
+        "XME1N3": ("nmos", 1, 0.13, 1, 1, "E1 DET VSS VSS"),
+        "XME2P1": ("pmos", 3, 0.13, 1, 1, "E2M AN VDD VDD"),
+        "XME2P2": ("pmos", 3, 0.13, 1, 1, "E2 B E2M VDD"),
+        "XME2N1": ("nmos", 0.5, 0.13, 1, 1, "E2 AN VSS VSS"),
+        "XME2N2": ("nmos", 1.5, 0.13, 1, 1, "E2 B VSS VSS"),
+    },
+    "ramp": {
+        "XI1P": ("pmos", 1, 0.13, 1, 1, "E1N E1 VDD VDD"),
+        "XI1N": ("nmos", 0.5, 0.13, 1, 1, "E1N E1 VSS VSS"),
+        "XI2P": ("pmos", 1, 0.13, 1, 1, "E2N E2 VDD VDD"),
+        "XI2N": ("nmos", 0.5, 0.13, 1, 1, "E2N E2 VSS VSS"),
+        "XMBN": ("nmos", 1, 1, 1, 1, "VBPL VBN VSS VSS"),
+        "XMBP": ("pmos", 16, 0.5, 4, 2, "VBPL VBPL VDD VDD"),
+        "XMP1": ("pmos", 128, 0.5, 32, 2, "P1D VBPL VDD VDD"),
+        "XSP1": ("pmos", 4, 0.13, 1, 1, "P1D E1N OUTP VDD"),
+        "XDP1": ("pmos", 4, 0.13, 1, 1, "P1D E1 VSS VDD"),
+        "XMN1": ("nmos", 7, 1, 7, 1, "N1D VBN VSS VSS"),
+        "XSN1": ("nmos", 2, 0.13, 1, 1, "OUTN E1 N1D VSS"),
+        "XDN1": ("nmos", 2, 0.13, 1, 1, "VDD E1N N1D VSS"),
+        "XMN2": ("nmos", 1, 1, 1, 1, "N2S VBN VSS VSS"),
+        "XCN2": ("nmos", 4, 0.5, 1, 1, "N2D VBNC N2S VSS"),
+        "XSN2": ("nmos", 1, 0.13, 1, 1, "OUTP E2 N2D VSS"),
+        "XDN2": ("nmos", 1, 0.13, 1, 1, "VDD E2N N2D VSS"),
+        "XMP2": ("pmos", 4, 1, 1, 1, "P2S VBP VDD VDD"),
+        "XCP2": ("pmos", 8, 0.5, 1, 1, "P2D VBPC P2S VDD"),
+        "XSP2": ("pmos", 2, 0.13, 1, 1, "P2D E2N OUTN VDD"),
+        "XDP2": ("pmos", 2, 0.13, 1, 1, "P2D E2 VSS VDD"),
+        "DUMP": ("pmos", 8, 0.5, 2, 2, "VDD VDD VDD VDD"),
+        "DUMF": ("pmos", 4, 1, 1, 1, "VDD VDD VDD VDD"),
+        "DUMS": ("pmos", 4, 0.13, 1, 1, "VDD VDD VDD VDD"),
+        "DUMN": ("nmos", 1, 1, 1, 1, "VSS VSS VSS VSS"),
+        "DUMW": ("nmos", 2, 0.13, 1, 1, "VSS VSS VSS VSS"),
+    },
+}
+
+# Rows from the bottom: kind of tie and its net, then the units from left to right. A device
+# listed n times is drawn as n units; a resistor's units are its series segments.
+ROWS = {
+    "cmp": [
+        ("ptap", "VSS", "DUMN XMC1 XMC2 DUMN XMDN XMN3A XMN3B DUMN XMSW XMSH DUMS"),
+        ("ptap", "VSS", "DUMR XR1A XR1B XR1B XR1A DUMR XR2A XR2B XR2B XR2A DUMR "
+                        "XR3 XR3 XR3 XR3 XR3 XR3 XR3 XR3 XR3 XR3 DUMR"),
+        ("ntap", "S1", "DUM1 XM1A XM1B XM1B XM1A DUM1"),
+        ("ntap", "S2", "DUM2 XM2A XM2B DUM2"),
+        ("ntap", "S3", "DUM3 XM3A XM3B DUM3"),
+        ("ntap", "VDD", "DUMT XMT1 XMT1 XMT1 XMT2 XMT2 XMT3 XMT3 DUMT XMDP"),
+    ],
+    "rampctl": [
+        ("ptap", "VSS", "XMSN XMAN1 XMAN2 XMAN3 XMAIN XMBN1 XMBN2 XMBN3 XMBIN "
+                        "XME1N1 XME1N2 XME1N3 XME2N1 XME2N2"),
+        ("ntap", "VDD", "XMSP XMAP1 XMAP2 XMAP3 XMAIP XMBP1 XMBP2 XMBP3 XMBIP "
+                        "XME1P1 XME1P2 XME1P3 XME2P1 XME2P2"),
+    ],
+    "ramp": [
+        ("ptap", "VSS", "DUMN XMN1 XMN1 XMN1 XMBN XMN1 XMN2 XMN1 XMN1 XMN1 DUMN"),
+        ("ptap", "VSS", "DUMW XCN2 XSN1 XDN1 XSN2 XDN2 XI1N XI2N DUMW"),
+        ("ntap", "VDD", "DUMP XMP1 XMP1 XMP1 XMP1 XMBP XMP1 XMP1 XMP1 XMP1 "
+                        "XMP1 XMP1 XMP1 XMP1 XMBP XMP1 XMP1 XMP1 XMP1 DUMP"),
+        ("ntap", "VDD", "DUMF XMP2 DUMF DUMS XSP1 XDP1 XCP2 XSP2 XDP2 XI1P XI2P DUMS"),
+    ],
+}
+
+PORTS = {
+    "cmp": "XP XN E2 VBP VBN DET VDD VSS",
+    "rampctl": "DET START E1 E2 VDD VSS",
+    "ramp": "OUTP OUTN E1 E2 VBP VBN VBPC VBNC VDD VSS",
+}
+
+# layers
+ACTIV, GATPOLY, CONT, PSD, NWELL = (1, 0), (5, 0), (6, 0), (14, 0), (31, 0)
+METAL1, VIA1, METAL2, VIA2, METAL3 = (8, 0), (19, 0), (10, 0), (29, 0), (30, 0)
+PIN = {METAL2: (10, 2), METAL3: (30, 2)}
+
+# pitches and clearances (um)
+TRACK = 0.5
+WIRE = 0.26
+UNIT_GAP = {"nmos": 0.34, "pmos": 0.34, "rppd": 0.5}
+WELL_GAP = 1.9
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+PCELL_DIR = os.path.join(ROOT, "build", "pcells")
+GDS_DIR = os.path.join(ROOT, "build", "gds")
+
+
+def unit_name(kind, w, l, ng):
+    text = f"{kind}_w{w:g}_l{l:g}_ng{ng}".replace(".", "p")
+    return text
+
+
+def unit_of(device):
+    kind, w, l, count = device[:4]
+    if kind == "rppd":
+        return kind, w, round(l / count, 4), 1
+    return kind, round(w / count * device[4], 4), l, device[4]
+
+
+def make_pcells(units):
+    """Runs inside KLayout: writes each unit PCell flat into its own GDS file, one at a time."""
+    import pya
+
+    for kind, w, l, ng in units:
+        layout = pya.Layout()
+        layout.technology_name = "sg13g2"
+        params = {"w": f"{w:g}u", "l": f"{l:g}u"}
+        if kind != "rppd":
+            params["ng"] = str(ng)
+        pcell = layout.create_cell(kind, "SG13_dev", params)
+        top = layout.create_cell(unit_name(kind, w, l, ng))
+        top.insert(pya.CellInstArray(pcell.cell_index(), pya.Trans()))
+        top.flatten(-1, True)
+        options = pya.SaveLayoutOptions()
+        options.write_context_info = False
+        options.add_cell(top.cell_index())
+        layout.write(os.path.join(PCELL_DIR, top.name + ".gds"), options)
+
+
+def box(cell, layer, x0, y0, x1, y1):
+    x0, y0, x1, y1 = (round(v / 0.005) * 0.005 for v in (x0, y0, x1, y1))
+    cell.add(gdstk.rectangle((x0, y0), (x1, y1), layer=layer[0], datatype=layer[1]))
+
+
+def via1(cell, x, y):
+    box(cell, METAL1, x - WIRE / 2, y - 0.145, x + WIRE / 2, y + 0.145)
+    box(cell, VIA1, x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+
+
+def read_unit(kind, w, l, ng):
+    """Loads a unit PCell and finds its terminals: bottom pins (x, y, index) and one top pin."""
+    name = unit_name(kind, w, l, ng)
+    cell = gdstk.read_gds(os.path.join(PCELL_DIR, name + ".gds")).top_level()[0]
+    metal = sorted((p.bounding_box() for p in cell.polygons
+                    if (p.layer, p.datatype) == METAL1), key=lambda b: (b[0][0], b[0][1]))
+    if kind == "rppd":
+        low, high = sorted(metal, key=lambda b: b[0][1])
+        body = [p.bounding_box() for p in cell.polygons if (p.layer, p.datatype) == (28, 0)][0]
+        x = (low[0][0] + low[1][0]) / 2
+        return dict(cell=cell, left=body[0][0], right=body[1][0], top=high[1][1],
+                    bottom=[(x, low[0][1])], gate=(x, high[0][1]), foot=0.9, strip=WIRE)
+
+    strips = []
+    for b in metal:
+        if not strips or abs(b[0][0] - strips[-1][0][0]) > 1e-3:
+            strips.append(b)
+    activ = max((p.bounding_box() for p in cell.polygons if (p.layer, p.datatype) == ACTIV),
+                key=lambda b: (b[1][0] - b[0][0]) * (b[1][1] - b[0][1]))
+    gates = sorted({(round(b[0][0], 3), round(b[1][0], 3)) for b in
+                    (p.bounding_box() for p in cell.polygons if (p.layer, p.datatype) == GATPOLY)})
+    top = activ[1][1]
+    centre = (gates[0][0] + gates[-1][1]) / 2
+
+    # gate strap and contact above the channel
+    x0, x1 = min(gates[0][0], centre - 0.15), max(gates[-1][1], centre + 0.15)
+    box(cell, GATPOLY, x0, top + 0.1, x1, top + 0.55)
+    for g0, g1 in gates:
+        box(cell, GATPOLY, g0, top, g1, top + 0.2)
+    box(cell, CONT, centre - 0.08, top + 0.3, centre + 0.08, top + 0.46)
+    box(cell, METAL1, centre - WIRE / 2, top + 0.25, centre + WIRE / 2, top + 0.51)
+    bottom = [((b[0][0] + b[1][0]) / 2, 0.0) for b in strips]
+    return dict(cell=cell, left=activ[0][0], right=activ[1][0], top=top + 0.55,
+                bottom=bottom, gate=(centre, top + 0.25), foot=0.6, strip=0.16)
+
+
+def draw(name):
+    devices = DEVICES[name]
+    top = gdstk.Cell(name)
+    library = gdstk.Library(name)
+    library.add(top)
+    units = {}
+    for device in devices.values():
+        key = unit_of(device)
+        if key not in units:
+            units[key] = read_unit(*key)
+            library.add(units[key]["cell"])
+
+    # terminals of each placed unit: bottom pins carry d/s (or one resistor end), the top pin g
+    placed = []
+    uses = {}
+    for row, (tie, tie_net, text) in enumerate(ROWS[name]):
+        x = 0.0
+        for device_name in text.split():
+            device = devices[device_name]
+            kind, nets = device[0], device[-1].split()
+            unit = units[unit_of(device)]
+            index = uses.get(device_name, 0)
+            uses[device_name] = index + 1
+            if kind == "rppd":
+                chain = [nets[0]] + [f"{device_name}_{k}" for k in range(1, device[3])] + [nets[1]]
+                k = index % device[3]
+                low, high = chain[k], chain[k + 1]
+                if k % 2:
+                    low, high = high, low
+                bottom, gate = [low], high
+            else:
+                bottom = [nets[2] if k % 2 == 0 else nets[0] for k in range(len(unit["bottom"]))]
+                gate = nets[1]
+            x -= unit["left"]
+            placed.append(dict(row=row, x=x, unit=unit, bottom=bottom, gate=gate))
+            x += unit["right"] + UNIT_GAP[kind]
+    for device_name, device in devices.items():
+        wanted = device[3] if device[0] == "rppd" else device[3] // device[4]
+        if not device_name.startswith("DUM") and uses.get(device_name, 0) != wanted:
+            sys.exit(f"{name}: {device_name} is placed {uses.get(device_name, 0)} times, not {wanted}")
+
+    # channels: below each row its d/s tracks, above it its gate tracks and then its tie
+    rows = ROWS[name]
+    below = [[] for _ in rows]
+    above = [[] for _ in rows]
+    for item in placed:
+        for net in item["bottom"]:
+            if net not in below[item["row"]]:
+                below[item["row"]].append(net)
+        if item["gate"] not in above[item["row"]] and item["gate"] != rows[item["row"]][1]:
+            above[item["row"]].append(item["gate"])
+
+    base, tracks, ties = [], {}, []
+    y = 0.0
+    for row, (tie, tie_net, _) in enumerate(rows):
+        for k, net in enumerate(below[row]):
+            tracks.setdefault(net, []).append((row, "below", y + 0.5 + k * TRACK))
+        y += 0.5 + max(len(below[row]) - 1, 0) * TRACK
+        y += max(item["unit"]["foot"] for item in placed if item["row"] == row)
+        if row and rows[row - 1][0] == "ntap" and tie == "ntap":
+            y = max(y, ties[-1][1] + 0.5 + WELL_GAP + 0.31)
+        base.append(y)
+        height = max(item["unit"]["top"] for item in placed if item["row"] == row)
+        y += height + 0.5
+        for k, net in enumerate(above[row]):
+            tracks.setdefault(net, []).append((row, "above", y + k * TRACK))
+        y += len(above[row]) * TRACK + 0.3
+        ties.append((row, y))
+        tracks.setdefault(tie_net, []).append((row, "above", y))
+        y += 0.5
+
+    # units and their pins
+    right = max(item["x"] + item["unit"]["right"] for item in placed)
+    spines = [net for net, where in tracks.items() if len(where) > 1]
+    spine_x = {net: right + 1.5 + k * 0.6 for k, net in enumerate(spines)}
+    span = {}
+    for item in placed:
+        x, y = item["x"], base[item["row"]]
+        top.add(gdstk.Reference(item["unit"]["cell"], (x, y)))
+        pins = [(net, px, py, "below") for net, (px, py) in zip(item["bottom"], item["unit"]["bottom"])]
+        pins.append((item["gate"], *item["unit"]["gate"], "above"))
+        for net, px, py, side in pins:
+            tx, ty = x + px, next(t for r, s, t in tracks[net] if r == item["row"] and s == side)
+            width = item["unit"]["strip"] if side == "below" else WIRE
+            box(top, METAL1, tx - width / 2, min(y + py, ty), tx + width / 2, max(y + py, ty))
+            if (item["row"], ty) not in ties:
+                via1(top, tx, ty)
+            lo, hi = span.get((net, ty), (tx, tx))
+            span[(net, ty)] = (min(lo, tx), max(hi, tx))
+
+    # ties: a contacted strip of Activ on Metal1 and Metal2 above each row
+    for row, ty in ties:
+        tie, tie_net, _ = rows[row]
+        x0 = min(item["x"] + item["unit"]["left"] for item in placed if item["row"] == row) - 0.2
+        x1 = max(item["x"] + item["unit"]["right"] for item in placed if item["row"] == row) + 0.2
+        box(top, ACTIV, x0, ty - 0.2, x1, ty + 0.2)
+        box(top, METAL1, x0, ty - 0.15, x1, ty + 0.15)
+        if tie == "ptap":
+            box(top, PSD, x0 - 0.18, ty - 0.38, x1 + 0.18, ty + 0.38)
+        else:
+            box(top, NWELL, x0 - 0.3, base[row] - 0.31, x1 + 0.3, ty + 0.5)
+        count = int((x1 - x0 - 0.3) / 0.5)
+        for k in range(count + 1):
+            cx = x0 + 0.15 + 0.08 + k * (x1 - x0 - 0.46) / max(count, 1)
+            box(top, CONT, cx - 0.08, ty - 0.08, cx + 0.08, ty + 0.08)
+        for k in range(int(x1 - x0 - 0.5) + 1):
+            box(top, VIA1, x0 + 0.2 + k * 1.0, ty - 0.095, x0 + 0.39 + k * 1.0, ty + 0.095)
+        lo, hi = span.get((tie_net, ty), (x0 + 0.2, x1 - 0.2))
+        span[(tie_net, ty)] = (min(lo, x0 + 0.2), max(hi, x1 - 0.2))
+
+    # tracks on Metal2, run out to the net's spine on Metal3
+    for (net, ty), (lo, hi) in span.items():
+        if net in spine_x:
+            hi = spine_x[net]
+            box(top, VIA2, hi - 0.095, ty - 0.095, hi + 0.095, ty + 0.095)
+        box(top, METAL2, lo - 0.15, ty - WIRE / 2, max(hi + 0.15, lo + 0.45), ty + WIRE / 2)
+    for net, sx in spine_x.items():
+        ys = [t for _, _, t in tracks[net]]
+        box(top, METAL3, sx - WIRE / 2, min(ys) - 0.15, sx + WIRE / 2, max(ys) + 0.15)
+
+    # port labels
+    for net in PORTS[name].split():
+        if net in spine_x:
+            layer, (x, yl) = METAL3, (spine_x[net], tracks[net][0][2])
+        else:
+            layer = METAL2
+            (lo, hi), yl = span[(net, tracks[net][0][2])], tracks[net][0][2]
+            x = lo
+        pin = PIN[layer]
+        box(top, pin, x - 0.1, yl - 0.1, x + 0.1, yl + 0.1)
+        top.add(gdstk.Label(net, (x, yl), layer=pin[0], texttype=pin[1]))
+
+    os.makedirs(GDS_DIR, exist_ok=True)
+    library.write_gds(os.path.join(GDS_DIR, name + ".gds"))
+    width, height = top.bounding_box()[1][0] - top.bounding_box()[0][0], y
+    print(f"{name}: {len(placed)} units, {width:.1f} x {height:.1f} um")
+
+
+if __name__ == "__main__" and "CORE_PCELLS" in os.environ:
+    make_pcells(json.loads(os.environ["CORE_PCELLS"]))
+elif __name__ == "__main__":
+    import gdstk
+
+    # unit PCells from the kit, made one at a time in one KLayout run
+    os.makedirs(PCELL_DIR, exist_ok=True)
+    for stale in os.listdir(PCELL_DIR):
+        os.remove(os.path.join(PCELL_DIR, stale))
+    units = sorted({unit_of(d) for cell in DEVICES.values() for d in cell.values()})
+    klayout = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.tech/klayout")
+    env = dict(os.environ, KLAYOUT_PATH=klayout, CORE_PCELLS=json.dumps(units))
+    subprocess.run(["klayout", "-zz", "-r", os.path.abspath(__file__)], env=env, check=True)
+    missing = [u for u in units if not os.path.exists(os.path.join(PCELL_DIR, unit_name(*u) + ".gds"))]
+    if missing:
+        sys.exit(f"KLayout wrote no PCell for {missing}")
+
+    for cell_name in sys.argv[1:] or DEVICES:
+        draw(cell_name)
