@@ -296,11 +296,9 @@ def draw(name):
         tracks.setdefault(tie_net, []).append((row, "above", y))
         y += 0.5
 
-    # units and their pins
-    right = max(item["x"] + item["unit"]["right"] for item in placed)
-    spines = [net for net, where in tracks.items() if len(where) > 1]
-    spine_x = {net: right + 1.5 + k * 0.6 for k, net in enumerate(spines)}
+    # units and their pins, each a run of Metal1 down or up to its track
     span = {}
+    pin_x = {}
     for item in placed:
         x, y = item["x"], base[item["row"]]
         top.add(gdstk.Reference(item["unit"]["cell"], (x, y)))
@@ -314,6 +312,7 @@ def draw(name):
                 via1(top, tx, ty)
             lo, hi = span.get((net, ty), (tx, tx))
             span[(net, ty)] = (min(lo, tx), max(hi, tx))
+            pin_x.setdefault(net, []).append(tx)
 
     # ties: a contacted strip of Activ on Metal1 and Metal2 above each row
     for row, ty in ties:
@@ -335,11 +334,25 @@ def draw(name):
         lo, hi = span.get((tie_net, ty), (x0 + 0.2, x1 - 0.2))
         span[(tie_net, ty)] = (min(lo, x0 + 0.2), max(hi, x1 - 0.2))
 
-    # tracks on Metal2, run out to the net's spine on Metal3
+    # spines on Metal3 join the tracks of a net, each beside the middle of its pins and
+    # moved sideways in 0.6 um steps off any spine that it would overlap
+    spine_x = {}
+    reach = {net: (min(t for _, _, t in where) - 0.5, max(t for _, _, t in where) + 0.5)
+             for net, where in tracks.items() if len(where) > 1}
+    for net in sorted(reach, key=lambda n: sorted(pin_x[n])[len(pin_x[n]) // 2]):
+        middle = sorted(pin_x[net])[len(pin_x[net]) // 2] + 0.3
+        for step in range(200):
+            sx = middle + (step + 1) // 2 * 0.6 * (1 if step % 2 else -1)
+            if all(abs(sx - ox) >= 0.6 or reach[net][1] < reach[other][0] or reach[other][1] < reach[net][0]
+                   for other, ox in spine_x.items()):
+                spine_x[net] = round(sx / 0.005) * 0.005
+                break
+
+    # tracks on Metal2
     for (net, ty), (lo, hi) in span.items():
         if net in spine_x:
-            hi = spine_x[net]
-            box(top, VIA2, hi - 0.095, ty - 0.095, hi + 0.095, ty + 0.095)
+            lo, hi = min(lo, spine_x[net]), max(hi, spine_x[net])
+            box(top, VIA2, spine_x[net] - 0.095, ty - 0.095, spine_x[net] + 0.095, ty + 0.095)
         box(top, METAL2, lo - 0.15, ty - WIRE / 2, max(hi + 0.15, lo + 0.45), ty + WIRE / 2)
     for net, sx in spine_x.items():
         ys = [t for _, _, t in tracks[net]]
