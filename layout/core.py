@@ -372,8 +372,8 @@ def draw(name):
 
     os.makedirs(GDS_DIR, exist_ok=True)
     library.write_gds(os.path.join(GDS_DIR, name + ".gds"))
-    width, height = top.bounding_box()[1][0] - top.bounding_box()[0][0], y
-    print(f"{name}: {len(placed)} units, {width:.1f} x {height:.1f} um")
+    (x0, y0), (x1, y1) = top.bounding_box()
+    print(f"{name}: {len(placed)} units, {x1 - x0:.2f} x {y1 - y0:.2f} um")
 
 
 if __name__ == "__main__" and "CORE_PCELLS" in os.environ:

@@ -51,5 +51,7 @@ def plot(name, revision):
 if __name__ == "__main__":
     revision = subprocess.run(["git", "log", "-1", "--format=%h", "--", "layout/core.py"], cwd=ROOT,
                               capture_output=True, text=True, check=True).stdout.strip() or "unknown"
+    if subprocess.run(["git", "diff", "--quiet", "HEAD", "--", "layout/core.py"], cwd=ROOT).returncode:
+        revision += " with local changes"
     for cell_name in sys.argv[1:] or ["cmp", "rampctl", "ramp"]:
         plot(cell_name, revision)
