@@ -10,8 +10,8 @@ import sys
 DEVICES = {
     "cmp": {
         "XMT1": ("pmos", 48, 1, 6, 2, "S1 VBP VDD VDD"),
-        "XM1A": ("pmos", 40, 0.13, 4, 2, "O1N XP S1 S1"),
-        "XM1B": ("pmos", 40, 0.13, 4, 2, "O1P XN S1 S1"),
+        "XM1A": ("pmos", 40, 0.13, 8, 2, "O1N XP S1 S1"),
+        "XM1B": ("pmos", 40, 0.13, 8, 2, "O1P XN S1 S1"),
         "XR1A": ("rppd", 0.5, 11.3, 2, "O1P VSS"),
         "XR1B": ("rppd", 0.5, 11.3, 2, "O1N VSS"),
         "XMC1": ("nmos", 1, 0.13, 1, 1, "O1P O1P O1N VSS"),
@@ -19,22 +19,23 @@ DEVICES = {
         "XMSW": ("nmos", 1, 0.13, 1, 1, "O1P E2 NSH VSS"),
         "XMSH": ("nmos", 0.8, 1, 1, 1, "NSH VBN VSS VSS"),
         "XMT2": ("pmos", 24, 1, 4, 2, "S2 VBP VDD VDD"),
-        "XM2A": ("pmos", 6, 0.13, 1, 1, "O2N O1P S2 S2"),
-        "XM2B": ("pmos", 6, 0.13, 1, 1, "O2P O1N S2 S2"),
+        "XM2A": ("pmos", 6, 0.13, 2, 2, "O2N O1P S2 S2"),
+        "XM2B": ("pmos", 6, 0.13, 2, 2, "O2P O1N S2 S2"),
         "XR2A": ("rppd", 0.5, 18.5, 2, "O2P VSS"),
         "XR2B": ("rppd", 0.5, 18.5, 2, "O2N VSS"),
         "XMT3": ("pmos", 24, 1, 4, 2, "S3 VBP VDD VDD"),
-        "XM3A": ("pmos", 4, 0.13, 1, 1, "O3 O2P S3 S3"),
-        "XM3B": ("pmos", 4, 0.13, 1, 1, "D3 O2N S3 S3"),
+        "XM3A": ("pmos", 4, 0.13, 2, 2, "O3 O2P S3 S3"),
+        "XM3B": ("pmos", 4, 0.13, 2, 2, "D3 O2N S3 S3"),
         "XMN3A": ("nmos", 2, 0.5, 1, 1, "O3 D3 VSS VSS"),
         "XMN3B": ("nmos", 2, 0.5, 1, 1, "D3 D3 VSS VSS"),
         "XR3": ("rppd", 0.5, 100, 10, "O3 D3"),
         "XMDP": ("pmos", 0.6, 0.13, 1, 1, "DET O3 VDD VDD"),
         "XMDN": ("nmos", 2, 0.13, 1, 1, "DET O3 VSS VSS"),
         "DUMT": ("pmos", 8, 1, 1, 1, "VDD VDD VDD VDD"),
-        "DUM1": ("pmos", 10, 0.13, 1, 1, "S1 S1 S1 S1"),
-        "DUM2": ("pmos", 6, 0.13, 1, 1, "S2 S2 S2 S2"),
-        "DUM3": ("pmos", 4, 0.13, 1, 1, "S3 S3 S3 S3"),
+        "DUM1": ("pmos", 5, 0.13, 1, 1, "S1 S1 S1 S1"),
+        "DUM2": ("pmos", 3, 0.13, 1, 1, "S2 S2 S2 S2"),
+        "DUM3": ("pmos", 2, 0.13, 1, 1, "S3 S3 S3 S3"),
+        "DUMD": ("pmos", 0.6, 0.13, 1, 1, "VDD VDD VDD VDD"),
         "DUMN": ("nmos", 1, 0.13, 1, 1, "VSS VSS VSS VSS"),
         "DUMS": ("nmos", 0.8, 1, 1, 1, "VSS VSS VSS VSS"),
         "DUMR": ("rppd", 0.5, 5.65, 1, "VSS VSS"),
@@ -98,30 +99,32 @@ DEVICES = {
     },
 }
 
-# Rows from the bottom: kind of tie and its net, then the units from left to right. A device
-# listed n times is drawn as n units; a resistor's units are its series segments.
+# Rows from the bottom. An "up" row has its d/s tracks below and its gate tracks and ties above,
+# a "down" row the reverse. Each segment is a tie kind, its net, and the units from left to
+# right; a device listed n times is drawn as n units, and a resistor's units are its segments.
 ROWS = {
     "cmp": [
-        ("ptap", "VSS", "DUMN XMC1 XMC2 DUMN XMDN XMN3A XMN3B DUMN XMSW XMSH DUMS"),
-        ("ptap", "VSS", "DUMR XR1A XR1B XR1B XR1A DUMR XR2A XR2B XR2B XR2A DUMR "
-                        "XR3 XR3 XR3 XR3 XR3 XR3 XR3 XR3 XR3 XR3 DUMR"),
-        ("ntap", "S1", "DUM1 XM1A XM1B XM1B XM1A DUM1"),
-        ("ntap", "S2", "DUM2 XM2A XM2B DUM2"),
-        ("ntap", "S3", "DUM3 XM3A XM3B DUM3"),
-        ("ntap", "VDD", "DUMT XMT1 XMT1 XMT1 XMT2 XMT2 XMT3 XMT3 DUMT XMDP"),
+        ("down", ("ntap", "VDD", "DUMT XMT1 XMT1 XMT1 XMT2 XMT2 XMT3 XMT3 DUMT")),
+        ("up", ("ntap", "S1", "DUM1 XM1A XM1B XM1B XM1A XM1A XM1B XM1B XM1A DUM1"),
+               ("ntap", "S2", "DUM2 XM2A XM2B DUM2"),
+               ("ntap", "S3", "DUM3 XM3A XM3B DUM3"),
+               ("ntap", "VDD", "XMDP DUMD")),
+        ("down", ("ptap", "VSS", "DUMN XMC1 XMC2 DUMN XMSW XMSH DUMS DUMN XMN3A XMN3B XMDN DUMN")),
+        ("up", ("ptap", "VSS", "DUMR XR1A XR1B XR1B XR1A DUMR XR2A XR2B XR2B XR2A DUMR "
+                               "XR3 XR3 XR3 XR3 XR3 XR3 XR3 XR3 XR3 XR3 DUMR")),
     ],
     "rampctl": [
-        ("ptap", "VSS", "XMSN XMAN1 XMAN2 XMAN3 XMAIN XMBN1 XMBN2 XMBN3 XMBIN "
-                        "XME1N1 XME1N2 XME1N3 XME2N1 XME2N2"),
-        ("ntap", "VDD", "XMSP XMAP1 XMAP2 XMAP3 XMAIP XMBP1 XMBP2 XMBP3 XMBIP "
-                        "XME1P1 XME1P2 XME1P3 XME2P1 XME2P2"),
+        ("up", ("ptap", "VSS", "XMSN XMAN1 XMAN2 XMAN3 XMAIN XMBN1 XMBN2 XMBN3 XMBIN "
+                               "XME1N1 XME1N2 XME1N3 XME2N1 XME2N2")),
+        ("up", ("ntap", "VDD", "XMSP XMAP1 XMAP2 XMAP3 XMAIP XMBP1 XMBP2 XMBP3 XMBIP "
+                               "XME1P1 XME1P2 XME1P3 XME2P1 XME2P2")),
     ],
     "ramp": [
-        ("ptap", "VSS", "DUMN XMN1 XMN1 XMN1 XMBN XMN1 XMN2 XMN1 XMN1 XMN1 DUMN"),
-        ("ptap", "VSS", "DUMW XCN2 XSN1 XDN1 XSN2 XDN2 XI1N XI2N DUMW"),
-        ("ntap", "VDD", "DUMP XMP1 XMP1 XMP1 XMP1 XMBP XMP1 XMP1 XMP1 XMP1 "
-                        "XMP1 XMP1 XMP1 XMP1 XMBP XMP1 XMP1 XMP1 XMP1 DUMP"),
-        ("ntap", "VDD", "DUMF XMP2 DUMF DUMS XSP1 XDP1 XCP2 XSP2 XDP2 XI1P XI2P DUMS"),
+        ("up", ("ptap", "VSS", "DUMN XMN1 XMN1 XMN1 XMBN XMN1 XMN2 XMN1 XMN1 XMN1 DUMN")),
+        ("up", ("ptap", "VSS", "DUMW XCN2 XSN1 XDN1 XSN2 XDN2 XI1N XI2N DUMW")),
+        ("up", ("ntap", "VDD", "DUMP XMP1 XMP1 XMP1 XMP1 XMBP XMP1 XMP1 XMP1 XMP1 "
+                               "XMP1 XMP1 XMP1 XMP1 XMBP XMP1 XMP1 XMP1 XMP1 DUMP")),
+        ("up", ("ntap", "VDD", "DUMF XMP2 DUMF DUMS XSP1 XDP1 XCP2 XSP2 XDP2 XI1P XI2P DUMS")),
     ],
 }
 
@@ -141,6 +144,7 @@ TRACK = 0.5
 WIRE = 0.26
 UNIT_GAP = {"nmos": 0.34, "pmos": 0.34, "rppd": 0.5}
 WELL_GAP = 1.9
+SEGMENT_GAP = 3.0
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 PCELL_DIR = os.path.join(ROOT, "build", "pcells")
@@ -237,116 +241,152 @@ def draw(name):
             units[key] = read_unit(*key)
             library.add(units[key]["cell"])
 
-    # terminals of each placed unit: bottom pins carry d/s (or one resistor end), the top pin g
-    placed = []
-    uses = {}
-    for row, (tie, tie_net, text) in enumerate(ROWS[name]):
+    # units from left to right, segment by segment; "sd" pins carry d/s or one resistor end,
+    # the "gate" pin the gate or the other end
+    rows = ROWS[name]
+    placed, segments, uses = [], [], {}
+    for row, (_, *row_segments) in enumerate(rows):
         x = 0.0
-        for device_name in text.split():
-            device = devices[device_name]
-            kind, nets = device[0], device[-1].split()
-            unit = units[unit_of(device)]
-            index = uses.get(device_name, 0)
-            uses[device_name] = index + 1
-            if kind == "rppd":
-                chain = [nets[0]] + [f"{device_name}_{k}" for k in range(1, device[3])] + [nets[1]]
-                k = index % device[3]
-                low, high = chain[k], chain[k + 1]
-                if k % 2:
-                    low, high = high, low
-                bottom, gate = [low], high
-            else:
-                bottom = [nets[2] if k % 2 == 0 else nets[0] for k in range(len(unit["bottom"]))]
-                gate = nets[1]
-            x -= unit["left"]
-            placed.append(dict(row=row, x=x, unit=unit, bottom=bottom, gate=gate))
-            x += unit["right"] + UNIT_GAP[kind]
+        for tie, tie_net, text in row_segments:
+            first = x
+            for device_name in text.split():
+                device = devices[device_name]
+                kind, nets = device[0], device[-1].split()
+                unit = units[unit_of(device)]
+                index = uses.get(device_name, 0)
+                uses[device_name] = index + 1
+                if kind == "rppd":
+                    chain = [nets[0]] + [f"{device_name}_{k}" for k in range(1, device[3])] + [nets[1]]
+                    k = index % device[3]
+                    sd, gate = [chain[k + k % 2]], chain[k + 1 - k % 2]
+                else:
+                    sd = [nets[2] if k % 2 == 0 else nets[0] for k in range(len(unit["bottom"]))]
+                    gate = nets[1]
+                x -= unit["left"]
+                placed.append(dict(row=row, x=x, unit=unit, sd=sd, gate=gate, tie=tie_net))
+                x += unit["right"] + UNIT_GAP[kind]
+            segments.append(dict(row=row, tie=tie, net=tie_net, x0=first - 0.2,
+                                 x1=x - UNIT_GAP[kind] + 0.2))
+            x += SEGMENT_GAP
     for device_name, device in devices.items():
         wanted = device[3] if device[0] == "rppd" else device[3] // device[4]
         if not device_name.startswith("DUM") and uses.get(device_name, 0) != wanted:
             sys.exit(f"{name}: {device_name} is placed {uses.get(device_name, 0)} times, not {wanted}")
 
-    # channels: below each row its d/s tracks, above it its gate tracks and then its tie
-    rows = ROWS[name]
-    below = [[] for _ in rows]
-    above = [[] for _ in rows]
+    # channel nets of each row: d/s tracks on one side, gate tracks and the ties on the other
+    sides = [{"sd": [], "gate": []} for _ in rows]
     for item in placed:
-        for net in item["bottom"]:
-            if net not in below[item["row"]]:
-                below[item["row"]].append(net)
-        if item["gate"] not in above[item["row"]] and item["gate"] != rows[item["row"]][1]:
-            above[item["row"]].append(item["gate"])
+        for net in item["sd"]:
+            if net not in sides[item["row"]]["sd"]:
+                sides[item["row"]]["sd"].append(net)
+        if item["gate"] not in sides[item["row"]]["gate"] and item["gate"] != item["tie"]:
+            sides[item["row"]]["gate"].append(item["gate"])
 
-    base, tracks, ties = [], {}, []
-    y = 0.0
-    for row, (tie, tie_net, _) in enumerate(rows):
-        for k, net in enumerate(below[row]):
-            tracks.setdefault(net, []).append((row, "below", y + 0.5 + k * TRACK))
-        y += 0.5 + max(len(below[row]) - 1, 0) * TRACK
-        y += max(item["unit"]["foot"] for item in placed if item["row"] == row)
-        if row and rows[row - 1][0] == "ntap" and tie == "ntap":
-            y = max(y, ties[-1][1] + 0.5 + WELL_GAP + 0.31)
-        base.append(y)
-        height = max(item["unit"]["top"] for item in placed if item["row"] == row)
-        y += height + 0.5
-        for k, net in enumerate(above[row]):
-            tracks.setdefault(net, []).append((row, "above", y + k * TRACK))
-        y += len(above[row]) * TRACK + 0.3
-        ties.append((row, y))
-        tracks.setdefault(tie_net, []).append((row, "above", y))
-        y += 0.5
+    # rows stacked from the bottom; an "up" row has its gates above, a "down" row below
+    tracks, origin, tie_y = {}, [], []
+    y, well_top = 0.0, None
+    for row, (orientation, *row_segments) in enumerate(rows):
+        in_row = [item for item in placed if item["row"] == row]
+        height = max(item["unit"]["top"] for item in in_row)
+        foot = max(item["unit"]["foot"] for item in in_row)
+        wells = any(tie == "ntap" for tie, _, _ in row_segments)
+        sd_nets, gate_nets = sides[row]["sd"], sides[row]["gate"]
+        if orientation == "up":
+            sd_first = y + 0.5
+            y = sd_first + max(len(sd_nets) - 1, 0) * TRACK + foot
+            if wells and well_top is not None:
+                y = max(y, well_top + WELL_GAP + 0.31)
+            origin.append(y)
+            gate_first = y + height + 0.5
+            tie_y.append(gate_first + len(gate_nets) * TRACK + 0.3)
+            y = tie_y[-1] + 0.5
+            well_top = y if wells else None
+        else:
+            tie = y + 0.5
+            if wells and well_top is not None:
+                tie = max(tie, well_top + WELL_GAP + 0.5)
+            tie_y.append(tie)
+            gate_first = tie + 0.8
+            origin.append(gate_first + max(len(gate_nets) - 1, 0) * TRACK + 0.5 + height)
+            sd_first = origin[-1] + foot
+            y = sd_first + max(len(sd_nets) - 1, 0) * TRACK
+            well_top = origin[-1] + 0.31 if wells else None
+        for k, net in enumerate(sd_nets):
+            tracks.setdefault(net, []).append((row, "sd", sd_first + k * TRACK))
+        for k, net in enumerate(gate_nets):
+            tracks.setdefault(net, []).append((row, "gate", gate_first + k * TRACK))
+        for tie, tie_net, _ in row_segments:
+            if (row, "gate", tie_y[row]) not in tracks.get(tie_net, []):
+                tracks.setdefault(tie_net, []).append((row, "gate", tie_y[row]))
 
-    # units and their pins, each a run of Metal1 down or up to its track
-    span = {}
-    pin_x = {}
+    # units and their pins, each a run of Metal1 to its track
+    span, pin_x = {}, {}
     for item in placed:
-        x, y = item["x"], base[item["row"]]
-        top.add(gdstk.Reference(item["unit"]["cell"], (x, y)))
-        pins = [(net, px, py, "below") for net, (px, py) in zip(item["bottom"], item["unit"]["bottom"])]
-        pins.append((item["gate"], *item["unit"]["gate"], "above"))
+        row = item["row"]
+        flip = -1 if rows[row][0] == "down" else 1
+        x, y = item["x"], origin[row]
+        top.add(gdstk.Reference(item["unit"]["cell"], (x, y), x_reflection=flip < 0))
+        pins = [(net, px, py, "sd") for net, (px, py) in zip(item["sd"], item["unit"]["bottom"])]
+        pins.append((item["gate"], *item["unit"]["gate"], "gate"))
         for net, px, py, side in pins:
-            tx, ty = x + px, next(t for r, s, t in tracks[net] if r == item["row"] and s == side)
-            width = item["unit"]["strip"] if side == "below" else WIRE
-            box(top, METAL1, tx - width / 2, min(y + py, ty), tx + width / 2, max(y + py, ty))
-            if (item["row"], ty) not in ties:
+            tx, py = x + px, y + flip * py
+            ty = tie_y[row] if side == "gate" and net == item["tie"] else \
+                next(t for r, s, t in tracks[net] if r == row and s == side)
+            width = item["unit"]["strip"] if side == "sd" else WIRE
+            box(top, METAL1, tx - width / 2, min(py, ty), tx + width / 2, max(py, ty))
+            if ty != tie_y[row]:
                 via1(top, tx, ty)
-            lo, hi = span.get((net, ty), (tx, tx))
-            span[(net, ty)] = (min(lo, tx), max(hi, tx))
+                lo, hi = span.get((net, ty), (tx, tx))
+                span[(net, ty)] = (min(lo, tx), max(hi, tx))
             pin_x.setdefault(net, []).append(tx)
 
-    # ties: a contacted strip of Activ on Metal1 and Metal2 above each row
-    for row, ty in ties:
-        tie, tie_net, _ = rows[row]
-        x0 = min(item["x"] + item["unit"]["left"] for item in placed if item["row"] == row) - 0.2
-        x1 = max(item["x"] + item["unit"]["right"] for item in placed if item["row"] == row) + 0.2
+    # ties: a contacted strip of Activ on Metal1 and Metal2 for each segment, in its well
+    for segment in segments:
+        row, x0, x1, ty = segment["row"], segment["x0"], segment["x1"], tie_y[segment["row"]]
         box(top, ACTIV, x0, ty - 0.2, x1, ty + 0.2)
         box(top, METAL1, x0, ty - 0.15, x1, ty + 0.15)
-        if tie == "ptap":
+        if segment["tie"] == "ptap":
             box(top, PSD, x0 - 0.18, ty - 0.38, x1 + 0.18, ty + 0.38)
+        elif rows[row][0] == "up":
+            box(top, NWELL, x0 - 0.3, origin[row] - 0.31, x1 + 0.3, ty + 0.5)
         else:
-            box(top, NWELL, x0 - 0.3, base[row] - 0.31, x1 + 0.3, ty + 0.5)
+            box(top, NWELL, x0 - 0.3, ty - 0.5, x1 + 0.3, origin[row] + 0.31)
         count = int((x1 - x0 - 0.3) / 0.5)
         for k in range(count + 1):
-            cx = x0 + 0.15 + 0.08 + k * (x1 - x0 - 0.46) / max(count, 1)
+            cx = round((x0 + 0.23 + k * (x1 - x0 - 0.46) / max(count, 1)) / 0.005) * 0.005
             box(top, CONT, cx - 0.08, ty - 0.08, cx + 0.08, ty + 0.08)
         for k in range(int(x1 - x0 - 0.5) + 1):
             box(top, VIA1, x0 + 0.2 + k * 1.0, ty - 0.095, x0 + 0.39 + k * 1.0, ty + 0.095)
-        lo, hi = span.get((tie_net, ty), (x0 + 0.2, x1 - 0.2))
-        span[(tie_net, ty)] = (min(lo, x0 + 0.2), max(hi, x1 - 0.2))
 
-    # spines on Metal3 join the tracks of a net, each beside the middle of its pins and
-    # moved sideways in 0.6 um steps off any spine that it would overlap
+    # spines on Metal3 join the tracks of a net, each beside the middle of its pins and moved
+    # sideways in 0.6 um steps off any spine that it would overlap; a tie net's spine lands
+    # on each of its tie strips
     spine_x = {}
     reach = {net: (min(t for _, _, t in where) - 0.5, max(t for _, _, t in where) + 0.5)
              for net, where in tracks.items() if len(where) > 1}
-    for net in sorted(reach, key=lambda n: sorted(pin_x[n])[len(pin_x[n]) // 2]):
-        middle = sorted(pin_x[net])[len(pin_x[net]) // 2] + 0.3
-        for step in range(200):
-            sx = middle + (step + 1) // 2 * 0.6 * (1 if step % 2 else -1)
-            if all(abs(sx - ox) >= 0.6 or reach[net][1] < reach[other][0] or reach[other][1] < reach[net][0]
-                   for other, ox in spine_x.items()):
-                spine_x[net] = round(sx / 0.005) * 0.005
+    for net in sorted(reach, key=lambda n: sorted(pin_x.get(n, [0]))[len(pin_x.get(n, [0])) // 2]):
+        middle = sorted(pin_x.get(net, [0]))[len(pin_x.get(net, [0])) // 2] + 0.3
+        strips = [(s["x0"] + 0.3, s["x1"] - 0.3) for s in segments
+                  if s["net"] == net and len(rows[s["row"]]) > 2]
+        for step in range(400):
+            sx = round((middle + (step + 1) // 2 * 0.6 * (1 if step % 2 else -1)) / 0.005) * 0.005
+            if all(lo <= sx <= hi for lo, hi in strips) and all(
+                    abs(sx - ox) >= 0.6 or reach[net][1] < reach[other][0] or reach[other][1] < reach[net][0]
+                    for other, ox in spine_x.items()):
+                spine_x[net] = sx
                 break
+        else:
+            sys.exit(f"{name}: no place for the spine of {net}")
+        for row, _, ty in tracks[net]:
+            if ty == tie_y[row]:
+                box(top, VIA2, sx - 0.095, ty - 0.095, sx + 0.095, ty + 0.095)
+
+    # tie strips on Metal2; one alone in its row runs out to its spine
+    for segment in segments:
+        x0, x1, ty = segment["x0"] + 0.05, segment["x1"] - 0.05, tie_y[segment["row"]]
+        if segment["net"] in spine_x and len(rows[segment["row"]]) == 2:
+            x0, x1 = min(x0, spine_x[segment["net"]] - 0.15), max(x1, spine_x[segment["net"]] + 0.15)
+        box(top, METAL2, x0, ty - 0.15, x1, ty + 0.15)
 
     # tracks on Metal2
     for (net, ty), (lo, hi) in span.items():
@@ -361,11 +401,11 @@ def draw(name):
     # port labels
     for net in PORTS[name].split():
         if net in spine_x:
-            layer, (x, yl) = METAL3, (spine_x[net], tracks[net][0][2])
+            layer, x, yl = METAL3, spine_x[net], tracks[net][0][2]
         else:
-            layer = METAL2
-            (lo, hi), yl = span[(net, tracks[net][0][2])], tracks[net][0][2]
-            x = lo
+            layer, yl = METAL2, tracks[net][0][2]
+            x = span[(net, yl)][0] if (net, yl) in span else next(
+                s["x0"] + 0.3 for s in segments if s["net"] == net)
         pin = PIN[layer]
         box(top, pin, x - 0.1, yl - 0.1, x + 0.1, yl + 0.1)
         top.add(gdstk.Label(net, (x, yl), layer=pin[0], texttype=pin[1]))
