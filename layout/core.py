@@ -101,7 +101,8 @@ DEVICES = {
 
 # Rows from the bottom. An "up" row has its d/s tracks below and its gate tracks and ties above,
 # a "down" row the reverse. Each segment is a tie kind, its net, and the units from left to
-# right; a device listed n times is drawn as n units, and a resistor's units are its segments.
+# right; a device listed n times is drawn as n units, a resistor's units are its segments, and
+# "+n" leaves n um free.
 ROWS = {
     "cmp": [
         ("down", ("ntap", "VDD", "DUMT XMT1 XMT1 XMT1 XMT2 XMT2 XMT3 XMT3 DUMT")),
@@ -109,7 +110,7 @@ ROWS = {
                ("ntap", "S2", "DUM2 XM2A XM2B DUM2"),
                ("ntap", "S3", "DUM3 XM3A XM3B DUM3"),
                ("ntap", "VDD", "XMDP DUMD")),
-        ("down", ("ptap", "VSS", "DUMN XMC1 XMC2 DUMN XMSW XMSH DUMS DUMN XMN3A XMN3B XMDN DUMN")),
+        ("down", ("ptap", "VSS", "DUMN XMC1 XMC2 DUMN XMSW XMSH DUMS +14 DUMN XMN3A XMN3B XMDN DUMN")),
         ("up", ("ptap", "VSS", "DUMR XR1A XR1B XR1B XR1A DUMR XR2A XR2B XR2B XR2A DUMR "
                                "XR3 XR3 XR3 XR3 XR3 XR3 XR3 XR3 XR3 XR3 DUMR")),
     ],
@@ -141,6 +142,7 @@ PIN = {METAL2: (10, 2), METAL3: (30, 2)}
 
 # pitches and clearances (um)
 TRACK = 0.5
+SPINE = 0.6
 WIRE = 0.26
 UNIT_GAP = {"nmos": 0.34, "pmos": 0.34, "rppd": 0.5}
 WELL_GAP = 1.9
@@ -250,6 +252,9 @@ def draw(name):
         for tie, tie_net, text in row_segments:
             first = x
             for device_name in text.split():
+                if device_name.startswith("+"):
+                    x += float(device_name)
+                    continue
                 device = devices[device_name]
                 kind, nets = device[0], device[-1].split()
                 unit = units[unit_of(device)]
@@ -273,32 +278,84 @@ def draw(name):
         if not device_name.startswith("DUM") and uses.get(device_name, 0) != wanted:
             sys.exit(f"{name}: {device_name} is placed {uses.get(device_name, 0)} times, not {wanted}")
 
-    # channel nets of each row: d/s tracks on one side, gate tracks and the ties on the other
-    sides = [{"sd": [], "gate": []} for _ in rows]
+    # pins: d/s pins face one channel of their row, the gate pin the other, where a gate on
+    # the tie net goes straight to the tie strip
+    pins = []
     for item in placed:
-        for net in item["sd"]:
-            if net not in sides[item["row"]]["sd"]:
-                sides[item["row"]]["sd"].append(net)
-        if item["gate"] not in sides[item["row"]]["gate"] and item["gate"] != item["tie"]:
-            sides[item["row"]]["gate"].append(item["gate"])
+        for net, (px, py) in zip(item["sd"], item["unit"]["bottom"]):
+            pins.append(dict(item=item, net=net, x=item["x"] + px, py=py, side="sd"))
+        px, py = item["unit"]["gate"]
+        side = "tie" if item["gate"] == item["tie"] else "gate"
+        pins.append(dict(item=item, net=item["gate"], x=item["x"] + px, py=py, side=side))
 
-    # rows stacked from the bottom; an "up" row has its gates above, a "down" row below
-    tracks, origin, tie_y = {}, [], []
+    # channels in order of height: an "up" row has d/s below and gates and ties above
+    def channel(row, side):
+        return 2 * row + ((side == "sd") == (rows[row][0] == "down"))
+
+    where = {}
+    for pin in pins:
+        if pin["side"] != "tie":
+            where.setdefault(pin["net"], set()).add(channel(pin["item"]["row"], pin["side"]))
+    for segment in segments:
+        where.setdefault(segment["net"], set()).add(channel(segment["row"], "gate"))
+
+    # spines on Metal3 join the channels of a net, each beside the middle of its pins and moved
+    # sideways in SPINE steps off any spine whose channels it shares; a tie net's spine lands
+    # on its tie strips where a row holds several
+    spine_x = {}
+    middle = {net: sorted(p["x"] for p in pins if p["net"] == net) for net in where}
+    middle = {net: xs[len(xs) // 2] + 0.3 if xs else 0.0 for net, xs in middle.items()}
+    for net in sorted((n for n in where if len(where[n]) > 1), key=lambda n: middle[n]):
+        low, high = min(where[net]), max(where[net])
+        strips = [(s["x0"] + 0.3, s["x1"] - 0.3) for s in segments
+                  if s["net"] == net and len(rows[s["row"]]) > 2]
+        for step in range(400):
+            sx = round((middle[net] + (step + 1) // 2 * SPINE * (1 if step % 2 else -1)) / 0.005) * 0.005
+            if all(lo <= sx <= hi for lo, hi in strips) and all(
+                    abs(sx - ox) >= SPINE - 1e-6 or high < min(where[other]) or max(where[other]) < low
+                    for other, ox in spine_x.items()):
+                spine_x[net] = sx
+                break
+        else:
+            sys.exit(f"{name}: no place for the spine of {net}")
+
+    # tracks on Metal2: nets whose runs do not overlap share a level of their channel
+    runs = {}
+    for pin in pins:
+        if pin["side"] != "tie":
+            key = (channel(pin["item"]["row"], pin["side"]), pin["net"])
+            lo, hi = runs.get(key, (pin["x"], pin["x"]))
+            runs[key] = (min(lo, pin["x"]), max(hi, pin["x"]))
+    for (index, net), (lo, hi) in runs.items():
+        if net in spine_x:
+            runs[(index, net)] = (min(lo, spine_x[net]), max(hi, spine_x[net]))
+    level, levels = {}, [0] * (2 * len(rows))
+    ends = {}
+    for (index, net), (lo, hi) in sorted(runs.items(), key=lambda r: (r[0][0], r[1][0])):
+        lane = 0
+        while ends.get((index, lane), -1e9) + 0.75 > lo:
+            lane += 1
+        ends[(index, lane)] = max(hi, lo + 0.3)
+        level[(index, net)] = lane
+        levels[index] = max(levels[index], lane + 1)
+
+    # rows stacked from the bottom
+    origin, tie_y, track_y = [], [], {}
     y, well_top = 0.0, None
     for row, (orientation, *row_segments) in enumerate(rows):
         in_row = [item for item in placed if item["row"] == row]
         height = max(item["unit"]["top"] for item in in_row)
         foot = max(item["unit"]["foot"] for item in in_row)
         wells = any(tie == "ntap" for tie, _, _ in row_segments)
-        sd_nets, gate_nets = sides[row]["sd"], sides[row]["gate"]
+        sd, gate = levels[channel(row, "sd")], levels[channel(row, "gate")]
         if orientation == "up":
             sd_first = y + 0.5
-            y = sd_first + max(len(sd_nets) - 1, 0) * TRACK + foot
+            y = sd_first + max(sd - 1, 0) * TRACK + foot
             if wells and well_top is not None:
                 y = max(y, well_top + WELL_GAP + 0.31)
             origin.append(y)
             gate_first = y + height + 0.5
-            tie_y.append(gate_first + len(gate_nets) * TRACK + 0.3)
+            tie_y.append(gate_first + gate * TRACK + 0.3)
             y = tie_y[-1] + 0.5
             well_top = y if wells else None
         else:
@@ -307,40 +364,39 @@ def draw(name):
                 tie = max(tie, well_top + WELL_GAP + 0.5)
             tie_y.append(tie)
             gate_first = tie + 0.8
-            origin.append(gate_first + max(len(gate_nets) - 1, 0) * TRACK + 0.5 + height)
+            origin.append(gate_first + max(gate - 1, 0) * TRACK + 0.5 + height)
             sd_first = origin[-1] + foot
-            y = sd_first + max(len(sd_nets) - 1, 0) * TRACK
+            y = sd_first + max(sd - 1, 0) * TRACK
             well_top = origin[-1] + 0.31 if wells else None
-        for k, net in enumerate(sd_nets):
-            tracks.setdefault(net, []).append((row, "sd", sd_first + k * TRACK))
-        for k, net in enumerate(gate_nets):
-            tracks.setdefault(net, []).append((row, "gate", gate_first + k * TRACK))
-        for tie, tie_net, _ in row_segments:
-            if (row, "gate", tie_y[row]) not in tracks.get(tie_net, []):
-                tracks.setdefault(tie_net, []).append((row, "gate", tie_y[row]))
+        for (index, net), lane in level.items():
+            if index == channel(row, "sd"):
+                track_y[(index, net)] = sd_first + lane * TRACK
+            elif index == channel(row, "gate"):
+                track_y[(index, net)] = gate_first + lane * TRACK
 
-    # units and their pins, each a run of Metal1 to its track
-    span, pin_x = {}, {}
+    # units, and a run of Metal1 from each pin to its track or tie
     for item in placed:
-        row = item["row"]
-        flip = -1 if rows[row][0] == "down" else 1
-        x, y = item["x"], origin[row]
-        top.add(gdstk.Reference(item["unit"]["cell"], (x, y), x_reflection=flip < 0))
-        pins = [(net, px, py, "sd") for net, (px, py) in zip(item["sd"], item["unit"]["bottom"])]
-        pins.append((item["gate"], *item["unit"]["gate"], "gate"))
-        for net, px, py, side in pins:
-            tx, py = x + px, y + flip * py
-            ty = tie_y[row] if side == "gate" and net == item["tie"] else \
-                next(t for r, s, t in tracks[net] if r == row and s == side)
-            width = item["unit"]["strip"] if side == "sd" else WIRE
-            box(top, METAL1, tx - width / 2, min(py, ty), tx + width / 2, max(py, ty))
-            if ty != tie_y[row]:
-                via1(top, tx, ty)
-                lo, hi = span.get((net, ty), (tx, tx))
-                span[(net, ty)] = (min(lo, tx), max(hi, tx))
-            pin_x.setdefault(net, []).append(tx)
+        flip = rows[item["row"]][0] == "down"
+        top.add(gdstk.Reference(item["unit"]["cell"], (item["x"], origin[item["row"]]), x_reflection=flip))
+    for pin in pins:
+        row = pin["item"]["row"]
+        py = origin[row] + (-1 if rows[row][0] == "down" else 1) * pin["py"]
+        if pin["side"] == "tie":
+            ty = tie_y[row]
+        else:
+            ty = track_y[(channel(row, pin["side"]), pin["net"])]
+        width = pin["item"]["unit"]["strip"] if pin["side"] == "sd" else WIRE
+        box(top, METAL1, pin["x"] - width / 2, min(py, ty), pin["x"] + width / 2, max(py, ty))
+        if pin["side"] != "tie":
+            via1(top, pin["x"], ty)
+    for (index, net), (lo, hi) in runs.items():
+        ty = track_y[(index, net)]
+        box(top, METAL2, lo - 0.15, ty - WIRE / 2, max(hi + 0.15, lo + 0.45), ty + WIRE / 2)
+        if net in spine_x:
+            box(top, VIA2, spine_x[net] - 0.095, ty - 0.095, spine_x[net] + 0.095, ty + 0.095)
 
-    # ties: a contacted strip of Activ on Metal1 and Metal2 for each segment, in its well
+    # ties: a contacted strip of Activ on Metal1 and Metal2 for each segment, in its well; one
+    # alone in its row runs out to its spine on Metal2
     for segment in segments:
         row, x0, x1, ty = segment["row"], segment["x0"], segment["x1"], tie_y[segment["row"]]
         box(top, ACTIV, x0, ty - 0.2, x1, ty + 0.2)
@@ -357,55 +413,27 @@ def draw(name):
             box(top, CONT, cx - 0.08, ty - 0.08, cx + 0.08, ty + 0.08)
         for k in range(int(x1 - x0 - 0.5) + 1):
             box(top, VIA1, x0 + 0.2 + k * 1.0, ty - 0.095, x0 + 0.39 + k * 1.0, ty + 0.095)
-
-    # spines on Metal3 join the tracks of a net, each beside the middle of its pins and moved
-    # sideways in 0.6 um steps off any spine that it would overlap; a tie net's spine lands
-    # on each of its tie strips
-    spine_x = {}
-    reach = {net: (min(t for _, _, t in where) - 0.5, max(t for _, _, t in where) + 0.5)
-             for net, where in tracks.items() if len(where) > 1}
-    for net in sorted(reach, key=lambda n: sorted(pin_x.get(n, [0]))[len(pin_x.get(n, [0])) // 2]):
-        middle = sorted(pin_x.get(net, [0]))[len(pin_x.get(net, [0])) // 2] + 0.3
-        strips = [(s["x0"] + 0.3, s["x1"] - 0.3) for s in segments
-                  if s["net"] == net and len(rows[s["row"]]) > 2]
-        for step in range(400):
-            sx = round((middle + (step + 1) // 2 * 0.6 * (1 if step % 2 else -1)) / 0.005) * 0.005
-            if all(lo <= sx <= hi for lo, hi in strips) and all(
-                    abs(sx - ox) >= 0.6 or reach[net][1] < reach[other][0] or reach[other][1] < reach[net][0]
-                    for other, ox in spine_x.items()):
-                spine_x[net] = sx
-                break
-        else:
-            sys.exit(f"{name}: no place for the spine of {net}")
-        for row, _, ty in tracks[net]:
-            if ty == tie_y[row]:
-                box(top, VIA2, sx - 0.095, ty - 0.095, sx + 0.095, ty + 0.095)
-
-    # tie strips on Metal2; one alone in its row runs out to its spine
-    for segment in segments:
-        x0, x1, ty = segment["x0"] + 0.05, segment["x1"] - 0.05, tie_y[segment["row"]]
-        if segment["net"] in spine_x and len(rows[segment["row"]]) == 2:
-            x0, x1 = min(x0, spine_x[segment["net"]] - 0.15), max(x1, spine_x[segment["net"]] + 0.15)
+        x0, x1 = x0 + 0.05, x1 - 0.05
+        if segment["net"] in spine_x:
+            sx = spine_x[segment["net"]]
+            box(top, VIA2, sx - 0.095, ty - 0.095, sx + 0.095, ty + 0.095)
+            if len(rows[row]) == 2:
+                x0, x1 = min(x0, sx - 0.15), max(x1, sx + 0.15)
         box(top, METAL2, x0, ty - 0.15, x1, ty + 0.15)
 
-    # tracks on Metal2
-    for (net, ty), (lo, hi) in span.items():
-        if net in spine_x:
-            lo, hi = min(lo, spine_x[net]), max(hi, spine_x[net])
-            box(top, VIA2, spine_x[net] - 0.095, ty - 0.095, spine_x[net] + 0.095, ty + 0.095)
-        box(top, METAL2, lo - 0.15, ty - WIRE / 2, max(hi + 0.15, lo + 0.45), ty + WIRE / 2)
+    # spines from the lowest to the highest track or tie of their net
     for net, sx in spine_x.items():
-        ys = [t for _, _, t in tracks[net]]
+        ys = [ty for (index, other), ty in track_y.items() if other == net]
+        ys += [tie_y[s["row"]] for s in segments if s["net"] == net]
         box(top, METAL3, sx - WIRE / 2, min(ys) - 0.15, sx + WIRE / 2, max(ys) + 0.15)
 
     # port labels
     for net in PORTS[name].split():
+        key = next(k for k in sorted(track_y) if k[1] == net)
         if net in spine_x:
-            layer, x, yl = METAL3, spine_x[net], tracks[net][0][2]
+            layer, x, yl = METAL3, spine_x[net], track_y[key]
         else:
-            layer, yl = METAL2, tracks[net][0][2]
-            x = span[(net, yl)][0] if (net, yl) in span else next(
-                s["x0"] + 0.3 for s in segments if s["net"] == net)
+            layer, x, yl = METAL2, runs[key][0], track_y[key]
         pin = PIN[layer]
         box(top, pin, x - 0.1, yl - 0.1, x + 0.1, yl + 0.1)
         top.add(gdstk.Label(net, (x, yl), layer=pin[0], texttype=pin[1]))
