@@ -15,14 +15,16 @@ build/signoff/core/netlists/:
 | schematic cmp, extracted rampctl | 0.825 ns | 57.6 mV | 6.90 ns | -4.3 mV |
 | extracted cmp and rampctl | 0.998 ns | 69.7 mV | 8.41 ns | -5.7 mV |
 
-Runs with the schematic plus added node capacitance put the cost at about 4 ps per fF on O1P and
+Runs with the schematic plus added node capacitance (20 fF on O1P and O1N, 12 fF on O2P and O2N,
+20 and 10 fF on O3 and D3) put the cost at about 4 ps per fF on O1P and
 O1N, 7 ps per fF on O2P and O2N, and 5 ps per fF on O3 with D3. The end of E2 moves 2.2 mV lower,
 which the E2 threshold shift (XMSH) was trimmed to cancel on the schematic.
 
 ## Fix
 
 The layout was changed to cut the wire load (layout-spine-coupling.md), which brought the
-extracted coarse delay from 1.112 ns with the first wiring to 0.998 ns. What remains is for the
+extracted coarse delay from 2.78 ns with the first wiring and 1.123 ns with the spines beside their
+pins to 0.998 ns. What remains is for the
 circuit: the transfer spare and the trim of XMSH must be taken from the extracted core, which
 every row does once the cells are listed with their layout, and the wire-load estimates in the
 schematics are too low for the first stage (about 20 fF drawn).
