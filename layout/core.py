@@ -154,8 +154,7 @@ GDS_DIR = os.path.join(ROOT, "build", "gds")
 
 
 def unit_name(kind, w, l, ng):
-    text = f"{kind}_w{w:g}_l{l:g}_ng{ng}".replace(".", "p")
-    return text
+    return f"{kind}_w{w:g}_l{l:g}_ng{ng}".replace(".", "p")
 
 
 def unit_of(device):
@@ -196,7 +195,7 @@ def via1(cell, x, y):
 
 
 def read_unit(kind, w, l, ng):
-    """Loads a unit PCell and finds its terminals: bottom pins (x, y, index) and one top pin."""
+    """Loads a unit PCell, adds a gate contact to a MOS, and finds its d/s pins and gate pin."""
     name = unit_name(kind, w, l, ng)
     cell = gdstk.read_gds(os.path.join(PCELL_DIR, name + ".gds")).top_level()[0]
     metal = sorted((p.bounding_box() for p in cell.polygons

@@ -14,5 +14,6 @@ A drawn block loses its estimated wire loads, because the extracted netlist carr
 wiring: the XCW lines go from cells/cmp.spice and cells/rampctl.spice. With copies of the two
 schematics without those lines (build/diag/, not committed), signoff's LVS matches the drawn cells
 (cmp 22 devices and 8 ports, rampctl 28 devices and 6 ports). The extracted wiring that replaces
-them is larger than the estimate of 1 to 2 fF a node, for example 21 to 23 fF on O1P and O1N and
-12 to 15 fF on O2P and O2N (Magic's extraction in `signoff run signoff/core.toml --only pex`).
+them is larger than the estimate of 1 to 2 fF a node, for example 19.6 and 21.2 fF on O1P and O1N
+and 11.1 and 9.4 fF on O2P and O2N (Magic's extraction in `signoff run signoff/core.toml --only
+pex`), so the estimates say little about the drawn cells (layout-loop-delay.md).
