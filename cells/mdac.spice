@@ -6,8 +6,8 @@ XCP TOPP BOTP cap_cmim w=18.26u l=18.26u
 XCN TOPN BOTN cap_cmim w=18.26u l=18.26u
 
 * top plates to X while transferring
-XTXP TOPP TX XP VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 400 ohm with X near 0.35 V
-XTXN TOPN TX XN VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XTXP TOPP TX XP VSS sg13_lv_nmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u $ 330 ohm at slow with X near 0.35 V, 0.17 ns with C, so X follows the plate within the fine phase
+XTXN TOPN TX XN VSS sg13_lv_nmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u
 
 * top plates to VREFN while sampling
 XTRP TOPP TR VREFN VSS sg13_lv_nmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u $ 170 ohm, settles within the preset; opens first, sets the sampling instant
