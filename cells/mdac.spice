@@ -6,7 +6,7 @@ XCP TOPP BOTP cap_cmim w=18.26u l=18.26u
 XCN TOPN BOTN cap_cmim w=18.26u l=18.26u
 
 * top plates to X while transferring
-XTXP TOPP TX XP VSS sg13_lv_nmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u $ 330 ohm at slow with X near 0.35 V, 0.17 ns with C, so X follows the plate within the fine phase
+XTXP TOPP TX XP VSS sg13_lv_nmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u $ 330 to 580 ohm at slow over X of 0.30 to 0.39 V, so the plate follows X within the fine phase
 XTXN TOPN TX XN VSS sg13_lv_nmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u
 
 * top plates to VREFN while sampling
