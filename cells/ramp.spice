@@ -7,15 +7,14 @@ XI1N E1N E1 VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.
 XI2P E2N E2 VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XI2N E2N E2 VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
-* low-overdrive gate for the coarse PMOS source, so it keeps 80 uA with its drain at 0.9 V
-XMBN VBPL VBN VSS VSS sg13_lv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ one unit, 10 uA
-XMBP VBPL VBPL VDD VDD sg13_lv_pmos w=16u l=0.5u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u $ gm/ID about 17, Vdsat 0.1 V
-
-* coarse: I1 into OUTP, I1 out of OUTN
-XMP1 P1D VBPL VDD VDD sg13_lv_pmos w=128u l=0.5u ng=32 as=25.52p ad=24.32p ps=148.8u pd=140.2u $ 8 units of the diode, 80 uA
+* coarse: I1 into OUTP, I1 out of OUTN, eight fine units each, cascoded like the fine pair so that
+* source and sink match, stay flat over the output range and keep the drain swing off VBP and VBN
+XMP1 P1S VBP VDD VDD sg13_lv_pmos w=32u l=1u ng=8 as=7.28p ad=6.08p ps=43.64u pd=35.04u $ 8 units in 4 um fingers, 80 uA
+XCP1 P1D VBPC P1S VDD sg13_lv_pmos w=64u l=0.5u ng=8 as=14.56p ad=12.16p ps=83.64u pd=67.04u $ cascode, 8 units
 XSP1 P1D E1N OUTP VDD sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 40 mV drop at 80 uA
 XDP1 P1D E1 VSS VDD sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ dump
-XMN1 N1D VBN VSS VSS sg13_lv_nmos w=7u l=1u as=2.38p ad=2.38p ps=14.68u pd=14.68u $ 7 units, matches the PMOS source within 10%
+XMN1 N1S VBN VSS VSS sg13_lv_nmos w=8u l=1u ng=8 as=1.82p ad=1.52p ps=13.64u pd=11.04u $ 8 units in 1 um fingers, 80 uA
+XCN1 N1D VBNC N1S VSS sg13_lv_nmos w=32u l=0.5u ng=8 as=7.28p ad=6.08p ps=43.64u pd=35.04u $ cascode, 8 units in 4 um fingers
 XSN1 OUTN E1 N1D VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XDN1 VDD E1N N1D VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ dump
 
