@@ -170,8 +170,8 @@ let digits[2] = d3
 let digits[3] = d4
 let digits[4] = d5
 let digits[5] = d6
-let emax = -1
-let emin = 1
+let emax = -1e9
+let emin = 1e9
 let failed = 0
 
 * per slot: OUT and X as sampled just before the X reset opens, OUT where it stopped

@@ -224,6 +224,13 @@ def main():
         for fp, fn, to in cases:
             t = recovery(c, 0, fp, fn, to)
             print(f"recovery {c} from {fp}/{fn} to {to * 1e3:+.0f} mV: {t * 1e9:.3f} ns", flush=True)
+    if "wrongway" in a.what:
+        # DAC step first: X sits 0.18 V the wrong way until the preset pulls it back below the
+        # threshold; the time to a valid DET bounds how soon after that the ramp may start
+        for over in (0.02, 0.18, 0.30):
+            for back in (-0.01, -0.05):
+                t = recovery(c, 0, 0.35 + over / 2, 0.35 - over / 2, back, hold=3e-9)
+                print(f"wrongway {c} held {over * 1e3:+.0f} mV, back to {back * 1e3:+.0f} mV: DET valid {t * 1e9:.3f} ns", flush=True)
     if "noise" in a.what:
         for e2 in (0, 1):
             vt = trip(c, 0.35, e2)
