@@ -187,14 +187,18 @@ while k < 6
   let vo = 1e3
   let xo = 1e3
   let vr = 1e3
-  let tfine = -1
+  let e1on = -1e3
+  let e2on = -1e3
+  let e2stop = -1e3
   meas tran vs find outd at=$&tsample
   meas tran xs find xd at=$&tsample
   meas tran vo find outd at=$&tstop_k
   meas tran xo find xd at=$&tstop_k
   meas tran vr find vrd at=$&tstop_k
-  meas tran tfine when v(e2)=vhalf fall=1 from=$&tfrom to=$&tstop_k
-  if vs > 10 | xs > 10 | vo > 10 | xo > 10 | vr > 10 | tfine < 0
+  meas tran e1on integ v(e1) from=$&tfrom to=$&tstop_k
+  meas tran e2on integ v(e2) from=$&tfrom to=$&tstop_k
+  meas tran e2stop find v(e2) at=$&tstop_k
+  if vs > 10 | xs > 10 | vo > 10 | xo > 10 | vr > 10 | e1on < -100 | e2on < -100 | e2stop < -100
     echo "core: a measure failed in slot $&k"
     let failed = 1
   else
@@ -202,8 +206,13 @@ while k < 6
     let ideal = 2 * vs - digit * vr
     let err = 1000 * (vo - ideal)
     let xerr = 1000 * (xo - xs)
-    let fine_end = 1e9 * (tfine - te)
-    echo "slot $&k digit $&digit ideal $&ideal V error $&err mV, X off by $&xerr mV, fine phase ends $&fine_end ns after the edge"
+    let coarse_ns = 1e9 * e1on / (2 * vhalf)
+    let fine_ns = 1e9 * e2on / (2 * vhalf)
+    echo "slot $&k digit $&digit ideal $&ideal V error $&err mV, X off by $&xerr mV, E1 $&coarse_ns ns, E2 $&fine_ns ns"
+    * a fine phase still on here has missed its crossing, and its error counts as it stands
+    if e2stop > vhalf
+      echo "slot $&k: the fine phase was still on when OUT was read"
+    end
     if err > emax
       let emax = err
     end
