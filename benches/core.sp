@@ -158,7 +158,7 @@ RIN sinn inn 50
 set num_threads=1
 option method=gear reltol=1e-4 rshunt=1e10
 save outp outn xp xn vrefp vrefn e1 e2 det start
-tran 50p $&tstop
+tran 20p $&tstop
 
 let outd = v(outp) - v(outn)
 let xd = v(xp) - v(xn)

@@ -26,3 +26,7 @@ The ramp start (T7) must therefore follow the moment X is back below its thresho
 at one comparator delay after the boost (1.4 ns at slow) keeps that margin. In a whole conversion
 at slow (design run of `benches/adc_tb.sp`, -0.13 V, three phases) T7 followed the boost by
 1.84 to 2.1 ns.
+
+Wider clamps do not help. With XMC1 and XMC2 at 4 um the same runs at slow give 0.94 ns for the
+small step and 1.26 ns for the +180 mV step, both slower than with the 1 um clamps, because the
+clamps load the first stage. The comparator is left as it was.

@@ -10,6 +10,6 @@ on at the operating point, where the bootstrap capacitor's charge is undefined, 
 follow the input at all.
 
 The bench now starts with every switch open, so the bootstrap capacitors charge first, and samples
-for 12 ns per slot. X is then within 0.01 mV of VREFN at the sampling instant at every corner, and
-OUT and X are read 0.2 ns after the edge, just before the X reset opens. A run costs about 33 s of
-CPU at each corner (schematic, `design/core_run.py` on a shared machine).
+for 12 ns per slot. XP and XN then agree within 0.01 mV at the sampling instant at every corner, and
+OUT and X are read 0.2 ns after the edge, just before the X reset opens. The longer slots
+cost about 10 % more CPU (core-time-step.md has the run time).
