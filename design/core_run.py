@@ -7,7 +7,6 @@ import re
 import shutil
 import subprocess
 import sys
-import time
 
 HERE = os.path.dirname(os.path.abspath(__file__))
 sys.path.insert(0, HERE)
@@ -44,12 +43,12 @@ def main():
     if arguments.waves is not None:
         extra = " ".join(arguments.waves)
         nodes = "outp outn xp xn e1 e2 det start " + extra
-        text = text.replace("tran 50p", f"save {extra}\ntran 50p") if extra else text
+        if extra:
+            text = re.sub(r"^tran ", f"save {extra}\ntran ", text, count=1, flags=re.M)
         text = text.replace("\n.endc", f"\nwrdata waves.txt {nodes}\n.endc")
     open(os.path.join(folder, "core.sp"), "w").write(text)
 
     env = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=PDK_ROOT)
-    start = time.process_time()
     before = os.times()
     done = subprocess.run(["ngspice", "-b", "core.sp"], cwd=folder, env=env, capture_output=True, text=True)
     after = os.times()

@@ -6,8 +6,7 @@
 VDD vdd 0 {vdd}
 XBIAS vbp vbn vbpc vbnc vdd 0 bias
 
-* both phases enabled, so each output carries the coarse and the fine current together;
-* the fine current alone is taken from a second copy with E1 off
+* one copy in E1 for the coarse current, one in E2 for the fine current
 VOP outp 0 0.6
 VON outn 0 0.6
 VE1 e1 0 {vdd}

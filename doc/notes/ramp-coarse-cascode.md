@@ -20,7 +20,8 @@ unit is a narrow device. With eight 1 um fingers the ratio is 7.99 at every corn
 | slow | 58.0 uA | 56.8 uA | 7.99 | 57.1 uA | 55.5 uA (-4.3 %) | 51.9 uA |
 | fast | 113.7 uA | 108.4 uA | 7.98 | 110.4 uA | 107.4 uA (-5.6 %) | 102.4 uA |
 
-The table is from `design/ramp_headroom.sp` (schematic, bias cell included). At the slow corner
-with OUTP at 0.9 V, which is +VREF plus the overshoot and some margin, the source still delivers
-96 % of its mid-level current. The sink keeps 99 % down to OUTN = 0.3 V at slow and 89 % at fast.
-During E2, VBN now moves by about 1 mV instead of 7 mV.
+The table is from `design/ramp_headroom.sp` (schematic, bias cell included), run beside a
+corner.inc written by `design/kit.py` for each corner. At the slow corner with OUTP at 0.9 V,
+which is +VREF plus the overshoot and some margin, the source still delivers 96 % of its mid-level
+current. The sink keeps 99 % down to OUTN = 0.3 V at slow and 89 % at fast. During E2, VBN now
+moves by about 1 mV instead of 7 mV.
