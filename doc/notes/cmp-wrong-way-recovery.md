@@ -22,10 +22,10 @@ case) X peaks at +154 mV (tt) and +117 mV (slow) and falls back below zero as th
 0.6 ns before the boost.
 
 The ramp start (T7) must therefore follow the moment X is back below its threshold by at least
-1.2 ns at slow (1.1 ns at tt, 0.9 ns at fast). The preset brings X back before the boost, so T7
-at one comparator delay after the boost (1.4 ns at slow) keeps that margin. In a whole conversion
-at slow (design run of `benches/adc_tb.sp`, -0.13 V, three phases) T7 followed the boost by
-1.84 to 2.1 ns.
+1.2 ns at slow (1.1 ns at tt, 0.9 ns at fast). The preset brings X back before the boost, so the
+comparator sets no limit after the boost. The boost itself does: T7 must follow it by 2 ns at
+slow (core-ramp-start.md). In a whole conversion at slow (design run of `benches/adc_tb.sp`,
+-0.13 V, three phases) T7 followed the boost by 1.84 to 2.1 ns.
 
 Wider clamps do not help. With XMC1 and XMC2 at 4 um the same runs at slow give 0.94 ns for the
 small step and 1.26 ns for the +180 mV step, both slower than with the 1 um clamps, because the

@@ -2,28 +2,29 @@
 
 `benches/core.sp` holds the comparator, ramp control and ramp sources inside the MDAC's devices
 and runs six sample-and-transfer slots, whose ideal stop levels span -0.48 to +0.48 V. Its
-figures on the schematic, from `design/core_run.py` at a 20 ps step (the same deck under
-`signoff sim` with a configuration of kind analog in build/ printed the same figures at 50 ps),
-were:
+figures on the schematic, from `design/core_run.py` (20 ps step, ramp start 2 ns after the boost;
+the same deck under `signoff sim` with a configuration of kind analog in build/ printed the same
+figure at tt), were:
 
 | corner | max_deviation_mv | offset_mv | CPU of one run |
 |---|---|---|---|
-| tt | 0.152 | 0.391 | 49 s |
-| slow | 2.090 | -0.614 | 55 s |
-| fast | 0.317 | 2.038 | 53 s |
+| tt | 0.152 | 0.380 | 58 s |
+| slow | 1.538 | -0.157 | 50 s |
+| fast | 0.317 | 2.023 | 50 s |
 
-At the slow corner the errors of the six slots run from -2.7 to +1.5 mV. The comparator trips in
-E2 at an X level that rises with the length of the fine phase (in the 50 ps run, +2.97 mV after
-1.9 ns, +4.38 mV after 6.9 ns), and X then moves by another 1.3 to 2.1 mV after E2 has ended. Both
-come from the 2 um X link of the transferring capacitor (core-slow-later-transfers.md): at slow
-its time constant with 0.5 pF is about 0.9 ns, so in a fine phase of about 2 ns the lag built up
-in E1 has not unwound when the comparator trips.
+At the slow corner the errors of the six slots run from -1.7 to +1.4 mV. In an earlier run of the
+same bench (50 ps step, start 1.5 ns after the boost) the comparator tripped in E2 at an X level
+that rose with the length of the fine phase, +2.97 mV after 1.9 ns and +4.38 mV after 6.9 ns, and X
+then moved by another 1.3 to 2.1 mV after E2 had ended. Both come from the 2 um X link of the
+transferring capacitor (core-slow-later-transfers.md): at slow its time constant with 0.5 pF is
+about 0.9 ns, so in a fine phase of about 2 ns the lag built up in E1 has not unwound when the
+comparator trips. The same link lets X drift after the preset (core-ramp-start.md).
 
 With XTXP and XTXN in cells/mdac.spice at 6 um (a copy of the cell in the run folder, not
-committed) the same bench gives 0.134 mV at tt, 0.225 mV at slow and 0.326 mV at fast. That change
-lies outside the drawn core and is not part of this step. Changing the comparator so that its
-E2 shift is steered to O1N outside E2, rather than switched on at each E2 edge, was tried and
-made the slow figure worse (5.1 mV), so the comparator keeps its shift.
+committed) the same bench gives 0.136 mV at tt, 0.224 mV at slow and 0.320 mV at fast. That
+change lies outside the drawn core and is not part of this step. Changing the comparator so that
+its E2 shift is steered to O1N outside E2, rather than switched on at each E2 edge, was tried and
+made the slow figure worse (5.1 mV at a 50 ps step), so the comparator keeps its shift.
 
 The same link explains why the first transfer just above +VREF/4 stood out at slow. Whole-converter
 design runs of the first transfer at slow (`benches/adc_tb.sp`, cascoded coarse pair, schematic)
@@ -31,4 +32,3 @@ put it 1.8 mV above 2v - D VREF at 0.127 V and at 0.123 V (both decided +1), aga
 0.4 V and -0.27 mV at -0.25 V. Its residue starts 0.1 V above the preset, so E1 lasts 0.9 ns and
 E2 6 ns instead of about 2.5 ns, and X ended 0.7 mV higher than in the other runs. With 6 um X
 links the first transfer at 0.127 V and at 0.4 V differ by 0.38 mV instead of 1.46 mV.
-
