@@ -4,8 +4,9 @@
 * X is reset, then the capacitor's bottom plate steps to the digit's DAC level, OUT is preset and
 * boosted, and the coarse and fine ramps run until X is back at its sampled level.
 .param tslot=44n tsmp=12n
-* The ramp starts 2 ns after the boost, as the switch driver starts it at the slow corner. The boost
-* switches settle OUT within that time at slow, and an earlier start moved the -1 residue there.
+* The ramp starts 2 ns after the boost, as the switch driver starts it at the slow corner. X and OUT
+* are still settling from the preset and the boost before that, and an earlier start moved the -1
+* residue there.
 .param tdac=2.5n tpre=3.0n tbst=4.3n tstart=6.3n tend={tslot - tsmp - 0.4n}
 
 * inputs and digits: the wrong-way DAC step (+VREF/4 + 2 mV, +1), the longest coarse ramp
