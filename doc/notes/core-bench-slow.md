@@ -2,9 +2,9 @@
 
 `benches/core.sp` holds the comparator, ramp control and ramp sources inside the MDAC's devices
 and runs six sample-and-transfer slots, whose ideal stop levels span -0.48 to +0.48 V. Its
-figures on the schematic, from `design/core_run.py` (20 ps step, ramp start 2 ns after the boost;
-the same deck under `signoff sim` with a configuration of kind analog in build/ printed the same
-figure at tt), were:
+figures on the schematic (20 ps step, ramp start 2 ns after the boost), from `signoff sim` with a
+configuration of kind analog in build/ and, for the CPU time, from `design/core_run.py`, which
+printed the same figures, were:
 
 | corner | max_deviation_mv | offset_mv | CPU of one run |
 |---|---|---|---|
