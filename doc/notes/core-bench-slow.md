@@ -21,8 +21,9 @@ about 0.9 ns, so in a fine phase of about 2 ns the lag built up in E1 has not un
 comparator trips. The same link lets X drift after the preset (core-ramp-start.md).
 
 With XTXP and XTXN in cells/mdac.spice at 6 um (a copy of the cell in the run folder, not
-committed) the same bench gives 0.136 mV at tt, 0.224 mV at slow and 0.320 mV at fast. That
-change lies outside the drawn core and is not part of this step. Changing the comparator so that
+committed) the same bench gives 0.136 mV at tt, 0.224 mV at slow and 0.320 mV at fast, and at
+4 um (w=4u, as=ad=1.36p, ps=pd=8.68u) 0.121, 0.223 and 0.315 mV with smaller constant offsets.
+That change lies outside the drawn core and is not part of this step. Changing the comparator so that
 its E2 shift is steered to O1N outside E2, rather than switched on at each E2 edge, was tried and
 made the slow figure worse (5.1 mV at a 50 ps step), so the comparator keeps its shift.
 

@@ -37,4 +37,6 @@ from -9.9 to +2.7 mV. The rest sits in cells/mdac.spice, which this change does 
 XTXP and XTXN at 6 um (w=6u, as=ad=2.04p, ps=pd=12.68u) the slope ratio is 0.43 in every phase
 and X ends within 0.25 mV of the same level each time. The errors that remain differ between the
 first transfer, MDAC B and MDAC A, which are the three constants that the residue bench removes.
+In the core bench 4 um links already do as well as 6 um (core-bench-slow.md), with smaller
+offsets; the whole conversion was run with 6 um only.
 The core bench shows the same link at work inside a single transfer (core-bench-slow.md).
