@@ -19,7 +19,8 @@
 .param vin6=-0.123 d6=0
 
 .param s1=0 s2={tslot} s3={2*tslot} s4={3*tslot} s5={4*tslot} s6={5*tslot} tstop={6*tslot}
-.param e1={s1 + tsmp} e2={s2 + tsmp} e3={s3 + tsmp} e4={s4 + tsmp} e5={s5 + tsmp} e6={s6 + tsmp}
+.param edge1={s1 + tsmp} edge2={s2 + tsmp} edge3={s3 + tsmp}
+.param edge4={s4 + tsmp} edge5={s5 + tsmp} edge6={s6 + tsmp}
 
 * control levels of each slot's digit: DAC to VREFP (lp), VREFN (lm), VCOM (lz); boost up (lb)
 .param lp1={vdd*max(d1, 0)} lm1={vdd*max(-d1, 0)} lz1={vdd*(1 - abs(d1))} lb1={vdd*min(d1 + 1, 1)}
@@ -70,8 +71,8 @@ CLA loa 0 10f
 CHB hib 0 10f
 CLB lob 0 10f
 
-* switch controls with 100 ps edges through 200 ohm; each slot samples from s + 0.3 ns until its edge
-* at e = s + tsmp, and every switch starts open so the bootstrap capacitors charge
+* switch controls with 100 ps edges through 200 ohm; each slot samples from its start s + 0.3 ns
+* until its edge at s + tsmp, and every switch starts open so the bootstrap capacitors charge
 VTX txs 0 {vdd}
 RTX txs txa 200
 VXR xrsts 0 pulse(0 {vdd} 0.3n 100p 100p {tsmp - 0.2n} {tslot})
@@ -94,67 +95,72 @@ VST starts 0 pulse(0 {vdd} {tsmp + tstart} 100p 100p {tend - tstart - 100p} {tsl
 RST starts start 200
 
 * DAC of the transferring capacitor, the digit's switch in each window
-
-VDP dps 0 pwl(0 0 {e1+tdac} 0 {e1+tdac+100p} {lp1} {e1+tend} {lp1} {e1+tend+100p} 0 {e2+tdac} 0
-+ {e2+tdac+100p} {lp2} {e2+tend} {lp2} {e2+tend+100p} 0 {e3+tdac} 0 {e3+tdac+100p} {lp3} {e3+tend}
-+ {lp3} {e3+tend+100p} 0 {e4+tdac} 0 {e4+tdac+100p} {lp4} {e4+tend} {lp4} {e4+tend+100p} 0 {e5+tdac} 0
-+ {e5+tdac+100p} {lp5} {e5+tend} {lp5} {e5+tend+100p} 0 {e6+tdac} 0 {e6+tdac+100p} {lp6} {e6+tend}
-+ {lp6} {e6+tend+100p} 0)
+VDP dps 0 pwl(0 0 {edge1+tdac} 0 {edge1+tdac+100p} {lp1} {edge1+tend} {lp1} {edge1+tend+100p} 0
++ {edge2+tdac} 0 {edge2+tdac+100p} {lp2} {edge2+tend} {lp2} {edge2+tend+100p} 0 {edge3+tdac} 0
++ {edge3+tdac+100p} {lp3} {edge3+tend} {lp3} {edge3+tend+100p} 0 {edge4+tdac} 0 {edge4+tdac+100p}
++ {lp4} {edge4+tend} {lp4} {edge4+tend+100p} 0 {edge5+tdac} 0 {edge5+tdac+100p} {lp5} {edge5+tend}
++ {lp5} {edge5+tend+100p} 0 {edge6+tdac} 0 {edge6+tdac+100p} {lp6} {edge6+tend} {lp6}
++ {edge6+tend+100p} 0)
 RDP dps dp 200
 
-VDPN dpns 0 pwl(0 {vdd} {e1+tdac} {vdd} {e1+tdac+100p} {vdd-lp1} {e1+tend} {vdd-lp1} {e1+tend+100p}
-+ {vdd} {e2+tdac} {vdd} {e2+tdac+100p} {vdd-lp2} {e2+tend} {vdd-lp2} {e2+tend+100p} {vdd} {e3+tdac}
-+ {vdd} {e3+tdac+100p} {vdd-lp3} {e3+tend} {vdd-lp3} {e3+tend+100p} {vdd} {e4+tdac} {vdd}
-+ {e4+tdac+100p} {vdd-lp4} {e4+tend} {vdd-lp4} {e4+tend+100p} {vdd} {e5+tdac} {vdd} {e5+tdac+100p}
-+ {vdd-lp5} {e5+tend} {vdd-lp5} {e5+tend+100p} {vdd} {e6+tdac} {vdd} {e6+tdac+100p} {vdd-lp6} {e6+tend}
-+ {vdd-lp6} {e6+tend+100p} {vdd})
+VDPN dpns 0 pwl(0 {vdd} {edge1+tdac} {vdd} {edge1+tdac+100p} {vdd-lp1} {edge1+tend} {vdd-lp1}
++ {edge1+tend+100p} {vdd} {edge2+tdac} {vdd} {edge2+tdac+100p} {vdd-lp2} {edge2+tend} {vdd-lp2}
++ {edge2+tend+100p} {vdd} {edge3+tdac} {vdd} {edge3+tdac+100p} {vdd-lp3} {edge3+tend} {vdd-lp3}
++ {edge3+tend+100p} {vdd} {edge4+tdac} {vdd} {edge4+tdac+100p} {vdd-lp4} {edge4+tend} {vdd-lp4}
++ {edge4+tend+100p} {vdd} {edge5+tdac} {vdd} {edge5+tdac+100p} {vdd-lp5} {edge5+tend} {vdd-lp5}
++ {edge5+tend+100p} {vdd} {edge6+tdac} {vdd} {edge6+tdac+100p} {vdd-lp6} {edge6+tend} {vdd-lp6}
++ {edge6+tend+100p} {vdd})
 RDPN dpns dpn 200
 
-VDM dms 0 pwl(0 0 {e1+tdac} 0 {e1+tdac+100p} {lm1} {e1+tend} {lm1} {e1+tend+100p} 0 {e2+tdac} 0
-+ {e2+tdac+100p} {lm2} {e2+tend} {lm2} {e2+tend+100p} 0 {e3+tdac} 0 {e3+tdac+100p} {lm3} {e3+tend}
-+ {lm3} {e3+tend+100p} 0 {e4+tdac} 0 {e4+tdac+100p} {lm4} {e4+tend} {lm4} {e4+tend+100p} 0 {e5+tdac} 0
-+ {e5+tdac+100p} {lm5} {e5+tend} {lm5} {e5+tend+100p} 0 {e6+tdac} 0 {e6+tdac+100p} {lm6} {e6+tend}
-+ {lm6} {e6+tend+100p} 0)
+VDM dms 0 pwl(0 0 {edge1+tdac} 0 {edge1+tdac+100p} {lm1} {edge1+tend} {lm1} {edge1+tend+100p} 0
++ {edge2+tdac} 0 {edge2+tdac+100p} {lm2} {edge2+tend} {lm2} {edge2+tend+100p} 0 {edge3+tdac} 0
++ {edge3+tdac+100p} {lm3} {edge3+tend} {lm3} {edge3+tend+100p} 0 {edge4+tdac} 0 {edge4+tdac+100p}
++ {lm4} {edge4+tend} {lm4} {edge4+tend+100p} 0 {edge5+tdac} 0 {edge5+tdac+100p} {lm5} {edge5+tend}
++ {lm5} {edge5+tend+100p} 0 {edge6+tdac} 0 {edge6+tdac+100p} {lm6} {edge6+tend} {lm6}
++ {edge6+tend+100p} 0)
 RDM dms dm 200
 
-VDMN dmns 0 pwl(0 {vdd} {e1+tdac} {vdd} {e1+tdac+100p} {vdd-lm1} {e1+tend} {vdd-lm1} {e1+tend+100p}
-+ {vdd} {e2+tdac} {vdd} {e2+tdac+100p} {vdd-lm2} {e2+tend} {vdd-lm2} {e2+tend+100p} {vdd} {e3+tdac}
-+ {vdd} {e3+tdac+100p} {vdd-lm3} {e3+tend} {vdd-lm3} {e3+tend+100p} {vdd} {e4+tdac} {vdd}
-+ {e4+tdac+100p} {vdd-lm4} {e4+tend} {vdd-lm4} {e4+tend+100p} {vdd} {e5+tdac} {vdd} {e5+tdac+100p}
-+ {vdd-lm5} {e5+tend} {vdd-lm5} {e5+tend+100p} {vdd} {e6+tdac} {vdd} {e6+tdac+100p} {vdd-lm6} {e6+tend}
-+ {vdd-lm6} {e6+tend+100p} {vdd})
+VDMN dmns 0 pwl(0 {vdd} {edge1+tdac} {vdd} {edge1+tdac+100p} {vdd-lm1} {edge1+tend} {vdd-lm1}
++ {edge1+tend+100p} {vdd} {edge2+tdac} {vdd} {edge2+tdac+100p} {vdd-lm2} {edge2+tend} {vdd-lm2}
++ {edge2+tend+100p} {vdd} {edge3+tdac} {vdd} {edge3+tdac+100p} {vdd-lm3} {edge3+tend} {vdd-lm3}
++ {edge3+tend+100p} {vdd} {edge4+tdac} {vdd} {edge4+tdac+100p} {vdd-lm4} {edge4+tend} {vdd-lm4}
++ {edge4+tend+100p} {vdd} {edge5+tdac} {vdd} {edge5+tdac+100p} {vdd-lm5} {edge5+tend} {vdd-lm5}
++ {edge5+tend+100p} {vdd} {edge6+tdac} {vdd} {edge6+tdac+100p} {vdd-lm6} {edge6+tend} {vdd-lm6}
++ {edge6+tend+100p} {vdd})
 RDMN dmns dmn 200
 
-VDZN dzns 0 pwl(0 {vdd} {e1+tdac} {vdd} {e1+tdac+100p} {vdd-lz1} {e1+tend} {vdd-lz1} {e1+tend+100p}
-+ {vdd} {e2+tdac} {vdd} {e2+tdac+100p} {vdd-lz2} {e2+tend} {vdd-lz2} {e2+tend+100p} {vdd} {e3+tdac}
-+ {vdd} {e3+tdac+100p} {vdd-lz3} {e3+tend} {vdd-lz3} {e3+tend+100p} {vdd} {e4+tdac} {vdd}
-+ {e4+tdac+100p} {vdd-lz4} {e4+tend} {vdd-lz4} {e4+tend+100p} {vdd} {e5+tdac} {vdd} {e5+tdac+100p}
-+ {vdd-lz5} {e5+tend} {vdd-lz5} {e5+tend+100p} {vdd} {e6+tdac} {vdd} {e6+tdac+100p} {vdd-lz6} {e6+tend}
-+ {vdd-lz6} {e6+tend+100p} {vdd})
+VDZN dzns 0 pwl(0 {vdd} {edge1+tdac} {vdd} {edge1+tdac+100p} {vdd-lz1} {edge1+tend} {vdd-lz1}
++ {edge1+tend+100p} {vdd} {edge2+tdac} {vdd} {edge2+tdac+100p} {vdd-lz2} {edge2+tend} {vdd-lz2}
++ {edge2+tend+100p} {vdd} {edge3+tdac} {vdd} {edge3+tdac+100p} {vdd-lz3} {edge3+tend} {vdd-lz3}
++ {edge3+tend+100p} {vdd} {edge4+tdac} {vdd} {edge4+tdac+100p} {vdd-lz4} {edge4+tend} {vdd-lz4}
++ {edge4+tend+100p} {vdd} {edge5+tdac} {vdd} {edge5+tdac+100p} {vdd-lz5} {edge5+tend} {vdd-lz5}
++ {edge5+tend+100p} {vdd} {edge6+tdac} {vdd} {edge6+tdac+100p} {vdd-lz6} {edge6+tend} {vdd-lz6}
++ {edge6+tend+100p} {vdd})
 RDZN dzns dzn 200
 
-VBSTN bstns 0 pwl(0 {lb1} {e1+tbst} {lb1} {e1+tbst+100p} {vdd-lb1} {s2} {vdd-lb1} {s2+100p} {lb2}
-+ {e2+tbst} {lb2} {e2+tbst+100p} {vdd-lb2} {s3} {vdd-lb2} {s3+100p} {lb3} {e3+tbst} {lb3}
-+ {e3+tbst+100p} {vdd-lb3} {s4} {vdd-lb3} {s4+100p} {lb4} {e4+tbst} {lb4} {e4+tbst+100p} {vdd-lb4} {s5}
-+ {vdd-lb4} {s5+100p} {lb5} {e5+tbst} {lb5} {e5+tbst+100p} {vdd-lb5} {s6} {vdd-lb5} {s6+100p} {lb6}
-+ {e6+tbst} {lb6} {e6+tbst+100p} {vdd-lb6})
+VBSTN bstns 0 pwl(0 {lb1} {edge1+tbst} {lb1} {edge1+tbst+100p} {vdd-lb1} {s2} {vdd-lb1} {s2+100p}
++ {lb2} {edge2+tbst} {lb2} {edge2+tbst+100p} {vdd-lb2} {s3} {vdd-lb2} {s3+100p} {lb3} {edge3+tbst}
++ {lb3} {edge3+tbst+100p} {vdd-lb3} {s4} {vdd-lb3} {s4+100p} {lb4} {edge4+tbst} {lb4}
++ {edge4+tbst+100p} {vdd-lb4} {s5} {vdd-lb4} {s5+100p} {lb5} {edge5+tbst} {lb5} {edge5+tbst+100p}
++ {vdd-lb5} {s6} {vdd-lb5} {s6+100p} {lb6} {edge6+tbst} {lb6} {edge6+tbst+100p} {vdd-lb6})
 RBSTN bstns bstn 200
 
-VBST bsts 0 pwl(0 {vdd-lb1} {e1+tbst} {vdd-lb1} {e1+tbst+100p} {lb1} {s2} {lb1} {s2+100p} {vdd-lb2}
-+ {e2+tbst} {vdd-lb2} {e2+tbst+100p} {lb2} {s3} {lb2} {s3+100p} {vdd-lb3} {e3+tbst} {vdd-lb3}
-+ {e3+tbst+100p} {lb3} {s4} {lb3} {s4+100p} {vdd-lb4} {e4+tbst} {vdd-lb4} {e4+tbst+100p} {lb4} {s5}
-+ {lb4} {s5+100p} {vdd-lb5} {e5+tbst} {vdd-lb5} {e5+tbst+100p} {lb5} {s6} {lb5} {s6+100p} {vdd-lb6}
-+ {e6+tbst} {vdd-lb6} {e6+tbst+100p} {lb6})
+VBST bsts 0 pwl(0 {vdd-lb1} {edge1+tbst} {vdd-lb1} {edge1+tbst+100p} {lb1} {s2} {lb1} {s2+100p}
++ {vdd-lb2} {edge2+tbst} {vdd-lb2} {edge2+tbst+100p} {lb2} {s3} {lb2} {s3+100p} {vdd-lb3}
++ {edge3+tbst} {vdd-lb3} {edge3+tbst+100p} {lb3} {s4} {lb3} {s4+100p} {vdd-lb4} {edge4+tbst}
++ {vdd-lb4} {edge4+tbst+100p} {lb4} {s5} {lb4} {s5+100p} {vdd-lb5} {edge5+tbst} {vdd-lb5}
++ {edge5+tbst+100p} {lb5} {s6} {lb5} {s6+100p} {vdd-lb6} {edge6+tbst} {vdd-lb6} {edge6+tbst+100p}
++ {lb6})
 RBST bsts bst 200
 
-VIP sinp 0 pwl(0 {vcom+vin1/2} {s2} {vcom+vin1/2} {s2+100p} {vcom+vin2/2} {s3} {vcom+vin2/2} {s3+100p}
-+ {vcom+vin3/2} {s4} {vcom+vin3/2} {s4+100p} {vcom+vin4/2} {s5} {vcom+vin4/2} {s5+100p} {vcom+vin5/2}
-+ {s6} {vcom+vin5/2} {s6+100p} {vcom+vin6/2})
+VIP sinp 0 pwl(0 {vcom+vin1/2} {s2} {vcom+vin1/2} {s2+100p} {vcom+vin2/2} {s3} {vcom+vin2/2}
++ {s3+100p} {vcom+vin3/2} {s4} {vcom+vin3/2} {s4+100p} {vcom+vin4/2} {s5} {vcom+vin4/2} {s5+100p}
++ {vcom+vin5/2} {s6} {vcom+vin5/2} {s6+100p} {vcom+vin6/2})
 RIP sinp inp 50
 
-VIN sinn 0 pwl(0 {vcom-vin1/2} {s2} {vcom-vin1/2} {s2+100p} {vcom-vin2/2} {s3} {vcom-vin2/2} {s3+100p}
-+ {vcom-vin3/2} {s4} {vcom-vin3/2} {s4+100p} {vcom-vin4/2} {s5} {vcom-vin4/2} {s5+100p} {vcom-vin5/2}
-+ {s6} {vcom-vin5/2} {s6+100p} {vcom-vin6/2})
+VIN sinn 0 pwl(0 {vcom-vin1/2} {s2} {vcom-vin1/2} {s2+100p} {vcom-vin2/2} {s3} {vcom-vin2/2}
++ {s3+100p} {vcom-vin3/2} {s4} {vcom-vin3/2} {s4+100p} {vcom-vin4/2} {s5} {vcom-vin4/2} {s5+100p}
++ {vcom-vin5/2} {s6} {vcom-vin5/2} {s6+100p} {vcom-vin6/2})
 RIN sinn inn 50
 
 .control
