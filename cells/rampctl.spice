@@ -41,10 +41,5 @@ XME2P2 E2 B E2M VDD sg13_lv_pmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68
 XME2N1 E2 AN VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XME2N2 E2 B VSS VSS sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u  $ ends E2, timed
 
-* estimated wire loads
-XCW1 AN VSS cparasitic c=1f
-XCW2 B VSS cparasitic c=1f
-XCW3 E1 VSS cparasitic c=1f
-XCW4 E2 VSS cparasitic c=1f
 
 .ends rampctl
