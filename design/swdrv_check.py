@@ -35,15 +35,15 @@ FIRST = 20.0
 PHASES = [("T8", "even", +1), ("T9", "odd", +1), ("S", "s", -1), ("T1", "odd", -1), ("T2", "even", +1),
           ("T3", "odd", 0)]
 
-# ratioed latches of cells/swdrv.spice: true node, complement node, what writes them
+# ratioed latches of cells/swdrv.spice: true node, complement node, the windows that write them
 LATCHES = {
-    "odd": ("xdrv.oddq", "xdrv.oddqn"),
-    "even": ("xdrv.evenq", "xdrv.evenqn"),
-    "fh": ("xdrv.fhq", "xdrv.fhqn"),
-    "minus": ("xdrv.m", "fl"),
-    "boost": ("xdrv.bq", "xdrv.bqn"),
+    "odd": ("xdrv.oddq", "xdrv.oddqn", ["w23"]),
+    "even": ("xdrv.evenq", "xdrv.evenqn", ["w23"]),
+    "fh": ("fh", "xdrv.fhn", ["w23", "w34"]),
+    "minus": ("xdrv.m", "fl", ["w23", "w34"]),
+    "boost": ("bst", "bstn", ["pre", "capture"]),
 }
-CHAIN = ["xdrv.t1n", "xdrv.t2", "xdrv.t3n", "xdrv.t4", "xdrv.t5n", "xdrv.t6", "xdrv.t7n"]
+CHAIN = ["xdrv.t1n", "xdrv.t2", "xdrv.t3n", "xdrv.t4", "xdrv.t5n", "xdrv.t6", "xdrv.t7n", "xdrv.w23", "xdrv.w34"]
 
 
 def corner_header(name):
@@ -103,6 +103,23 @@ def crossings(t, v, level):
     idx = np.nonzero(above[1:] != above[:-1])[0]
     times = t[idx] + (level - v[idx]) * (t[idx + 1] - t[idx]) / (v[idx + 1] - v[idx])
     return times, np.where(above[idx + 1], 1, -1)
+
+
+def intervals(w, wave, vdd):
+    """(start, end) in ns of every stretch where a signal is above vdd/2."""
+    v = w[wave] if isinstance(wave, str) else wave
+    times, dirs = crossings(w["time"], v, vdd / 2)
+    spans = []
+    start = w["time"][0] if v[0] > vdd / 2 else None
+    for t, d in zip(times, dirs):
+        if d > 0:
+            start = t
+        elif start is not None:
+            spans.append((start, t))
+            start = None
+    if start is not None:
+        spans.append((start, w["time"][-1]))
+    return spans
 
 
 def level_at(w, name, time):
@@ -239,7 +256,21 @@ def check(corner, folder, cpu, latch_check):
     # ratioed latches: both nodes at the rails after each write
     margins = {}
     if latch_check:
-        for name, (q, qn) in LATCHES.items():
+        windows = {"w23": intervals(w, "xdrv.w23", vdd), "w34": intervals(w, "xdrv.w34", vdd),
+                   "pre": intervals(w, "pre", vdd),
+                   "capture": intervals(w, np.minimum(w["pren"], w["xdrv.t6"]), vdd)}
+        for name, (q, qn, writers) in LATCHES.items():
+            # each flip must land early in the window that makes it: the share of the window left
+            flips, _ = crossings(w["time"], w[q] - w[qn], 0.0)
+            left = 1.0
+            for flip in flips[flips > FIRST + TCLK - 1]:
+                spans = [(a, b) for key in writers for a, b in windows[key] if a - 0.05 <= flip <= b]
+                if not spans:
+                    problems.append(f"latch {name} flips at {flip:.2f} ns outside its windows")
+                    continue
+                a, b = spans[0]
+                left = min(left, (b - flip) / (b - a))
+            margins[name + "_left"] = left
             worst = vdd
             for k in range(len(PHASES)):
                 for offset in (16.0, 35.0):
@@ -264,7 +295,8 @@ def main():
     arguments = parser.parse_args()
 
     corners = arguments.corners.split(",")
-    probes = [] if arguments.ports_only else CHAIN + [n for pair in LATCHES.values() for n in pair if n.startswith("xdrv.")]
+    probes = [] if arguments.ports_only else CHAIN + [n for q, qn, _ in LATCHES.values() for n in (q, qn)
+                                                      if n.startswith("xdrv.")]
     failed = False
     with concurrent.futures.ThreadPoolExecutor(max_workers=arguments.jobs) as pool:
         futures = {c: pool.submit(run, c, arguments.cell, arguments.runs, probes) for c in corners}
