@@ -6,24 +6,58 @@ turned on about 0.2 ns after the preset switch (one more gate, and a 24 um
 PMOS gate to charge). For that moment C1's bottom plate floated and X took
 the whole preset step through CF.
 
-The preset now waits for a DAC window to be open (the preset latch's set
-stack includes TRB or WB), so the bottom plate is driven before OUT moves.
+The next version made the preset wait for a DAC window to be open (the
+preset latch's set stack included TRB or WB), so that the bottom plate was
+driven before OUT moved.
 That made the preset start about 0.8 ns after T4, and with the old T5 end it
 no longer settled: OUT stopped about 90 mV short of -VREF/2 - 100 mV, residues
 just above VREF/4 then began above their preset, and the E2-from-above path
-gave a 6 mV error on one point of the residue bench. The preset now ends at
-T6, which is about 0.8 ns after T5, and the boost follows it through the
-latch's slower set path. The ramp start, T7, sits about 2 ns after T6.
+gave a 6 mV error on one point of the residue bench. The preset was then
+made to end at T6, about 0.8 ns after T5, with the boost following it
+through the latch's slower set path and the ramp start, T7, about 2 ns
+after T6.
 
 At the slow corner the first full sign-off run showed no preset at all: the
 four-device set stack, opened only from the DAC window's rise to T5, was too
 weak against the latch keeper at -40 C and let go before the latch flipped.
-The stack is now 2 um wide and open until T6 (swdrv design run at slow: the
-preset lasts 1.35 ns and ends before the boost).
+The stack was widened to 2 um and left open until T6 (swdrv design run at
+slow: the preset lasted 1.35 ns and ended before the boost).
 
-Still open: with the wider, faster stack the preset now follows the DAC window
-latch within about 0.3 ns, ahead of the DAC switches themselves (a NAND3 with
-a 1 um stack drives the 24 um PMOS), and X dips again during the preset. The
-full sign-off run of this state gives x_min_v of 0.044 V at tt, 0.031 V at
-slow and -0.049 V at fast, under the 0.05 V goal. The next step is to start the
-preset window at T5, about 1.3 ns after the DAC step, and lengthen T5 to T6.
+With the wider, faster stack the preset then followed the DAC window
+latch within about 0.3 ns, ahead of the DAC switches themselves (a NAND3
+with a 1 um stack drives the 24 um PMOS), and X dipped again during the
+preset. The full sign-off run of that state gave x_min_v of 0.044 V at tt,
+0.031 V at slow and -0.049 V at fast, under the 0.05 V goal. The driver-alone
+bench (design/swdrv_check.py with that driver and --ports-only, schematic,
+tt) showed the cause: when PRE rose, the transferring capacitor's bottom plate was still
+up to 90 mV from its DAC level.
+
+Fix: the reworked driver starts the preset from the chain itself, at T5,
+one long-channel stage after T4, and ends it at T6 (PRE = NOR3(PS, T5N,
+T6)). Nothing waits on a latch any more, so the order holds at every corner
+by construction. The DAC step, the preset, the boost and the ramp start now
+come at these times after the rising CLK edge (driver-alone bench,
+schematic, worst phase of six):
+
+| corner | DAC step to preset | preset | boost to ramp start | bottom plate when PRE rises |
+|---|---|---|---|---|
+| tt | 1.27 ns | 1.65 ns | 1.64 ns | within 2.6 mV |
+| slow | 1.24 ns | 1.56 ns | 1.74 ns | within 4.6 mV |
+| fast | 1.44 ns | 1.82 ns | 1.84 ns | within 1.9 mV |
+| ss, 105 C, 1.14 V | 1.94 ns | 2.29 ns | 2.49 ns | within 2.7 mV |
+| ff, 105 C, 1.14 V | 1.62 ns | 2.08 ns | 2.23 ns | within 1.9 mV |
+
+The boost latch is written by PRE and then from the end of the preset
+(PREN and T6) to the falling edge, so the boost always steps after the
+preset switches have opened. The transfer bench with this driver
+(`signoff sim signoff/adc.toml transfer`, schematic, commit 6b8fce8) gives:
+
+| corner | x_min_v | spare_ns | spare_below_ns | spare_full_ns |
+|---|---|---|---|---|
+| tt | 0.119 V | 26.52 | 26.61 | 22.85 |
+| slow | 0.140 V | 23.26 | 23.11 | 23.16 |
+| fast | 0.116 V | 27.26 | 27.25 | 24.79 |
+
+The ramp now starts about 1.3 ns later at tt than before, which the spare
+absorbs. If the comparator needs more time to recover from the boost, T7
+is the stage to lengthen (its MIM load, XL7).
