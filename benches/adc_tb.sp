@@ -48,7 +48,9 @@ save c9 c8 c7 c6 c5 c4 c3 c2 c1 c0 valid i(VDDS) i(VRP) i(VRN) i(VCM)
 + xadc.outp xadc.outn xadc.xp xadc.xn xadc.fh xadc.fl xadc.e1 xadc.e2 xadc.det xadc.start
 + xadc.tra xadc.trb xadc.xmda.topp xadc.xmda.topn xadc.xmda.botp xadc.xmda.botn
 + xadc.xmdb.topp xadc.xmdb.topn xadc.xmdb.botp xadc.xmdb.botn vrefp vrefn
-tran 20p $&tstop
+* the internal step is capped at 100 ps: against 20 ps it moves no residue by more than 0.05 mV
+* and no code, at tt and slow, and runs 1.5 to 1.7 times faster (doc/notes/run-speed.md)
+tran 100p $&tstop 0 100p
 * results as 'result NAME VALUE' lines for the runner; code and power only when the run holds a whole conversion
 if whole > 0
   let k = 9

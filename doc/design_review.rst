@@ -2,9 +2,11 @@ Design review
 =============
 
 The plan was reviewed before design work by reading it against the specification and working
-concrete cases by hand. A second review of the plan added case S1. Each row gives the failing
-case, its severity, what the design does about it, and the test or run that covers it. A row whose
-run has not been made yet says so.
+concrete cases by hand. A second review of the plan added case S1, and the review of the first
+landing added cases F1 to F8 (found by running the landed converter) and L7 to L10 (found by
+reading the plan and the work orders). Each row gives the failing case, its severity, what the
+design does about it, and the test or run that covers it. A row whose run has not been made yet
+says so.
 
 Every figure here is from the schematic. Switch resistances come from the design runs recorded in
 doc/notes/bootsw-turnoff.md and doc/notes/dac-path-resistance.md, the comparator noise from the
@@ -93,5 +95,85 @@ and the x_min_v figures from the full sign-off run of commit 6f08379 cited in th
      - The bottom plate steps to its DAC level first, and the preset follows once the DAC window
        is open (doc/notes/preset-order.md), so C1 halves the swing at X; DET is ignored until T7.
      - ``transfer`` bench prints ``x_min_v``, the lowest level of either X pin in T1, held to at
-       least 0.05 V at every corner by the project's row ``x_floor`` in signoff/adc.toml. Still
-       open: 0.044 V at tt, 0.031 V at slow, -0.049 V at fast (doc/notes/preset-order.md).
+       least 0.05 V at every corner by the project's row ``x_floor`` in signoff/adc.toml (see F5).
+   * - F1
+     - Slow corner, -0.13 V: every transfer after the first misses 2v - D VREF by up to 12 mV,
+       while the residue bench measured only the first transfer of MDAC A.
+     - serious
+     - The 2 um X link of the transferring capacitor had 1.0 to 1.75 kohm at slow, so X ran
+       30 mV ahead of the top plate in E1 and the lag unwound inside E2; the unmatched coarse
+       pair (25 % apart at slow) moved OUT's common mode 74 mV and put X where the link is
+       slowest. The X links are 6 um and the coarse pair is built from cascoded fine units
+       (doc/notes/core-slow-later-transfers.md). The residue bench now measures every transfer of
+       whole conversions for both MDACs against the level each capacitor held, with the first
+       transfer's, MDAC A's and MDAC B's constants removed apart
+       (doc/notes/residue-every-transfer.md).
+     - ``residue`` row at every corner; ``core_residue`` in signoff/core.toml.
+   * - F2
+     - Digit +1 at +VREF/4: the DAC step moves X 0.18 V the wrong way before the preset, and
+       the first transfer's error was largest there.
+     - moderate
+     - The first-stage clamps already bound the overdrive: DET is valid again 1.04, 1.14 and
+       0.87 ns (tt, slow, fast) after X returns below its threshold, and four times wider clamps
+       were slower. The ramp starts 1.64 to 1.84 ns after the boost (doc/notes/preset-order.md).
+       The outlier itself came from the slow X link of F1.
+     - Core bench slot 1 (the wrong-way step) and the residue bench's +0.127 V input.
+   * - F3
+     - The coarse source and sink were single devices, not cascoded.
+     - moderate
+     - Eight cascoded fine units each; at slow with OUTP at 0.9 V the source keeps 96 % of its
+       mid-level current (design/ramp_headroom.sp, doc/notes/ramp-coarse-cascode.md).
+     - Headroom deck; ``transfer`` row (``spare_full_ns``).
+   * - F4
+     - The transfer bench missed the longest coarse ramp (digit -1, about 0.9 V).
+     - moderate
+     - Input -0.127 V added; ``spare_long_ns`` is held to 4 ns by the project's row
+       ``transfer_spare_long``.
+     - ``transfer`` bench at every corner.
+   * - F5
+     - X fell below 0.05 V during the preset at every corner (S1 still open).
+     - serious
+     - The preset window opens at T5, about 1.3 ns after the DAC step, so the bottom plate is at
+       its DAC level before OUT moves (doc/notes/preset-order.md).
+     - ``x_floor`` row at every corner.
+   * - F6
+     - On a fresh machine ``make test`` stopped with "No module named pytest".
+     - moderate
+     - The Makefile makes the venv from requirements.txt and runs every target and sign-off
+       bench through it.
+     - ``.ci/run`` in a clean clone with an empty HOME, which calls ``make test`` and
+       ``make signoff``.
+   * - F7
+     - rtl/cosim_demo.sp was a demonstration deck.
+     - minor
+     - It is now the sequencer's self-checking d_cosim bench ``rtl/seq_cosim_tb.sp``.
+     - ``make cosim-test`` in ``.ci/run``.
+   * - F8
+     - Sub-ADC offset sigma 8.98 mV against 10 mV.
+     - minor
+     - Input devices doubled to W L = 1.2 um2; 7.14 mV over 30 samples
+       (doc/notes/sadc-offset.md).
+     - ``sadc_offset`` row.
+   * - L7
+     - The run-time target does not fit the runs the rows force without a smaller switch driver.
+     - serious
+     - The switch driver went from 297 to 165 MOS (doc/notes/swdrv-device-count.md); the runs
+       are counted in doc/notes/run-count.md and the solver settings tried in
+       doc/notes/run-speed.md.
+     - README run table, each full run's CPU-minutes.
+   * - L8
+     - One constant per MDAC mixes the first transfer (about 2.1 e) with the later ones (e).
+     - serious
+     - Three constants: first transfer, MDAC A's later transfers, MDAC B's.
+     - ``residue`` bench (``offset_first_mv``, ``offset_a_mv``, ``offset_b_mv``) and its tests.
+   * - L9
+     - Model and transistors compared over a whole conversion diverge by doubling.
+     - serious
+     - The agreement bench will compare one transfer at a time, fed the held level and frozen
+       digit that the residue bench now reads.
+     - Agreement bench, not built yet (signoff/pending).
+   * - L10
+     - Preset first drives X below ground; DAC first crosses the wrong way.
+     - serious
+     - DAC first, preset from T5, clamps bound the overdrive, ramp after recovery (F2, F5).
+     - ``x_floor`` and ``residue`` rows at slow.

@@ -13,6 +13,17 @@ the internal step at 20 ps, method gear, reltol 1e-4).
 
 The 100 ps cap keeps every residue within 0.05 mV at tt and runs 1.44 times faster. reltol 1e-3
 moves residues by up to 0.29 mV and is not used. At the slow corner the residues of the two runs
-differed by several millivolts transfer by transfer, because the converter itself is not
-repeatable there yet (design-review case L1), so the cap cannot be judged at slow until that is
-mended; the benches keep the 20 ps step until then.
+differed by several millivolts transfer by transfer, because the converter itself was not
+repeatable there (design-review case L1), so the cap could not be judged at slow then.
+
+Once the X links and the coarse pair were mended and the switch driver reworked (extracted core,
+commit d0479f8 with the switch driver of 165 MOS), the same conversion was run again with both
+steps:
+
+| corner | CPU, 20 ps | CPU, 100 ps cap | largest residue move | code |
+|---|---|---|---|---|
+| tt | 261 s | 173 s | 0.034 mV (T3) | 374 in both |
+| slow | 264 s | 157 s | 0.037 mV (T1) | 374 in both |
+
+Every transfer moved by less than 0.05 mV and the code did not move, so the benches cap the step
+at 100 ps (`tran 100p ... 0 100p` in benches/adc_tb.sp).
