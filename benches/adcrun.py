@@ -9,6 +9,7 @@ import re
 import shutil
 import subprocess
 import sys
+import time
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "benches"))
@@ -70,6 +71,21 @@ def seq_copy(folder):
     return path
 
 
+def wait_with_usage(process, seconds):
+    """Exit code and CPU seconds of a child, which is killed after the given wall time."""
+    deadline = time.monotonic() + seconds
+    while True:
+        pid, status, usage = os.wait4(process.pid, os.WNOHANG)
+        if pid:
+            process.returncode = os.waitstatus_to_exitcode(status)
+            return process.returncode, usage.ru_utime + usage.ru_stime
+        if time.monotonic() > deadline:
+            process.kill()
+            os.wait4(process.pid, 0)
+            raise subprocess.TimeoutExpired(process.args, seconds)
+        time.sleep(0.5)
+
+
 def run_point(folder, vin, params, minutes):
     os.makedirs(folder, exist_ok=True)
     kit = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.tech", "ngspice", ".spiceinit")
@@ -79,14 +95,15 @@ def run_point(folder, vin, params, minutes):
     open(deck, "w").write(text)
     env = dict(os.environ, PDK="ihp-sg13g2")
     with open(os.path.join(folder, "point.log"), "w") as log:
-        done = subprocess.run(["ngspice", "-b", "point.sp"], cwd=folder, env=env, stdout=log,
-                              stderr=subprocess.STDOUT, timeout=60 * minutes)
+        process = subprocess.Popen(["ngspice", "-b", "point.sp"], cwd=folder, env=env, stdout=log,
+                                   stderr=subprocess.STDOUT)
+        code, cpu = wait_with_usage(process, 60 * minutes)
     output = open(os.path.join(folder, "point.log")).read()
-    results = {}
+    results = {"cpu_s": f"{cpu}"}
     for match in re.finditer(r"^result (\S+) (\S+)$", output, flags=re.M):
         results[match.group(1)] = match.group(2)
-    if done.returncode != 0:
-        raise RuntimeError(f"{folder}: ngspice exited {done.returncode}")
+    if code != 0:
+        raise RuntimeError(f"{folder}: ngspice exited {code}")
     if re.search(r"^(Error|ERROR)|timestep too small|doAnalyses: TRAN", output, flags=re.M):
         raise RuntimeError(f"{folder}: ngspice reported an error, see point.log")
     return results
@@ -156,6 +173,11 @@ def main():
     with concurrent.futures.ThreadPoolExecutor(max_workers=min(arguments.jobs, len(points))) as pool:
         futures = [pool.submit(run_point, f, v, params, arguments.minutes) for f, v in zip(folders, points)]
         results = [future.result() for future in futures]
+
+    # CPU of the single-threaded ngspice runs, for the run table; no row reads it
+    seconds = [number(r, "cpu_s", f) for r, f in zip(results, folders)]
+    print(f"cpu_point_s = {sum(seconds) / len(seconds):.1f}")
+    print(f"cpu_bench_s = {sum(seconds):.1f}")
 
     if arguments.bench == "dc":
         codes = [code_of(r, f, vdd) for r, f in zip(results, folders)]

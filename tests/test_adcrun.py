@@ -1,6 +1,7 @@
 """Readings of the whole-converter runner: code bits, frozen digit and source currents."""
 
 import os
+import subprocess
 import sys
 
 import pytest
@@ -97,3 +98,32 @@ def test_deck_sets_the_point(monkeypatch, tmp_path):
     assert ".param vin=-0.31 tclk=40.0n" in text
     assert text.count(".param vin=") == 1
     assert f".include {tmp_path / 'cells.spice'}" in text
+
+
+def test_wait_reports_cpu_not_wall_time():
+    # a child that sleeps for one second uses almost no CPU
+    process = subprocess.Popen([sys.executable, "-c", "import time; time.sleep(1)"])
+    code, cpu = adcrun.wait_with_usage(process, 30)
+    assert code == 0
+    assert cpu < 0.5
+
+
+def test_wait_counts_a_busy_child():
+    process = subprocess.Popen([sys.executable, "-c", "sum(range(20_000_000))"])
+    code, cpu = adcrun.wait_with_usage(process, 60)
+    assert code == 0
+    assert cpu > 0.05
+
+
+def test_wait_passes_exit_code():
+    process = subprocess.Popen([sys.executable, "-c", "raise SystemExit(3)"])
+    assert adcrun.wait_with_usage(process, 30)[0] == 3
+
+
+def test_wait_ends_a_child_past_its_time():
+    process = subprocess.Popen([sys.executable, "-c", "import time; time.sleep(30)"])
+    with pytest.raises(subprocess.TimeoutExpired):
+        adcrun.wait_with_usage(process, 1)
+    # killed and reaped: the process is gone
+    with pytest.raises(ProcessLookupError):
+        os.kill(process.pid, 0)
