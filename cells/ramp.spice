@@ -4,8 +4,13 @@
 * steering levels
 XI1P E1N E1 VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XI1N E1N E1 VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XI2P E2N E2 VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XI2N E2N E2 VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XI2P E2N E2 VDD VDD sg13_lv_pmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u $ fast E2N edge against the E2 to E2N wiring
+XI2N E2N E2 VSS VSS sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u $ fast E2N edge against the E2 to E2N wiring
+
+* E2N once more, for the dump of the fine PMOS source: at the end of E2 its switch to OUTN must be off
+* before the dump opens, or OUTN is discharged into VSS through both after the crossing.
+XI3P E2D E2N VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XI3N E2D E2N VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * coarse: I1 into OUTP, I1 out of OUTN, eight fine units each, cascoded like the fine pair so that
 * source and sink match, stay flat over the output range and keep the drain swing off VBP and VBN
@@ -26,5 +31,5 @@ XDN2 VDD E2N N2D VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.6
 XMP2 P2S VBP VDD VDD sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ one unit, 10 uA
 XCP2 P2D VBPC P2S VDD sg13_lv_pmos w=8u l=0.5u as=2.72p ad=2.72p ps=16.68u pd=16.68u $ cascode
 XSP2 P2D E2N OUTN VDD sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XDP2 P2D E2 VSS VDD sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ dump
+XDP2 P2D E2D VSS VDD sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ dump
 .ends ramp

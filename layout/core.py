@@ -17,7 +17,7 @@ DEVICES = {
         "XMC1": ("nmos", 1, 0.13, 1, 1, "O1P O1P O1N VSS"),
         "XMC2": ("nmos", 1, 0.13, 1, 1, "O1N O1N O1P VSS"),
         "XMSW": ("nmos", 1, 0.13, 1, 1, "O1P E2 NSH VSS"),
-        "XMSH": ("nmos", 0.8, 1, 1, 1, "NSH VBN VSS VSS"),
+        "XMSH": ("nmos", 1.1, 1, 1, 1, "NSH VBN VSS VSS"),
         "XMT2": ("pmos", 24, 1, 4, 2, "S2 VBP VDD VDD"),
         "XM2A": ("pmos", 6, 0.13, 2, 2, "O2N O1P S2 S2"),
         "XM2B": ("pmos", 6, 0.13, 2, 2, "O2P O1N S2 S2"),
@@ -37,7 +37,7 @@ DEVICES = {
         "DUM3": ("pmos", 2, 0.13, 1, 1, "S3 S3 S3 S3"),
         "DUMD": ("pmos", 0.6, 0.13, 1, 1, "VDD VDD VDD VDD"),
         "DUMN": ("nmos", 1, 0.13, 1, 1, "VSS VSS VSS VSS"),
-        "DUMS": ("nmos", 0.8, 1, 1, 1, "VSS VSS VSS VSS"),
+        "DUMS": ("nmos", 1.1, 1, 1, 1, "VSS VSS VSS VSS"),
         "DUMR": ("rppd", 0.5, 5.65, 1, "VSS VSS"),
     },
     "rampctl": {
@@ -73,8 +73,10 @@ DEVICES = {
     "ramp": {
         "XI1P": ("pmos", 1, 0.13, 1, 1, "E1N E1 VDD VDD"),
         "XI1N": ("nmos", 0.5, 0.13, 1, 1, "E1N E1 VSS VSS"),
-        "XI2P": ("pmos", 1, 0.13, 1, 1, "E2N E2 VDD VDD"),
-        "XI2N": ("nmos", 0.5, 0.13, 1, 1, "E2N E2 VSS VSS"),
+        "XI2P": ("pmos", 3, 0.13, 1, 1, "E2N E2 VDD VDD"),
+        "XI2N": ("nmos", 1.5, 0.13, 1, 1, "E2N E2 VSS VSS"),
+        "XI3P": ("pmos", 1, 0.13, 1, 1, "E2D E2N VDD VDD"),
+        "XI3N": ("nmos", 0.5, 0.13, 1, 1, "E2D E2N VSS VSS"),
         "XMP1": ("pmos", 32, 1, 8, 1, "P1S VBP VDD VDD"),
         "XCP1": ("pmos", 64, 0.5, 8, 1, "P1D VBPC P1S VDD"),
         "XSP1": ("pmos", 4, 0.13, 1, 1, "P1D E1N OUTP VDD"),
@@ -90,7 +92,7 @@ DEVICES = {
         "XMP2": ("pmos", 4, 1, 1, 1, "P2S VBP VDD VDD"),
         "XCP2": ("pmos", 8, 0.5, 1, 1, "P2D VBPC P2S VDD"),
         "XSP2": ("pmos", 2, 0.13, 1, 1, "P2D E2N OUTN VDD"),
-        "XDP2": ("pmos", 2, 0.13, 1, 1, "P2D E2 VSS VDD"),
+        "XDP2": ("pmos", 2, 0.13, 1, 1, "P2D E2D VSS VDD"),
         "DUMP": ("pmos", 8, 0.5, 1, 1, "VDD VDD VDD VDD"),
         "DUMF": ("pmos", 4, 1, 1, 1, "VDD VDD VDD VDD"),
         "DUMS": ("pmos", 4, 0.13, 1, 1, "VDD VDD VDD VDD"),
@@ -124,10 +126,10 @@ ROWS = {
     "ramp": [
         ("up", ("ptap", "VSS", "DUMN XMN1 XMN1 XMN1 XMN1 XMN2 XMN1 XMN1 XMN1 XMN1 DUMN")),
         ("up", ("ptap", "VSS", "DUMC XCN1 XCN1 XCN1 XCN1 XCN2 XCN1 XCN1 XCN1 XCN1 DUMC")),
-        ("up", ("ptap", "VSS", "DUMW XSN1 XDN1 XSN2 XDN2 XI1N XI2N DUMW")),
-        ("up", ("ntap", "VDD", "DUMF XMP1 XMP1 XMP1 XMP1 XMP2 XMP1 XMP1 XMP1 XMP1 DUMF")),
+        ("up", ("ptap", "VSS", "DUMW XSN1 XDN1 XSN2 XDN2 XI1N XI2N XI3N DUMW")),
+        ("down", ("ntap", "VDD", "DUMS XSP1 XDP1 XSP2 XDP2 XI1P XI2P XI3P DUMS")),
         ("up", ("ntap", "VDD", "DUMP XCP1 XCP1 XCP1 XCP1 XCP2 XCP1 XCP1 XCP1 XCP1 DUMP")),
-        ("up", ("ntap", "VDD", "DUMS XSP1 XDP1 XSP2 XDP2 XI1P XI2P DUMS")),
+        ("up", ("ntap", "VDD", "DUMF XMP1 XMP1 XMP1 XMP1 XMP2 XMP1 XMP1 XMP1 XMP1 DUMF")),
     ],
 }
 
