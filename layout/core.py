@@ -133,6 +133,10 @@ ROWS = {
     ],
 }
 
+# Track pairs kept at least one lane apart. A fine source's drain swings by an amount that depends
+# on the OUT level when E2 ends, after the crossing, and its coupling to OUT is then not corrected.
+APART = [{"OUTP", "N2D"}, {"OUTN", "P2D"}]
+
 PORTS = {
     "cmp": "XP XN E2 VBP VBN DET VDD VSS",
     "rampctl": "DET START E1 E2 VDD VSS",
@@ -333,12 +337,16 @@ def draw(name):
         if net in spine_x:
             runs[(index, net)] = (min(lo, spine_x[net]), max(hi, spine_x[net]))
     level, levels = {}, [0] * (2 * len(rows))
-    ends = {}
+    ends, laid = {}, []
     for (index, net), (lo, hi) in sorted(runs.items(), key=lambda r: (r[0][0], r[1][0])):
         lane = 0
-        while ends.get((index, lane), -1e9) + 0.75 > lo:
+        while ends.get((index, lane), -1e9) + 0.75 > lo or any(
+                other_index == index and abs(other_lane - lane) < 2 and {net, other} in APART
+                and lo < other_hi + 1.0 and other_lo < hi + 1.0
+                for other_index, other_lane, other_lo, other_hi, other in laid):
             lane += 1
         ends[(index, lane)] = max(hi, lo + 0.3)
+        laid.append((index, lane, lo, hi, net))
         level[(index, net)] = lane
         levels[index] = max(levels[index], lane + 1)
 
