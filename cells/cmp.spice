@@ -20,7 +20,7 @@ XMC2 O1N O1N O1P VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.6
 * XMSH sinks 10 uA per um of width from O1P, which moves the trip point to
 * XP - XN = Ish/gm1, about 8.6 mV per um at tt (gm1 = 1.16 mS).
 XMSW O1P E2 NSH VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ switch
-XMSH NSH VBN VSS VSS sg13_lv_nmos w=1.1u l=1u as=0.374p ad=0.374p ps=2.88u pd=2.88u  $ 11 uA, Vsh 9.5 mV, trimmed on the extracted core so X settles on its sampled level
+XMSH NSH VBN VSS VSS sg13_lv_nmos w=1.2u l=1u as=0.408p ad=0.408p ps=3.08u pd=3.08u  $ 12 uA, Vsh 10 mV, trimmed on the extracted core so X settles on its sampled level
 
 * stage 2
 XMT2 S2 VBP VDD VDD sg13_lv_pmos w=24u l=1u ng=4 as=6.36p ad=4.56p ps=38.12u pd=25.52u  $ 6 units, 58 uA

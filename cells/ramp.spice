@@ -26,10 +26,10 @@ XDN1 VDD E1N N1D VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.6
 * fine: I2 = I1/8 out of OUTP and into OUTN, cascoded so I2 and the overshoot stay flat over the output range
 XMN2 N2S VBN VSS VSS sg13_lv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ one unit, 10 uA
 XCN2 N2D VBNC N2S VSS sg13_lv_nmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ cascode
-XSN2 OUTP E2 N2D VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XDN2 VDD E2N N2D VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ dump
+XSN2 OUTP E2 N2D VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ wide, for a residue flat over the OUT level
+XDN2 VDD E2N N2D VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ dump
 XMP2 P2S VBP VDD VDD sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ one unit, 10 uA
 XCP2 P2D VBPC P2S VDD sg13_lv_pmos w=8u l=0.5u as=2.72p ad=2.72p ps=16.68u pd=16.68u $ cascode
-XSP2 P2D E2N OUTN VDD sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XDP2 P2D E2D VSS VDD sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ dump
+XSP2 P2D E2N OUTN VDD sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ wide, for a residue flat over the OUT level
+XDP2 P2D E2D VSS VDD sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ dump
 .ends ramp
