@@ -27,3 +27,13 @@ same amount: in a design run at fast, 1.0 um in place of 1.1 um changed each slo
 
 On the schematic alone the larger shift overshoots (an offset of 9.0 mV at fast with 1.1 um),
 because the schematic carries none of the wire load that the shift now cancels.
+
+The comparator's other figures, from `design/cmp_bench.py delay noise wrongway --corner tt` with
+the schematic and, through CMP_CELL, with the extracted netlist of the sign-off run:
+
+| figure | schematic, XMSH 0.8 um | schematic, XMSH 1.2 um | extracted, XMSH 1.2 um |
+|---|---|---|---|
+| coarse delay at 66 mV/ns | 0.573 ns | 0.573 ns | 0.818 ns |
+| fine delay at 8.5 mV/ns | 0.782 ns | 0.782 ns | 1.059 ns |
+| input-referred noise in E2 | 119.7 uV rms | 120.6 uV rms | 110.5 uV rms |
+| wrong-way recovery, +180 mV back to -10 mV | | 0.902 ns | |
