@@ -21,10 +21,10 @@ XD4P T4 T3N VDD VDD sg13_lv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 * T5 preset starts, once the transferring bottom plate has reached its DAC level
 XD5N T5N T4 VSS VSS sg13_lv_nmos w=0.3u l=2u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XD5P T5N T4 VDD VDD sg13_lv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XL5 T5N VSS cap_cmim w=2.5u l=2.5u
+XL5 T5N VSS cap_cmim w=2u l=2u
 * T6 preset ends, boost follows
-XD6N T6 T5N VSS VSS sg13_lv_nmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XD6P T6 T5N VDD VDD sg13_lv_pmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XD6N T6 T5N VSS VSS sg13_lv_nmos w=0.3u l=2u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XD6P T6 T5N VDD VDD sg13_lv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 * T7 ramp start, once the comparator has recovered from the boost
 XD7N T7N T6 VSS VSS sg13_lv_nmos w=0.3u l=2u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XD7P T7N T6 VDD VDD sg13_lv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u

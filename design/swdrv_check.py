@@ -160,7 +160,7 @@ def expected(kind, digit):
     return levels
 
 
-def check(corner, folder, cpu, latch_check):
+def check(corner, folder, latch_check):
     w = load(folder)
     vdd = CORNERS[corner]["vdd"]
     problems = []
@@ -197,8 +197,8 @@ def check(corner, folder, cpu, latch_check):
     # edge order within each transfer that follows a settled phase
     for k in range(1, len(PHASES)):
         label, kind, digit = PHASES[k]
-        t0 = level_crossing = edge(w, "clk", FIRST + k * TCLK - 1, FIRST + k * TCLK + 1, 1, vdd)
-        if level_crossing is None:
+        t0 = edge(w, "clk", FIRST + k * TCLK - 1, FIRST + k * TCLK + 1, 1, vdd)
+        if t0 is None:
             problems.append(f"{label}: no rising clock edge")
             continue
         end = t0 + 15
@@ -226,7 +226,7 @@ def check(corner, folder, cpu, latch_check):
             continue
 
         # DAC step of the transferring capacitor, then preset, boost and ramp start
-        mdac, window = ("a", "trb") if kind == "odd" else ("b", "tra")
+        mdac = "a" if kind == "odd" else "b"
         name = {1: f"dp{mdac}", -1: f"dm{mdac}", 0: f"dz{mdac}n"}[digit]
         dac = edge(w, name, t0, end, -1 if digit == 0 else 1, vdd)
         plate = f"xmd{mdac}.botp"
@@ -302,13 +302,14 @@ def main():
         futures = {c: pool.submit(run, c, arguments.cell, arguments.runs, probes) for c in corners}
         for corner in corners:
             folder, cpu = futures[corner].result()
-            rows, margins, problems = check(corner, folder, cpu, not arguments.ports_only)
+            rows, margins, problems = check(corner, folder, not arguments.ports_only)
             print(f"corner {corner}: cpu {cpu:.1f} s")
             for row in rows:
                 print("  " + " ".join(f"{k}={v:.3f}" if isinstance(v, float) else f"{k}={v}"
                                       for k, v in row.items()))
             if margins:
-                print("  latch swing " + " ".join(f"{k}={v:.3f}" for k, v in margins.items()))
+                # share of its window left after each latch flips, and its swing in volts
+                print("  latches " + " ".join(f"{k}={v:.3f}" for k, v in margins.items()))
             for p in problems:
                 print(f"  FAIL {p}")
             failed |= bool(problems)
