@@ -6,27 +6,27 @@
 * window below is a gate of two taps, which is zero on the falling CLK edge because the chain
 * passes that edge on in the same order.
 * T1 top plates open, old X link opens
-XD1N T1N CLK VSS VSS sg13_lv_nmos w=0.3u l=0.5u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XD1N T1N CLK VSS VSS sg13_lv_nmos w=0.3u l=0.5u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ PMOS three times wider in every stage, so both edges are alike
 XD1P T1N CLK VDD VDD sg13_lv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 * T2 phase captured, sub-ADC fires, new X link closes
 XD2N T2 T1N VSS VSS sg13_lv_nmos w=0.3u l=0.5u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XD2P T2 T1N VDD VDD sg13_lv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 * T3 idle sub-ADC reset, digit freeze opens
-XD3N T3N T2 VSS VSS sg13_lv_nmos w=0.3u l=2u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XD3N T3N T2 VSS VSS sg13_lv_nmos w=0.3u l=2u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ 1.5 ns for the idle sub-ADC to reset
 XD3P T3N T2 VDD VDD sg13_lv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XL3 T3N VSS cap_cmim w=2.5u l=2.5u
 * T4 digit frozen, DAC step, sampling links close
 XD4N T4 T3N VSS VSS sg13_lv_nmos w=0.3u l=0.5u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XD4P T4 T3N VDD VDD sg13_lv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 * T5 preset starts, once the transferring bottom plate has reached its DAC level
-XD5N T5N T4 VSS VSS sg13_lv_nmos w=0.3u l=2u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XD5N T5N T4 VSS VSS sg13_lv_nmos w=0.3u l=2u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ preset about 1.4 ns after the DAC step
 XD5P T5N T4 VDD VDD sg13_lv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XL5 T5N VSS cap_cmim w=2u l=2u
 * T6 preset ends, boost follows
-XD6N T6 T5N VSS VSS sg13_lv_nmos w=0.3u l=2u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XD6N T6 T5N VSS VSS sg13_lv_nmos w=0.3u l=2u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ 3 ns preset, which OUT needs cold
 XD6P T6 T5N VDD VDD sg13_lv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 * T7 ramp start, once the comparator has recovered from the boost
-XD7N T7N T6 VSS VSS sg13_lv_nmos w=0.3u l=2u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XD7N T7N T6 VSS VSS sg13_lv_nmos w=0.3u l=2u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ ramp 1.8 ns after the boost at tt
 XD7P T7N T6 VDD VDD sg13_lv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XL7 T7N VSS cap_cmim w=5u l=5u
 

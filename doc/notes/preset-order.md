@@ -35,29 +35,31 @@ up to 90 mV from its DAC level.
 Fix: the reworked driver starts the preset from the chain itself, at T5,
 one long-channel stage after T4, and ends it at T6 (PRE = NOR3(PS, T5N,
 T6)). Nothing waits on a latch any more, so the order holds at every corner
-by construction. The DAC step, the preset, the boost and the ramp start now
-come at these times after the rising CLK edge (driver-alone bench,
-schematic, worst phase of six):
+by construction. The preset lasts about 3 ns, because a 1.6 ns preset left
+OUT's common mode high at the slow corner (doc/notes/swdrv-preset-common-mode.md).
+The DAC step, the preset, the boost and the ramp start now come at these
+times (driver-alone bench, design/swdrv_check.py, schematic, commit 0e52b68,
+worst of four transfers):
 
 | corner | DAC step to preset | preset | boost to ramp start | bottom plate when PRE rises |
 |---|---|---|---|---|
-| tt | 1.27 ns | 1.65 ns | 1.64 ns | within 2.6 mV |
-| slow | 1.24 ns | 1.56 ns | 1.74 ns | within 4.6 mV |
-| fast | 1.44 ns | 1.82 ns | 1.84 ns | within 1.9 mV |
-| ss, 105 C, 1.14 V | 1.94 ns | 2.29 ns | 2.49 ns | within 2.7 mV |
-| ff, 105 C, 1.14 V | 1.62 ns | 2.08 ns | 2.23 ns | within 1.9 mV |
+| tt | 1.42 ns | 3.08 ns | 1.78 ns | within 2.5 mV |
+| slow | 1.37 ns | 2.93 ns | 1.81 ns | within 3.7 mV |
+| fast | 1.62 ns | 3.41 ns | 2.08 ns | within 1.7 mV |
+| ss, 105 C, 1.14 V | 2.17 ns | 4.26 ns | 2.69 ns | within 2.6 mV |
+| ff, 105 C, 1.14 V | 1.79 ns | 3.83 ns | 2.48 ns | within 1.8 mV |
 
 The boost latch is written by PRE and then from the end of the preset
 (PREN and T6) to the falling edge, so the boost always steps after the
 preset switches have opened. The transfer bench with this driver
-(`signoff sim signoff/adc.toml transfer`, schematic, commit 6b8fce8) gives:
+(`signoff sim signoff/adc.toml transfer`, schematic, commit 0e52b68) gives:
 
 | corner | x_min_v | spare_ns | spare_below_ns | spare_full_ns |
 |---|---|---|---|---|
-| tt | 0.119 V | 26.52 | 26.61 | 22.85 |
-| slow | 0.140 V | 23.26 | 23.11 | 23.16 |
-| fast | 0.116 V | 27.26 | 27.25 | 24.79 |
+| tt | 0.113 V | 24.73 | 24.71 | 20.76 |
+| slow | 0.116 V | 24.70 | 23.75 | 20.00 |
+| fast | 0.120 V | 25.11 | 25.10 | 22.52 |
 
-The ramp now starts about 1.3 ns later at tt than before, which the spare
-absorbs. If the comparator needs more time to recover from the boost, T7
-is the stage to lengthen (its MIM load, XL7).
+The ramp now starts about 3 ns later at tt than before (10.3 ns against
+7.1 ns), which the spare absorbs. If the comparator needs more time to
+recover from the boost, T7 is the stage to lengthen (its MIM load, XL7).

@@ -63,34 +63,36 @@ Merged or shared:
 
 ## Function kept
 
-The freeze still reads only the frozen digit: FH takes HI and M takes a
-fallen LO in the window T3 to T4, an undecided latch leaves the digit at 0,
-and the sequencer and the DAC both read FH and FL. One device holds FH low
-while M is set, so the impossible HI without LO freezes as -1 in both. The
+The sequencer and the DAC still read only the frozen digit: FH takes HI and
+M takes a fallen LO in the window T3 to T4, an undecided latch leaves the
+digit at 0, and both read FH and FL. One device holds FH low while M is set,
+so the impossible HI without LO freezes as -1 for both (the old decode read
+it as 0). The
 sub-ADC clock windows of doc/notes/sadc-reset-timing.md and the X-link
-windows of doc/notes/swdrv-reset-window.md come out of the same gates. In
-each ratioed latch the window device sits next to the latch node, so a data
-edge while the window is closed never joins the latch's two nodes. The edge
+windows of doc/notes/swdrv-reset-window.md come out of the same gates. Where
+a latch is written on both nodes (the phase register and the boost), the
+window device sits next to the latch node, so a data edge while the window
+is closed never joins the latch's two nodes. The edge
 times at every corner are in doc/notes/swdrv-chain-slopes.md and the preset
 order in doc/notes/preset-order.md.
 
 ## Run time
 
-CPU seconds of one single-threaded ngspice run, at tt, schematic, on the
-shared design machine (other runs beside it, so figures move by 10 to 20 %
-from run to run):
+CPU seconds of one single-threaded ngspice run, at tt, schematic, before
+(commit 652ff52) and after (commit 0e52b68), on the shared design machine
+with one other run of ours beside it (other users' runs move the figures by
+10 to 20 % from run to run):
 
 | run | before | after |
 |---|---|---|
-| driver-alone bench, design/swdrv_bench.sp (236 ns, loaded by both MDACs and the shared core), back to back | 67.0 s | 47.1 s |
-| one transfer point, transfer bench, +0.127 V | 95.7 s | 51.4 s |
-| one whole conversion, dc bench, +0.23 V | 304.5 s | 189.5 s |
+| driver-alone bench, design/swdrv_bench.sp (236 ns, loaded by both MDACs and the shared core), back to back | 79.8 s | 49.7 s |
+| one transfer point, transfer bench, +0.127 V | 95.7 s | 62.8 s |
+| one whole conversion, dc bench, +0.23 V | 304.5 s | 222.8 s |
 
-The transfer bench as a whole (three points side by side, `time signoff
-sim signoff/adc.toml transfer --corner tt`) took 240 s of CPU before and
-164 s after. The converter keeps its codes: the dc points at +0.23 V and
-+0.125 V (exactly on the threshold) give 748 and 640 at tt with the
-reworked driver, as in the last full run.
+The converter keeps its codes: the dc points at +0.23 V and +0.125 V
+(exactly on the threshold) give 748 and 640 at tt with the reworked driver
+(schematic, a scratch copy of the dc bench with one point, commit 0e52b68),
+as in the last full run.
 
 The driver-alone bench checks every output level in six phases (T8, T9, S,
 T1, T2, T3, with every digit in both MDACs), glitches, the order of the DAC
