@@ -29,8 +29,8 @@ with a 1 um stack drives the 24 um PMOS), and X dipped again during the
 preset. The full sign-off run of that state gave x_min_v of 0.044 V at tt,
 0.031 V at slow and -0.049 V at fast, under the 0.05 V goal. The driver-alone
 bench (design/swdrv_check.py with that driver and --ports-only, schematic,
-tt) showed the cause: when PRE rose, the transferring capacitor's bottom plate was still
-up to 90 mV from its DAC level.
+tt) showed the cause: when PRE rose, the transferring capacitor's bottom
+plate was still up to 90 mV from its DAC level.
 
 Fix: the reworked driver starts the preset from the chain itself, at T5,
 one long-channel stage after T4, and ends it at T6 (PRE = NOR3(PS, T5N,

@@ -17,5 +17,5 @@ Fix: M is set like FH, through an NMOS stack gated by the window W34, a
 NOR of the same taps with sharp edges, and by LOR = NAND(LOA, LOB), which
 is high once either LO has fallen. The same bench then flips M within the
 first 29 % of its window at slow and within the first 20 % at tt, fast and
-the crossings ss/105 C/1.14 V and ff/105 C/1.14 V (schematic). No other
-stack in the driver takes a chain tap on a PMOS gate.
+the crossings ss/105 C/1.14 V and ff/105 C/1.14 V (schematic). No latch
+in the driver is now written through a PMOS gated by a chain tap.

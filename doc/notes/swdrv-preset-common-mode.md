@@ -26,3 +26,6 @@ whose residue starts just above its preset (+2.2, +1.9 and +1.8 mV at
 later) and an earlier preset (0.5 ns after the DAC step) left that point
 within 0.2 mV of where it was, so it does not come from the driver's
 timing.
+
+The same residue bench with this driver gives 0.373 mV at tt and 0.317 mV at
+fast, against 0.5005 mV and 0.479 mV in the last full run.
