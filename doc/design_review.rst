@@ -34,9 +34,12 @@ and the x_min_v figures from the full sign-off run of commit 6f08379 cited in th
      - An input exactly on +VREF/4 leaves the HI latch undecided at the freeze; if it resolves
        later and the code reads it, the code is 256 LSB off.
      - serious
-     - The driver freezes FH and FL in a latch that is transparent only from T3 to T4; the DAC,
-       the boost and the sequencer all read the frozen latch, never the sub-ADC outputs. An idle or
-       undecided sub-ADC reads HI=0, LO=1, which is digit 0.
+     - The driver freezes FH and FL in latches written only from T3 to T4; the DAC, the boost
+       and the sequencer all read the frozen latches, never the sub-ADC outputs. An idle or
+       undecided sub-ADC reads HI=0, LO=1, which is digit 0. The impossible HI=1 with LO=0
+       freezes as -1 for the DAC and the code alike, because one device holds FH low while the -1
+       latch is set (doc/notes/swdrv-device-count.md); the sequencer's own reading of FH=1,
+       FL=0 as 0 is therefore never reached in the converter.
      - ``residue`` and ``dc`` benches (input exactly on +VREF/4); ``rtl/tb_cyclic_seq.sv`` case
        with FH=1, FL=0.
    * - R3
@@ -79,9 +82,9 @@ and the x_min_v figures from the full sign-off run of commit 6f08379 cited in th
    * - R8
      - The CPU count missed runs that the lock requires; one dc run was near the 30-minute limit.
      - moderate
-     - One conversion takes about 10 minutes of one core at typical, so the ``dc``, ``residue``
-       and ``transfer`` benches run their points as single-threaded ngspice runs side by side
-       (``benches/adcrun.py``).
+     - The ``dc``, ``residue`` and ``transfer`` benches run their points as single-threaded
+       ngspice runs side by side (``benches/adcrun.py``). One conversion took 8.5 minutes of one
+       core at tt in the first landing and takes about 3 now (L7).
      - CI run time, recorded in the README for each landing.
    * - R9
      - D9 is decided with the same thresholds, so every code transition is 0.25 LSB early.
