@@ -15,7 +15,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 RTL_BUILD := build/rtl
 COSIM_RUN := build/seq_cosim
 
-.PHONY: all venv tables layout rtl rtl-test cosim-test test crossings core-mismatch clean
+.PHONY: all venv tables layout rtl rtl-test cosim-test test crossings core-mismatch stretch clean
 
 all: venv rtl tables layout
 
@@ -86,6 +86,10 @@ core-mismatch: all
 	  echo "extracted core, 30 fixed-seed samples at tt. Range and sigma of every figure the bench prints:"; \
 	  echo; grep '^core tt mismatch' $(CORE_MISMATCH_RUN).log | tr ',' '\n' | sed 's/^ */- /'; \
 	  echo; cat $(CORE_MISMATCH_RUN)/spec/table.md; } > doc/core-mismatch.md
+
+# The stretch row at 3 MS/s, outside CI: its record is build/stretch/spec/table.md
+stretch: all
+	signoff sim design/stretch.toml dc30 --out build/stretch
 
 clean:
 	rm -rf $(RTL_BUILD) $(COSIM_RUN)

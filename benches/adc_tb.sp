@@ -43,7 +43,9 @@ CLV valid 0 5f
 
 .control
 set num_threads=1
-option method=gear reltol=1e-4 rshunt=1e10
+* abstol 10 pA: at 1 pA the operating point of one dc point at fast (-0.31 V) did not converge,
+* and 10 pA moves no residue by more than 0.01 mV and no code (doc/notes/run-speed.md)
+option method=gear reltol=1e-4 abstol=1e-11 rshunt=1e10
 save c9 c8 c7 c6 c5 c4 c3 c2 c1 c0 valid i(VDDS) i(VRP) i(VRN) i(VCM)
 + xadc.outp xadc.outn xadc.xp xadc.xn xadc.fh xadc.fl xadc.e1 xadc.e2 xadc.det xadc.start
 + xadc.tra xadc.trb xadc.xmda.topp xadc.xmda.topn xadc.xmda.botp xadc.xmda.botn

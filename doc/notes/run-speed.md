@@ -27,3 +27,12 @@ steps:
 
 Every transfer moved by less than 0.05 mV and the code did not move, so the benches cap the step
 at 100 ps (`tran 100p ... 0 100p` in benches/adc_tb.sp).
+
+## Operating point at fast
+
+In the full sign-off run of commit 22267e5 the dc point at -0.31 V failed at the fast corner:
+gmin stepping, source stepping and the transient operating point all stopped ("timestep too
+small"), and the run gave no code. A current tolerance of 10 pA (abstol 1e-11, against the default
+1 pA) lets that operating point converge. The same conversion from -0.13 V with both tolerances
+(design runs, extracted core) moved no transfer by more than 0.006 mV at tt and 0.009 mV at slow,
+and gave code 379 at both corners with both, so the benches use abstol 1e-11.
