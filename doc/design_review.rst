@@ -54,9 +54,12 @@ and the x_min_v figures from the full sign-off run of commit 6f08379 cited in th
        lowest inputs out of the residue range.
      - serious
      - The comparator's trip point moves by Vsh during E2, from a mirror of the bias that sets I2
-       (``cmp`` XMSH). Vsh is trimmed in the converter so that X settles on its sampled level
-       after the fine phase, including the settling of the DAC switch drop.
-     - ``dc`` inputs within 10 mV of both ends; ``residue`` prints its constant offset.
+       (``cmp`` XMSH). Vsh is trimmed on the extracted core so that X settles on its sampled
+       level after the fine phase (doc/notes/cmp-shift-trim.md). The first transfer's offset is
+       0.3 mV at tt and 2.2 mV at fast, but 4.5 mV at the two fast hot crossings, above the
+       plan's 3 mV (doc/crossings.md); the dc rows hold at every corner, and the crossings were
+       not run through the dc bench.
+     - ``dc`` inputs within 10 mV of both ends; ``residue`` prints its three offsets.
    * - R5
      - The fine current still flowing through switches when the comparator trips bows the residue
        by about 0.8 mV when the switch resistance changes with level.
