@@ -23,15 +23,20 @@ levels of the same run, three parts were found.
   0.2 V within 0.3 ns. The charge stays, but the plates' parasitics then change the voltage across
   the capacitor by up to 0.6 mV, depending on the level. The bench now reads the held level as the
   top-plate switch's gate falls to VREFN + 0.1 V.
-- The kick starts before the top plate is open. The link's enable leads the top-plate switch by one
-  inverter (TRA is driven from SMPAN in the switch driver), so part of the bootstrap's kick on the
-  bottom plate reaches the top plate while it is still tied to VREFN, and a level-dependent charge
-  is taken in. The fix is in the switch driver: the top-plate switch must open before the link.
+- The kick started before the top plate was open. The link's enable led the top-plate switch by
+  one inverter (TRA was driven from SMPAN in the switch driver), so part of the bootstrap's kick on
+  the bottom plate reached the top plate while it was still tied to VREFN, and a level-dependent
+  charge was taken in. Driving TRA from the latch and SMPAN from TRA (a design run of the same
+  conversion) took the deviation from 0.40 to 0.33 mV. The reworked switch driver makes SMPAN from
+  TRA, so the top plate opens first (doc/notes/swdrv-device-count.md).
 
 Recomputed from the same run's waveforms with the bench's present form, the deviation is 0.40 mV
 (MDAC A 0.09 mV, MDAC B 0.40 mV, first transfer alone). This is a reading of run data, not a
-bench run; the bench's own figures for the whole first-input set are in the README.
+bench run. A design run of the bench's present form on the same circuit gave 0.3995 mV. The
+bench's own figures for the whole first-input set, with the mended converter and the extracted
+core, are in the README.
 
 At the slow corner the same conversion gave errors of -11.9 to +3.8 mV (8.0 mV after the three
 offsets), the fault of design-review case L1, and two runs that differed only in the solver's step
-limit gave errors that differed by several millivolts transfer by transfer.
+limit gave errors that differed by several millivolts transfer by transfer. The cause was the X
+link and the coarse pair (doc/notes/core-slow-later-transfers.md).
