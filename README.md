@@ -38,28 +38,29 @@ areas and estimated wire loads. Each figure names the run that made it.
 
 | row | limit | tt | slow | fast | status |
 |---|---|---|---|---|---|
-| dc_error_typ: code error after offset removal, eight DC inputs | 1 LSB at tt | @dc_tt@ [C] | | | met |
-| dc_error: the same at every corner | 2 LSB | @dc_tt@ [C] | @dc_slow@ [C] | @dc_fast@ [C] | @dc_status@ |
-| power, with reference charge at 1.2 V | 0.8 mW at tt | @pw_tt@ [C] | (@pw_slow@) [C] | (@pw_fast@) [C] | met |
-| transfer_spare: time left in T1 after the fine phase, input +VREF/4 + 2 mV | at least 4 ns | @sp_tt@ [C] | @sp_slow@ [C] | @sp_fast@ [C] | met |
-| residue: every transfer of five conversions against 2 Vin - D VREF, three offsets removed | 0.5 mV | @res_tt@ [C] | @res_slow@ [C] | @res_fast@ [C] | met |
-| sadc_offset: sub-ADC latch offset sigma, 30 mismatch samples | 10 mV | @sadc@ [C] | | | met |
-| startup: bias within 2% after a 1 us supply ramp | 2 us | @st_tt@ [C] | @st_slow@ [C] | @st_fast@ [C] | met |
+| dc_error_typ: code error after offset removal, eight DC inputs | 1 LSB at tt | 0.376 LSB (offset 0.316 LSB) [C] | | | met |
+| dc_error: the same at every corner | 2 LSB | 0.376 LSB (offset 0.316 LSB) [C] | 0.376 LSB (offset 0.316 LSB) [C] | 0.404 LSB (offset 1.904 LSB) [C] | met |
+| power, with reference charge at 1.2 V | 0.8 mW at tt | 0.593 mW [C] | (0.429 mW) [C] | (0.899 mW) [C] | met |
+| transfer_spare: time left in T1 after the fine phase, input +VREF/4 + 2 mV | at least 4 ns | 21.32 ns [C] | 19.80 ns [C] | 20.91 ns [C] | met |
+| residue: every transfer of five conversions against 2 Vin - D VREF, three offsets removed | 0.5 mV | 0.223 mV [C] | 0.364 mV [C] | 0.298 mV [C] | met |
+| sadc_offset: sub-ADC latch offset sigma, 30 mismatch samples | 10 mV | 7.14 mV [C] | | | met |
+| startup: bias within 2% after a 1 us supply ramp | 2 us | 1.20 us [C] | 1.31 us [C] | 1.11 us [C] | met |
 | logic_reset: unknown outputs after reset in Icarus | 0 | 0 [C] | | | met |
-| x_floor (own row): lowest X level in T1 | at least 0.05 V | @x_tt@ [C] | @x_slow@ [C] | @x_fast@ [C] | met |
-| transfer_spare_long (own row): spare of the longest coarse ramp, input -VREF/4 - 2 mV | at least 4 ns | @sl_tt@ [C] | @sl_slow@ [C] | @sl_fast@ [C] | met |
-| core_residue (signoff/core.toml): drawn core alone, six transfers | 0.5 mV | @core_tt@ [C] | @core_slow@ [C] | @core_fast@ [C] | met |
-| fast_clock_stretch: dc error at 30 MHz (stretch, `make stretch`) | 1 LSB at tt | 0.52 LSB, 0.601 mW [B] | | | met |
+| x_floor (own row): lowest X level in T1 | at least 0.05 V | 0.115 V [C] | 0.120 V [C] | 0.121 V [C] | met |
+| transfer_spare_long (own row): spare of the longest coarse ramp, input -VREF/4 - 2 mV | at least 4 ns | 21.42 ns [C] | 12.71 ns [C] | 19.57 ns [C] | met |
+| core_residue (signoff/core.toml): drawn core alone, six transfers | 0.5 mV | 0.142 mV [C] | 0.146 mV [C] | 0.353 mV [C] | met |
+| fast_clock_stretch: dc error at 30 MHz (stretch, `make stretch`) | 1 LSB at tt | 0.52 LSB, 0.601 mW [B] | | | met in [B] |
 | model_sndr, model_agreement, logic_bench, flow_* | | | | | not built yet |
 
-Run [C]: `.ci/run` in a clean clone of commit @commit@ with an empty HOME and ../shared beside it,
+Run [C]: `.ci/run` in a clean clone of commit d1c535b with an empty HOME and ../shared beside it,
 which ran `make signoff` (signoff/adc.toml, then signoff/core.toml, SIGNOFF PASS for core and
-SIGNOFF OPEN for adc with only the rows of the next step open) in @wall@ minutes on eight cores
-and @cpu@ CPU-minutes in all. Run [B]: the same at commit 22267e5, 28 minutes and 188
+SIGNOFF OPEN for adc with only the rows of the next step open) in 21 minutes on eight cores
+and 151 CPU-minutes in all. Run [B]: the same at commit 22267e5, 28 minutes and 188
 CPU-minutes, in which the dc point at -0.31 V failed its operating point at fast (mended by the
 current tolerance, doc/notes/run-speed.md); its 30 MHz dc bench was still part of CI then. Power
-at slow and fast is printed for reference only. The residue offsets at tt, slow and fast are
-@offs@ mV (first transfer, MDAC A, MDAC B).
+at slow and fast is printed for reference only. The residue offsets (first transfer, MDAC A,
+MDAC B) are 0.29, 0.15 and 0.27 mV at tt, 0.11, -0.07 and 0.05 mV at slow, and 2.17, 1.14 and
+1.19 mV at fast. The stretch row was measured in [B] and is not part of [C].
 
 The crossed corners (fast and slow, hot at 1.14 V, and MOS against passives) were run once outside
 CI with `make crossings` and meet every row checked there (doc/crossings.md). The core bench over
@@ -73,9 +74,9 @@ gives by 10 to 20 %.
 
 | bench | runs a corner | CPU a run, tt | slow | fast |
 |---|---|---|---|---|
-| transfer | 4 single transfers | @ct_tt@ s | @ct_slow@ s | @ct_fast@ s |
-| residue | 5 conversions | @cr_tt@ s | @cr_slow@ s | @cr_fast@ s |
-| dc | 8 conversions | @cd_tt@ s | @cd_slow@ s | @cd_fast@ s |
+| transfer | 4 single transfers | 56.8 s | 55.1 s | 56.5 s |
+| residue | 5 conversions | 194 s | 195 s | 192 s |
+| dc | 8 conversions | 186 s | 187 s | 191 s |
 | sadc | 30 samples at tt | about 13 s | | |
 | core (core.toml) | one deck | about 60 s | about 60 s | about 60 s |
 
@@ -83,10 +84,10 @@ gives by 10 to 20 %.
 |---|---|---|---|
 | first landing, `.ci/run` | 6f08379 | 86 min | 621 |
 | [B] | 22267e5 | 28 min | 188 (one dc point missing) |
-| [C] | @commit@ | @wall@ min | @cpu@ |
+| [C] | d1c535b | 21 min | 151 |
 
 The count of runs behind these figures is in doc/notes/run-count.md. A two-core machine runs
-[C]'s @cpu@ CPU-minutes in about @twocore@ minutes.
+[C]'s 151 CPU-minutes in about 80 minutes.
 
 Rows still unmet, and parts not built yet, are listed in `signoff/pending`, which CI prints.
 
