@@ -8,10 +8,12 @@ reading the plan and the work orders). Each row gives the failing case, its seve
 design does about it, and the test or run that covers it. A row whose run has not been made yet
 says so.
 
-Every figure here is from the schematic. Switch resistances come from the design runs recorded in
-doc/notes/bootsw-turnoff.md and doc/notes/dac-path-resistance.md, the comparator noise from the
-``.noise`` estimate of design/cmp_bench.py (doc/notes/cmp-noise-hot.md), and the conversion time
-and the x_min_v figures from the full sign-off run of commit 6f08379 cited in the README.
+Switch resistances come from the design runs recorded in doc/notes/bootsw-turnoff.md and
+doc/notes/dac-path-resistance.md (schematic), the comparator noise from the ``.noise`` estimate of
+design/cmp_bench.py (doc/notes/cmp-noise-hot.md, cmp-shift-trim.md), and the figures of F1 to F8
+and L7 to L10 from the notes they cite and from the full sign-off run of commit d1c535b cited in
+the README, in which the comparator, ramp control and current sources are extracted from their
+layout and every other block is schematic.
 
 .. list-table::
    :header-rows: 1
