@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Run benches/core.sp by hand at one corner, with the cells of the worktree or of another folder."""
+"""Runs benches/core.sp outside sign-off at one corner, with the cells of this checkout or of another folder."""
 
 import argparse
 import os

@@ -5,7 +5,7 @@
 The comparator and ramp control were sized with estimated wire loads of 1 to 2 fF a node. With
 their extracted netlists (Magic, capacitance only, from `signoff run signoff/core.toml --only
 pex`) the coarse detection is 29% slower in the design bench design/cmp_loop.sp (tt, ideal bench
-ramp of 70 mV/ns up and 9 mV/ns down), run by hand with its two `.include` lines pointed at
+ramp of 70 mV/ns up and 9 mV/ns down), run outside sign-off with its two `.include` lines pointed at
 build/signoff/core/netlists/:
 
 | netlists | coarse delay (E1 falls after X crosses) | overshoot at X | E2 length | X at the end of E2 |
