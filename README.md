@@ -64,7 +64,9 @@ MDAC B) are 0.29, 0.15 and 0.27 mV at tt, 0.11, -0.07 and 0.05 mV at slow, and 2
 
 The crossed corners (fast and slow, hot at 1.14 V, and MOS against passives) were run once outside
 CI with `make crossings` and meet every row checked there (doc/crossings.md). The core bench over
-30 mismatch samples is `make core-mismatch` (doc/core-mismatch.md).
+30 fixed-seed mismatch samples at tt (`make core-mismatch`, extracted core, doc/core-mismatch.md)
+holds core_residue in every sample, 0.13 to 0.45 mV, while its constant offset spreads from -5.0
+to 11.8 mV (sigma 3.95 mV), which the residue rows remove.
 
 ### Run time
 
