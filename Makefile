@@ -69,6 +69,7 @@ test: venv
 # Crossed corners, once and outside CI: each block's shortest bench and one whole conversion.
 # The table in doc/crossings.md is written by this target from the run's own table.
 CROSSINGS_RUN := build/crossings
+CROSSED := ff_hot_low,ss_hot_low,ss_cold_rc_low,ff_hot_rc_high
 crossings: all
 	signoff sim design/crossings.toml transfer conversion sadc startup --out $(CROSSINGS_RUN) \
 	  | tee $(CROSSINGS_RUN).log
@@ -79,6 +80,12 @@ crossings: all
 	  grep -E '^(transfer|conversion|sadc|startup) [a-z_]+: ' $(CROSSINGS_RUN).log | sed 's/^/- /'; \
 	  echo; echo "signoff sim's own table of the rows:"; echo; \
 	  cat $(CROSSINGS_RUN)/spec/table.md; } > doc/crossings.md
+	signoff sim design/core_crossings.toml core --corner $(CROSSED) --out $(CROSSINGS_RUN)_core \
+	  | tee $(CROSSINGS_RUN)_core.log
+	{ echo; echo "## Drawn core alone"; echo; \
+	  echo "design/core_crossings.toml, benches/core.sp on the extracted core at the same corners:"; echo; \
+	  grep -E '^core [a-z_]+: ' $(CROSSINGS_RUN)_core.log | sed 's/^/- /'; echo; \
+	  cat $(CROSSINGS_RUN)_core/spec/table.md; } >> doc/crossings.md
 
 # The drawn core's bench over 30 fixed-seed mismatch samples at tt, once and outside CI
 CORE_MISMATCH_RUN := build/core_mismatch
