@@ -1,0 +1,26 @@
+# Core bench misses its row at ss, 105 C, 1.14 V
+
+## Failure
+
+The crossed corners (`make crossings`, extracted core) give core_residue of 0.22 to 0.27 mV at
+ff/105 C/1.14 V, ss/-40 C with low passives and ff/105 C with high passives, but 2.64 mV at
+ss/105 C/1.14 V (design/core_crossings.toml, commit d5a270a). Five of the core bench's six slots
+there end 4.1 to 5.4 mV from their ideal with X 1.8 to 2.3 mV off, as at the other corners.
+Slot 0, the wrong-way step (digit +1 at +VREF/4, residue 100 mV above its preset), ends 0.08 mV
+off: its coarse phase lasts 0.03 ns and its fine phase 1.4 ns, so DET was still high when the
+bench started the ramp, E1 ended at once and E2 found the crossing from above. That path has
+another overshoot, so that slot alone carries the whole deviation.
+
+## Cause and what is not yet done
+
+The bench starts the ramp 2 ns after the boost at every corner. At ss, 105 C and 1.14 V the
+comparator has not recovered from the wrong-way step by then. The switch driver leaves 2.49 ns
+there (doc/notes/preset-order.md), and in the whole converter at the same corner the conversions
+from +0.127 V and exactly +0.125 V meet the residue row (0.387 mV, design run of the residue bench
+with those two inputs, extracted core), their first transfers ending 4.80 and 4.86 mV from ideal,
+in line with the others. So the converter works there, but its margin for comparator recovery at
+this corner is about 0.5 ns, and the core bench shows what happens without it.
+
+The mend is still open: a faster recovery of the comparator from the wrong-way step when hot at
+low supply, or a ramp start that leaves more time at that corner, checked with the core bench at
+every crossing. The case is listed in signoff/pending.
