@@ -63,7 +63,10 @@ MDAC B) are 0.29, 0.15 and 0.27 mV at tt, 0.11, -0.07 and 0.05 mV at slow, and 2
 1.19 mV at fast. The stretch row was measured in [B] and is not part of [C].
 
 The crossed corners (fast and slow, hot at 1.14 V, and MOS against passives) were run once outside
-CI with `make crossings` and meet every row checked there (doc/crossings.md). The core bench over
+CI with `make crossings` (doc/crossings.md). Two rows miss there and are listed in signoff/pending
+(doc/notes/crossing-misses.md): the residue at ss, -40 C with low passives (0.541 mV, from the
+first transfer alone) and the core bench at ss, 105 C, 1.14 V (2.64 mV, its wrong-way slot); the
+whole converter meets the residue at that second corner from +0.127 V and +0.125 V (0.387 mV). The core bench over
 30 fixed-seed mismatch samples at tt (`make core-mismatch`, extracted core, doc/core-mismatch.md)
 holds core_residue in every sample, 0.13 to 0.45 mV, while its constant offset spreads from -5.0
 to 11.8 mV (sigma 3.95 mV), which the residue rows remove.

@@ -1,6 +1,6 @@
-# Core bench misses its row at ss, 105 C, 1.14 V
+# Two misses at the crossed corners
 
-## Failure
+## Core bench at ss, 105 C, 1.14 V
 
 The crossed corners (`make crossings`, extracted core) give core_residue of 0.22 to 0.27 mV at
 ff/105 C/1.14 V, ss/-40 C with low passives and ff/105 C with high passives, but 2.64 mV at
@@ -11,7 +11,7 @@ off: its coarse phase lasts 0.03 ns and its fine phase 1.4 ns, so DET was still 
 bench started the ramp, E1 ended at once and E2 found the crossing from above. That path has
 another overshoot, so that slot alone carries the whole deviation.
 
-## Cause and what is not yet done
+### Cause and what is not yet done
 
 The bench starts the ramp 2 ns after the boost at every corner. At ss, 105 C and 1.14 V the
 comparator has not recovered from the wrong-way step by then. The switch driver leaves 2.49 ns
@@ -24,3 +24,16 @@ this corner is about 0.5 ns, and the core bench shows what happens without it.
 The mend is still open: a faster recovery of the comparator from the wrong-way step when hot at
 low supply, or a ramp start that leaves more time at that corner, checked with the core bench at
 every crossing. The case is listed in signoff/pending.
+
+## Residue at ss, -40 C with low passives
+
+With a second conversion from +0.127 V in the crossing runs (`make crossings`, commit d5a270a),
+the residue of the whole converter at ss, -40 C, 1.14 V with bcs resistors and capacitors is
+0.541 mV against 0.5. Every later transfer of both conversions lies within 0.45 mV of the others
+(-0.93 to -1.76 mV), but the first transfer ends -3.20 mV from ideal from -0.13 V and -2.12 mV
+from +0.127 V, so the first-transfer group alone spans 1.08 mV. The same sign dependence of the
+first transfer showed at the slow corner before the comparator's shift was retrimmed, and the
+sign-off's slow corner now passes with five inputs (0.364 mV). The first transfer differs from the
+later ones in that its charge comes from the input sampled in S through the bootstrapped input
+switches and the X reset, so the sampling of the input is the first place to look; it was not
+run down. The case is listed in signoff/pending.
