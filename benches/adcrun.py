@@ -136,10 +136,10 @@ def code_of(results, folder, vdd):
     return code
 
 
-def digit_of(results, folder, vdd, suffix=""):
-    """Frozen digit from FH and FL: +1 for both high, -1 for both low, 0 otherwise (FH without FL too)."""
-    high = logic_level(number(results, f"fh{suffix}", folder), vdd, f"{folder}: FH{suffix}")
-    low = logic_level(number(results, f"fl{suffix}", folder), vdd, f"{folder}: FL{suffix}")
+def digit_of(results, folder, vdd, transfer):
+    """Frozen digit of transfer 1..9 from FH and FL: +1 for both high, -1 for both low, 0 otherwise (FH without FL too)."""
+    high = logic_level(number(results, f"fh{transfer}", folder), vdd, f"{folder}: FH{transfer}")
+    low = logic_level(number(results, f"fl{transfer}", folder), vdd, f"{folder}: FL{transfer}")
     if high and low:
         return 1
     if not (high or low):
@@ -165,7 +165,6 @@ def main():
 
     out = os.environ["SIGNOFF_DIR"]
     vdd = float(os.environ["SIGNOFF_VDD"])
-    vref = float(os.environ.get("SIGNOFF_VREF", "0.5"))
     points = arguments.vin or POINTS[arguments.bench]
     params = timing(arguments.bench, arguments.period_ns)
 
@@ -203,7 +202,7 @@ def main():
             for v, r, f in zip(points, results, folders):
                 for k in range(1, 10):
                     held = number(r, f"held{k}", f)
-                    digit = digit_of(r, f, vdd, suffix=str(k))
+                    digit = digit_of(r, f, vdd, k)
                     vout = number(r, f"vout{k}", f)
                     pins = number(r, f"vref{k}", f)
                     table.write(f"{v} {k} {held} {digit} {vout} {pins}\n")

@@ -56,12 +56,12 @@ def test_code_garbled_bit_fails():
 
 @pytest.mark.parametrize("high, low, digit", [(VDD, VDD, 1), (0.0, 0.0, -1), (0.0, VDD, 0), (VDD, 0.0, 0)])
 def test_digit(high, low, digit):
-    assert adcrun.digit_of({"fh": f"{high}", "fl": f"{low}"}, "p", VDD) == digit
+    assert adcrun.digit_of({"fh2": f"{high}", "fl2": f"{low}"}, "p", VDD, 2) == digit
 
 
 def test_digit_mid_level_fails():
     with pytest.raises(RuntimeError, match="FL"):
-        adcrun.digit_of({"fh": "1.2", "fl": "0.55"}, "p", VDD)
+        adcrun.digit_of({"fh2": "1.2", "fl2": "0.55"}, "p", VDD, 2)
 
 
 def test_drawn_current_sign():
@@ -85,10 +85,10 @@ def test_timing_of_one_conversion():
 
 def test_digit_of_a_transfer():
     results = {"fh3": "1.2", "fl3": "1.2", "fh4": "0.0", "fl4": "0.0", "fh": "0.0", "fl": "1.2"}
-    assert adcrun.digit_of(results, "p", VDD, suffix="3") == 1
-    assert adcrun.digit_of(results, "p", VDD, suffix="4") == -1
+    assert adcrun.digit_of(results, "p", VDD, 3) == 1
+    assert adcrun.digit_of(results, "p", VDD, 4) == -1
     with pytest.raises(RuntimeError, match="no result fh5"):
-        adcrun.digit_of(results, "p", VDD, suffix="5")
+        adcrun.digit_of(results, "p", VDD, 5)
 
 
 def test_deck_sets_the_point(monkeypatch, tmp_path):
