@@ -53,11 +53,13 @@ rtl-test: $(RTL_BUILD)/tb_cyclic_seq.vvp
 
 # The sequencer inside ngspice through d_cosim, as every converter bench loads it. $ROOT is
 # replaced here as the sign-off runs do in a deck's text, and a missing count is a failure.
+# ngspice folds sim_args to lower case, so the image is linked beside the deck and named relatively.
 cosim-test: $(RTL_BUILD)/cyclic_seq.vvp
 	rm -rf $(COSIM_RUN)
 	mkdir -p $(COSIM_RUN)
 	cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit $(COSIM_RUN)/
-	sed 's|\$$ROOT|$(CURDIR)|g' rtl/seq.spice > $(COSIM_RUN)/seq.spice
+	ln -s $(CURDIR)/$(RTL_BUILD)/cyclic_seq.vvp $(COSIM_RUN)/cyclic_seq.vvp
+	sed 's|\$$ROOT/build/rtl/cyclic_seq.vvp|./cyclic_seq.vvp|; s|\$$ROOT|$(CURDIR)|g' rtl/seq.spice > $(COSIM_RUN)/seq.spice
 	sed 's|\$$ROOT/rtl/seq.spice|seq.spice|; s|\$$ROOT|$(CURDIR)|g' rtl/seq_cosim_tb.sp > $(COSIM_RUN)/seq_cosim_tb.sp
 	cd $(COSIM_RUN) && PDK=ihp-sg13g2 $(NGSPICE) -b seq_cosim_tb.sp 2>&1 | tee seq_cosim_tb.log
 	! grep -q -i -E 'unable to open|mismatched|error' $(COSIM_RUN)/seq_cosim_tb.log

@@ -63,9 +63,22 @@ def deck_text(vin, params):
     return "\n".join([title] + includes + [text]) + "\n"
 
 
+IMAGE = "$ROOT/build/rtl/cyclic_seq.vvp"
+
+
 def seq_copy(folder):
-    """seq.spice names the sequencer image under $ROOT, which ngspice does not expand."""
-    text = open(os.path.join(ROOT, "rtl", "seq.spice")).read().replace("$ROOT", ROOT)
+    """seq.spice names the sequencer image under $ROOT, which ngspice does not expand.
+
+    ngspice also folds d_cosim's sim_args to lower case, so a project path with capitals would
+    name no file: the image is linked into the run folder and named relative to it.
+    """
+    image = os.path.join(folder, "cyclic_seq.vvp")
+    if not os.path.lexists(image):
+        os.symlink(os.path.join(ROOT, "build", "rtl", "cyclic_seq.vvp"), image)
+    text = open(os.path.join(ROOT, "rtl", "seq.spice")).read()
+    if IMAGE not in text:
+        raise RuntimeError(f"rtl/seq.spice does not name the sequencer image as {IMAGE}")
+    text = text.replace(IMAGE, "./cyclic_seq.vvp").replace("$ROOT", ROOT)
     path = os.path.join(folder, "seq.spice")
     open(path, "w").write(text)
     return path

@@ -127,3 +127,13 @@ def test_wait_ends_a_child_past_its_time():
     # killed and reaped: the process is gone
     with pytest.raises(ProcessLookupError):
         os.kill(process.pid, 0)
+
+
+def test_sequencer_image_named_beside_the_deck(tmp_path):
+    # ngspice folds d_cosim's path to lower case, so the deck must not carry the project path
+    path = adcrun.seq_copy(str(tmp_path))
+    text = open(path).read()
+    assert 'sim_args=["./cyclic_seq.vvp"]' in text
+    assert "$ROOT" not in text
+    assert os.path.islink(tmp_path / "cyclic_seq.vvp")
+    assert os.readlink(tmp_path / "cyclic_seq.vvp") == os.path.join(adcrun.ROOT, "build", "rtl", "cyclic_seq.vvp")
