@@ -90,9 +90,14 @@ gives by 10 to 20 %.
 | first landing, `.ci/run` | 6f08379 | 86 min | 621 |
 | [B] | 22267e5 | 28 min | 188 (one dc point missing) |
 | [C] | d1c535b | 21 min | 151 |
+| [D] | 5df3b2f | 25 min | 172 |
 
-The count of runs behind these figures is in doc/notes/run-count.md. A two-core machine runs
-[C]'s 151 CPU-minutes in about 80 minutes.
+Run [D] is the last full run: `.ci/run` in a clean clone of commit 5df3b2f in a folder with
+capitals in its name (/tmp/CiRun.wsTL, which d_cosim's lower-casing had broken before, see
+doc/notes/rtl-cosim-vvp-path.md), exit 0, with every figure of the results table the same as in
+[C]; its ngspice runs took 52 to 53 s a single transfer and 206 to 229 s a conversion. The count of
+runs behind these figures is in doc/notes/run-count.md. A two-core machine runs [D]'s 172
+CPU-minutes in about 90 minutes.
 
 Rows still unmet, and parts not built yet, are listed in `signoff/pending`, which CI prints.
 
