@@ -2,7 +2,8 @@
 
 * Six sample-and-transfer slots. In each, OUT and the transferring capacitor follow the input while
 * X is reset, then the capacitor's bottom plate steps to the digit's DAC level, OUT is preset and
-* boosted, and the coarse and fine ramps run until X is back at its sampled level.
+* boosted, and the coarse and fine ramps run until X is back at its sampled level. The model bench
+* runs the first three (slots=3).
 .param tslot=44n tsmp=12n
 * The ramp starts 2 ns after the boost, as the switch driver starts it at the slow corner. X and OUT
 * are still settling from the preset and the boost before that, and an earlier start moved the -1
@@ -18,7 +19,8 @@
 .param vin5=-0.49 d5=-1
 .param vin6=-0.123 d6=0
 
-.param s1=0 s2={tslot} s3={2*tslot} s4={3*tslot} s5={4*tslot} s6={5*tslot} tstop={6*tslot}
+.param slots=6
+.param s1=0 s2={tslot} s3={2*tslot} s4={3*tslot} s5={4*tslot} s6={5*tslot} tstop={slots*tslot}
 .param edge1={s1 + tsmp} edge2={s2 + tsmp} edge3={s3 + tsmp}
 .param edge4={s4 + tsmp} edge5={s5 + tsmp} edge6={s6 + tsmp}
 
@@ -31,6 +33,7 @@
 .param lp6={vdd*max(d6, 0)} lm6={vdd*max(-d6, 0)} lz6={vdd*(1 - abs(d6))} lb6={vdd*min(d6 + 1, 1)}
 
 .csparam tslot={tslot} tsmp={tsmp} tend={tend} tstart={tstart} tstop={tstop} vhalf={vdd/2}
+.csparam slots={slots}
 .csparam d1={d1} d2={d2} d3={d3} d4={d4} d5={d5} d6={d6}
 
 * supply and references, the references as a buffered off-chip source through 10 ohm
@@ -185,7 +188,7 @@ let failed = 0
 
 * per slot: OUT and X as sampled just before the X reset opens, OUT where it stopped
 let k = 0
-while k < 6
+while k < slots
   let te = k * tslot + tsmp
   let tsample = te + 0.2n
   let tstop_k = te + tend - 0.1n
@@ -217,7 +220,7 @@ while k < 6
     let xerr = 1000 * (xo - xs)
     let coarse_ns = 1e9 * e1on / (2 * vhalf)
     let fine_ns = 1e9 * e2on / (2 * vhalf)
-    echo "slot $&k digit $&digit ideal $&ideal V error $&err mV, X off by $&xerr mV, E1 $&coarse_ns ns, E2 $&fine_ns ns"
+    echo "slot $&k digit $&digit ideal $&ideal V error $&err mV, X off by $&xerr mV, E1 $&coarse_ns ns, E2 $&fine_ns ns, held $&vs V, reference $&vr V"
     * a fine phase still on here has missed its crossing, and its error counts as it stands
     if e2stop > vhalf
       echo "slot $&k: the fine phase was still on when OUT was read"

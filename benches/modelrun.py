@@ -1,0 +1,244 @@
+#!/usr/bin/env python3
+"""Model benches: block simulations at the run's corner and sample set the real-number model's
+parameters, then the model converts a sine (sndr) or is compared with the transistors one
+transfer at a time (agreement)."""
+
+import argparse
+import concurrent.futures
+import math
+import os
+import re
+import shutil
+import subprocess
+import sys
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "benches"))
+import adcrun  # noqa: E402
+import modelmeas  # noqa: E402
+
+RTL = [os.path.join(ROOT, "rtl", name) for name in ("cyclic_adc_model.sv", "cyclic_seq.sv")]
+
+# kit capacitors of the core bench's MDACs: C1 in A, C3 in B, CF in the shared core, X's wires
+CAPACITORS = {
+    "c1p": "xma.xcp", "c1n": "xma.xcn", "c3p": "xmb.xcp", "c3n": "xmb.xcn",
+    "cfp": "xmc.xcfp", "cfn": "xmc.xcfn", "wire_x": "xmc.xwxp", "wire_top": "xma.xwxp",
+}
+
+# a -1 dBFS sine near Nyquist, coherent over the record
+SAMPLES = 4096
+CYCLES = 2047
+AMPLITUDE_DBFS = -1.0
+
+# first inputs of the agreement bench's two whole conversions: every digit in both MDACs, and
+# residues from -0.46 to +0.46 V between them (no conversion reaches both ends of the range)
+AGREEMENT_POINTS = [0.481, -0.481]
+
+
+def netlist_cells():
+    text = open(os.environ["SIGNOFF_NETLIST"]).read()
+    return {m.group(1).lower() for m in re.finditer(r"^\.subckt\s+(\S+)", text, re.M | re.I)}
+
+
+def with_models(path):
+    """A deck of benches/ with the run's models and cells included after its title line; the
+    deck's own includes of cells that the run supplies are dropped."""
+    lines = open(path).read().splitlines()
+    supplied = netlist_cells()
+    kept = []
+    for line in lines[1:]:
+        m = re.match(r"^\.include \$ROOT/cells/(\w+)\.spice$", line.strip())
+        if m and m.group(1).lower() in supplied:
+            continue
+        kept.append(line.replace("$ROOT", ROOT))
+    includes = [f".include {os.environ['SIGNOFF_HEADER']}", f".include {os.environ['SIGNOFF_NETLIST']}"]
+    return "\n".join([lines[0]] + includes + kept) + "\n"
+
+
+# The core bench's first three slots span -0.25 to +0.48 V of residue with both digits, enough
+# for an offset and a gain, at half the CPU of all six
+CORE_SLOTS = 3
+
+
+def core_text():
+    """The core bench, which also prints the capacitance of each kit capacitor as drawn in this sample."""
+    text = with_models(os.path.join(ROOT, "benches", "core.sp"))
+    text, found = re.subn(r"^\.param slots=\d+$", f".param slots={CORE_SLOTS}", text, count=1, flags=re.M)
+    if not found:
+        raise RuntimeError("benches/core.sp has no '.param slots=' line")
+    prints = []
+    for name, instance in CAPACITORS.items():
+        prints.append(f"let cap_{name} = @c.{instance}.c1[capacitance]")
+        prints.append(f'echo "result cap_{name} $&cap_{name}"')
+    index = text.rfind(".endc")
+    if index < 0:
+        raise RuntimeError("benches/core.sp has no .endc")
+    return text[:index] + "\n".join(prints) + "\n" + text[index:]
+
+
+def run_deck(folder, name, text, minutes):
+    os.makedirs(folder, exist_ok=True)
+    kit = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.tech", "ngspice", ".spiceinit")
+    shutil.copy(kit, os.path.join(folder, ".spiceinit"))
+    open(os.path.join(folder, f"{name}.sp"), "w").write(text)
+    with open(os.path.join(folder, f"{name}.log"), "w") as log:
+        process = subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log,
+                                   stderr=subprocess.STDOUT, env=dict(os.environ, PDK="ihp-sg13g2"))
+        code, cpu = adcrun.wait_with_usage(process, 60 * minutes)
+    output = open(os.path.join(folder, f"{name}.log")).read()
+    if code != 0:
+        raise RuntimeError(f"{name}: ngspice exited {code}")
+    if re.search(r"^(Error|ERROR)|timestep too small", output, flags=re.M):
+        raise RuntimeError(f"{name}: ngspice reported an error, see {name}.log")
+    return output, cpu
+
+
+def core_parameters(folder, minutes):
+    """Capacitor ratios, offsets and gain error from the core bench."""
+    log, cpu = run_deck(folder, "core", core_text(), minutes)
+    caps = modelmeas.results(log, [f"cap_{name}" for name in CAPACITORS])
+    caps = {name[4:]: value for name, value in caps.items()}
+    ratio_a = modelmeas.capacitor_ratio(caps["c1p"], caps["c1n"], caps["cfp"], caps["cfn"])
+    ratio_b = modelmeas.capacitor_ratio(caps["c3p"], caps["c3n"], caps["cfp"], caps["cfn"])
+    fit = modelmeas.core_fit(modelmeas.core_slots(log, CORE_SLOTS), ratio_a)
+    x_error = fit["offset_later"] / ratio_a
+    parameters = {
+        "RATIO_A": ratio_a,
+        "RATIO_B": ratio_b,
+        "GAIN_ERROR": fit["gain_error"],
+        "OFFSET_FIRST": fit["offset_first"],
+        "OFFSET_A": ratio_a * x_error,
+        "OFFSET_B": ratio_b * x_error,
+    }
+    return parameters, caps, cpu
+
+
+def noise_parameters(folder, caps, ratio_a, minutes):
+    """Sampling and transfer noise from .noise of the comparator and of the sampling networks."""
+    log, cpu_cmp = run_deck(folder, "cmp_noise", with_models(os.path.join(ROOT, "benches", "model_cmp.sp")), minutes)
+    comparator = modelmeas.results(log, ["gain", "onoise", "cin"])
+    if comparator["gain"] < 10:
+        raise RuntimeError(f"comparator gain to DET is {comparator['gain']:.3g}: not at its trip point")
+    log, cpu_sampling = run_deck(folder, "sampling_noise",
+                                 with_models(os.path.join(ROOT, "benches", "model_sampling.sp")), minutes)
+    halves = modelmeas.results(log, ["input_half", "transfer_half"])
+
+    comparator_rms = comparator["onoise"] / comparator["gain"]
+    cx = comparator["cin"] + caps["wire_x"] + caps["wire_top"]
+    gain = modelmeas.noise_gain(ratio_a, cx, (caps["cfp"] + caps["cfn"]) / 2)
+    # two equal, independent halves
+    sample_rms = math.sqrt(2) * halves["input_half"]
+    hold_rms = math.sqrt(2) * halves["transfer_half"]
+    figures = {"comparator_noise_uv": 1e6 * comparator_rms, "cx_ff": 1e15 * cx, "noise_gain": gain,
+               "hold_noise_uv": 1e6 * hold_rms}
+    parameters = {"NOISE_SAMPLE": sample_rms,
+                  "NOISE_TRANSFER": modelmeas.transfer_noise(comparator_rms, gain, hold_rms)}
+    return parameters, figures, cpu_cmp + cpu_sampling
+
+
+def icarus(folder, bench, parameters, top):
+    image = os.path.join(folder, f"{top}.vvp")
+    command = ["iverilog", "-g2012", "-Wall", "-o", image]
+    for name, value in parameters.items():
+        command.append(f"-P{top}.{name}={value!r}" if isinstance(value, float) else f"-P{top}.{name}={value}")
+    command += [os.path.join(ROOT, "rtl", bench)] + RTL
+    done = subprocess.run(command, capture_output=True, text=True, timeout=300)
+    if done.returncode != 0 or done.stderr.strip():
+        raise RuntimeError(f"iverilog: {done.stderr.strip() or done.returncode}")
+    done = subprocess.run(["vvp", "-n", image], cwd=folder, capture_output=True, text=True, timeout=600)
+    open(os.path.join(folder, f"{top}.log"), "w").write(done.stdout + done.stderr)
+    if done.returncode != 0 or re.search(r"error|fatal", done.stdout + done.stderr, re.I):
+        raise RuntimeError(f"vvp {top}: see {top}.log")
+    return done.stdout
+
+
+def seed_of_sample():
+    seed = os.environ.get("SIGNOFF_SEED", "")
+    return int(seed) if seed.isdigit() else 1
+
+
+def sndr(folder, minutes):
+    parameters, caps, cpu_core = core_parameters(folder, minutes)
+    noise, figures, cpu_noise = noise_parameters(folder, caps, parameters["RATIO_A"], minutes)
+    parameters.update(noise)
+    for name, value in parameters.items():
+        print(f"{name.lower()} = {value:.6g}")
+    for name, value in figures.items():
+        print(f"{name} = {value:.4g}")
+
+    # the model's noise generator takes the sample's seed, so every sample repeats exactly
+    amplitude = 0.5 * 10 ** (AMPLITUDE_DBFS / 20)
+    record = dict(parameters, SEED=seed_of_sample(), SAMPLES=SAMPLES, CYCLES=CYCLES, AMPLITUDE=amplitude)
+    icarus(folder, "tb_model_sndr.sv", record, "tb_model_sndr")
+    codes = modelmeas.np.loadtxt(os.path.join(folder, "codes.txt"), dtype=int, ndmin=1)
+    figures = modelmeas.spectrum(codes, CYCLES)
+    with open(os.path.join(folder, "spectrum.txt"), "w") as table:
+        table.write("frequency_hz power_dbfs\n")
+        for f, p in zip(figures["frequency"], figures["power_dbfs"]):
+            table.write(f"{f * 2.5e6:.1f} {p:.2f}\n")
+    print(f"signal_dbfs = {figures['signal_dbfs']:.3f}")
+    print(f"sfdr_db = {figures['sfdr_db']:.2f}")
+    print(f"enob = {figures['enob']:.3f}")
+    print(f"cpu_blocks_s = {cpu_core + cpu_noise:.1f}")
+    print(f"sndr_db = {figures['sndr_db']:.3f}")
+    return 0
+
+
+def agreement(folder, minutes, jobs):
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    core_folder = os.path.join(folder, "blocks")
+    parameters, _, cpu_core = core_parameters(core_folder, minutes)
+
+    timing = adcrun.timing("residue", 40.0)
+    folders = [os.path.join(folder, f"point{i}") for i in range(len(AGREEMENT_POINTS))]
+    with concurrent.futures.ThreadPoolExecutor(max_workers=min(jobs, len(folders))) as pool:
+        futures = [pool.submit(adcrun.run_point, f, v, timing, minutes) for f, v in zip(folders, AGREEMENT_POINTS)]
+        runs = [future.result() for future in futures]
+
+    rows = []
+    for vin, run, point in zip(AGREEMENT_POINTS, runs, folders):
+        for k in range(1, 10):
+            rows.append((vin, k, adcrun.number(run, f"held{k}", point), adcrun.digit_of(run, point, vdd, k),
+                         adcrun.number(run, f"vout{k}", point), adcrun.number(run, f"vref{k}", point)))
+    vref = sum(row[5] for row in rows) / len(rows)
+    with open(os.path.join(folder, "transfers.txt"), "w") as table:
+        for _, k, held, digit, _, _ in rows:
+            table.write(f"{k} {held!r} {digit}\n")
+
+    model = dict(parameters, VREF=vref, ROWS=len(rows))
+    icarus(folder, "tb_model_agreement.sv", model, "tb_model_agreement")
+    modelled = modelmeas.np.loadtxt(os.path.join(folder, "residues.txt"), ndmin=1)
+    if modelled.size != len(rows):
+        raise RuntimeError(f"the model gave {modelled.size} residues for {len(rows)} transfers")
+
+    for name, value in parameters.items():
+        print(f"{name.lower()} = {value:.6g}")
+    lsb = 2 * vref / 1024
+    for (vin, k, held, digit, vout, _), residue in zip(rows, modelled):
+        print(f"point vin {vin:+.4f} V T{k} held {held:+.5f} V digit {digit:+d} transistors {vout:+.5f} V "
+              f"model {residue:+.5f} V difference {(residue - vout) / lsb:+.3f} LSB")
+    seconds = cpu_core + sum(adcrun.number(r, "cpu_s", f) for r, f in zip(runs, folders))
+    print(f"cpu_bench_s = {seconds:.1f}")
+    error = modelmeas.residue_error_lsb(modelled, [row[4] for row in rows], vref)
+    print(f"residue_error_lsb = {error:.4f}")
+    return 0
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("bench", choices=["sndr", "agreement"])
+    parser.add_argument("--minutes", type=float, default=60.0, help="time limit of one ngspice run")
+    parser.add_argument("--jobs", type=int, default=2)
+    arguments = parser.parse_args()
+    folder = os.environ["SIGNOFF_DIR"]
+    if arguments.bench == "sndr":
+        return sndr(folder, arguments.minutes)
+    return agreement(folder, arguments.minutes, arguments.jobs)
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (RuntimeError, ValueError, KeyError, OSError, subprocess.TimeoutExpired) as error:
+        print(f"modelrun: {error}", file=sys.stderr)
+        sys.exit(1)
