@@ -15,7 +15,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 RTL_BUILD := build/rtl
 COSIM_RUN := build/seq_cosim
 
-.PHONY: all venv tables layout rtl rtl-test cosim-test test crossings crossings-table core-mismatch stretch clean
+.PHONY: all venv tables layout rtl rtl-test cosim-test test crossings crossings-table core-mismatch stretch model-records model-linearity clean
 
 all: venv rtl tables layout
 
@@ -109,6 +109,18 @@ core-mismatch: all
 # The stretch row at 3 MS/s, outside CI: its record is build/stretch/spec/table.md
 stretch: all
 	signoff sim design/stretch.toml dc30 --out build/stretch
+
+# The model's long records outside CI: parameters from one model bench run at tt (no mismatch),
+# then full-code linearity from a slow ramp and SNDR over input frequency (build/model)
+MODEL_RUN := build/model
+model-records: all
+	mkdir -p $(MODEL_RUN)
+	signoff sim signoff/adc.toml model --corner tt --samples 0 --out $(MODEL_RUN)/bench \
+	  | tee $(MODEL_RUN)/bench.log
+	$(PYTHON) benches/modelrun.py records --parameters $(MODEL_RUN)/bench/spec/model/tt/command.log \
+	  --out $(MODEL_RUN) | tee $(MODEL_RUN)/records.log
+
+model-linearity: model-records
 
 clean:
 	rm -rf $(RTL_BUILD) $(COSIM_RUN)

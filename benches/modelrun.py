@@ -224,12 +224,67 @@ def agreement(folder, minutes, jobs):
     return 0
 
 
+MODEL_PARAMETERS = ["RATIO_A", "RATIO_B", "GAIN_ERROR", "OFFSET_FIRST", "OFFSET_A", "OFFSET_B",
+                    "NOISE_SAMPLE", "NOISE_TRANSFER"]
+
+# long records: a ramp with 64 codes a bin on average, and sines over the first Nyquist zone
+RAMP_SAMPLES = 65536
+SWEEP_CYCLES = [101, 501, 1001, 1501, 2047]
+
+
+def model_parameters(log_path):
+    """The parameters that a model bench run printed, as 'name = value' lines of its log."""
+    text = open(log_path).read()
+    values = {}
+    for name in MODEL_PARAMETERS:
+        m = re.search(rf"^{name.lower()} = (\S+)$", text, re.M)
+        if m is None:
+            raise RuntimeError(f"{log_path}: no {name.lower()}")
+        values[name] = float(m.group(1))
+    return values
+
+
+def records(folder, log_path):
+    """Full-code linearity from a slow ramp, and SNDR over input frequency, on the model."""
+    os.makedirs(folder, exist_ok=True)
+    parameters = model_parameters(log_path)
+    ramp = dict(parameters, SEED=1, SAMPLES=RAMP_SAMPLES, CYCLES=1, AMPLITUDE=0.0, RAMP=1)
+    icarus(folder, "tb_model_sndr.sv", ramp, "tb_model_sndr")
+    codes, dnl, inl = modelmeas.linearity(modelmeas.np.loadtxt(os.path.join(folder, "codes.txt"), dtype=int))
+    with open(os.path.join(folder, "linearity.txt"), "w") as table:
+        table.write("code dnl_lsb inl_lsb\n")
+        for c, d, i in zip(codes, dnl, inl):
+            table.write(f"{c} {d:.4f} {i:.4f}\n")
+    print(f"linearity: {RAMP_SAMPLES} conversions of a ramp, DNL {dnl.min():+.3f} to {dnl.max():+.3f} LSB, "
+          f"INL {inl.min():+.3f} to {inl.max():+.3f} LSB, missing codes {int((dnl <= -1).sum())}")
+
+    amplitude = 0.5 * 10 ** (AMPLITUDE_DBFS / 20)
+    with open(os.path.join(folder, "sweep.txt"), "w") as table:
+        table.write("frequency_hz sndr_db sfdr_db enob\n")
+        for cycles in SWEEP_CYCLES:
+            sine = dict(parameters, SEED=1, SAMPLES=SAMPLES, CYCLES=cycles, AMPLITUDE=amplitude)
+            icarus(folder, "tb_model_sndr.sv", sine, "tb_model_sndr")
+            codes = modelmeas.np.loadtxt(os.path.join(folder, "codes.txt"), dtype=int)
+            figures = modelmeas.spectrum(codes, cycles)
+            frequency = cycles / SAMPLES * 2.5e6
+            table.write(f"{frequency:.0f} {figures['sndr_db']:.3f} {figures['sfdr_db']:.3f} {figures['enob']:.3f}\n")
+            print(f"sweep: {frequency / 1e3:.1f} kHz, SNDR {figures['sndr_db']:.2f} dB, "
+                  f"SFDR {figures['sfdr_db']:.2f} dB, ENOB {figures['enob']:.3f}")
+    return 0
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    parser.add_argument("bench", choices=["sndr", "agreement"])
+    parser.add_argument("bench", choices=["sndr", "agreement", "records"])
     parser.add_argument("--minutes", type=float, default=60.0, help="time limit of one ngspice run")
     parser.add_argument("--jobs", type=int, default=2)
+    parser.add_argument("--parameters", help="records: the log of a model bench run")
+    parser.add_argument("--out", help="records: the folder for the records")
     arguments = parser.parse_args()
+    if arguments.bench == "records":
+        if not (arguments.parameters and arguments.out):
+            raise RuntimeError("records needs --parameters and --out")
+        return records(arguments.out, arguments.parameters)
     folder = os.environ["SIGNOFF_DIR"]
     if arguments.bench == "sndr":
         return sndr(folder, arguments.minutes)

@@ -1,7 +1,8 @@
 `timescale 1ns/1ps
 
-// Sine record of the real-number model: a coherent input near Nyquist, one code per conversion
-// written to codes.txt. The model's parameters are set with iverilog -P by benches/modelrun.py.
+// Code record of the real-number model, one code per conversion written to codes.txt: a coherent
+// sine, or with RAMP set a slow ramp from just below to just above full scale for the code
+// histogram. The model's parameters are set with iverilog -P by benches/modelrun.py.
 
 module tb_model_sndr;
 
@@ -19,6 +20,8 @@ module tb_model_sndr;
     parameter int  CYCLES         = 2047;
     parameter real AMPLITUDE      = 0.4456;
     parameter real PERIOD         = 40.0;
+    parameter int  RAMP           = 0;
+    parameter real RAMP_SPAN      = 1.04;
 
     localparam int  PHASES = 10;
     localparam real PI     = 3.14159265358979;
@@ -46,7 +49,10 @@ module tb_model_sndr;
         real frequency, t;
         frequency = CYCLES / (SAMPLES * PHASES * PERIOD);
         t = $realtime + PERIOD / 2;
-        vin = AMPLITUDE * $sin(2.0 * PI * frequency * t);
+        if (RAMP != 0)
+            vin = RAMP_SPAN * (t / (SAMPLES * PHASES * PERIOD) - 0.5);
+        else
+            vin = AMPLITUDE * $sin(2.0 * PI * frequency * t);
     end
 
     int file;
