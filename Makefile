@@ -121,3 +121,20 @@ signoff: all
 	  signoff run $$config || status=1; \
 	done; \
 	exit $$status
+
+# Datasheet curves and generated tables (doc/plots.py) from one sign-off run's folders. The model's
+# two curves come from typed-in stand-ins, drawn into build/datasheet only, until the model bench
+# has run; then MODEL_INPUTS is emptied and they are drawn from its outputs into doc/.
+ADC_RUN ?= build/signoff/adc
+CORE_RUN ?= build/signoff/core
+RUN_LABEL ?= in $(ADC_RUN)
+MODEL_INPUTS ?= --stand-in tests/cases/plots_stand_in
+.PHONY: datasheet power-split
+datasheet: venv
+	$(PYTHON) doc/plots.py --adc $(ADC_RUN) --core $(CORE_RUN) --label "$(RUN_LABEL)" $(MODEL_INPUTS)
+
+# Block shares of the power at tt, once and outside CI: one conversion with a probe on every
+# supply and reference pin (design/power_split.py); its table is kept in design/power_split.txt
+power-split: all
+	signoff sim design/power_split.toml power --out build/power_split | tee build/power_split.log
+	cp build/power_split/spec/power/tt/power_split.txt design/power_split.txt
