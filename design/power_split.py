@@ -177,13 +177,13 @@ def main():
         raise RuntimeError(f"{len(terminals)} of {len(found)} probe currents were printed, see split.log")
     code_out = adcrun.code_of(results, folder, vdd)
 
-    # the table that doc/plots.py reads; sources as the current they deliver, terminals as drawn
+    # the table that doc/plots.py reads; sources as the current they deliver, pins as drawn
     table = os.path.join(folder, "power_split.txt")
     with open(table, "w") as handle:
-        handle.write(f"# written by design/power_split.py (design/power_split.toml) at {revision()}, corner {corner}, "
-                     f"input {arguments.vin} V, code {code_out}, CPU {cpu:.1f} s; mean currents from "
-                     f"{params['tpow0']}s to {params['tpow1']}s, sources as delivered, block pins as drawn\n")
-        handle.write(f"vdd_v {vdd}\n")
+        handle.write("# Mean currents of one conversion (from the S edge to the end of T9), written by "
+                     "design/power_split.py through design/power_split.toml\n")
+        handle.write(f"commit {revision()}\ncorner {corner}\nvin_v {arguments.vin}\ncode {code_out}\n")
+        handle.write(f"cpu_s {cpu:.1f}\nvdd_v {vdd}\n")
         handle.write("name net mean_current_a\n")
         for net in NETS:
             handle.write(f"source {net} {adcrun.drawn(results, folder, SOURCES[net])}\n")
