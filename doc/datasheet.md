@@ -1,0 +1,249 @@
+# Cyclic ADC datasheet
+
+This IP, built in IHP SG13G2, converts a differential voltage into a 10-bit offset-binary code
+every 400 ns (2.5 MS/s). It is meant
+for supply and load-current telemetry in a power-management chip, runs from one 1.2 V supply and
+takes its references, common mode and 25 MHz clock from outside. The whole converter is
+transistors on the kit's sg13_lv MOS, rppd resistors and cap_cmim capacitors, with a synthesisable
+SystemVerilog sequencer.
+
+## How it works
+
+The converter is a cyclic (algorithmic) ADC without an opamp. In place of a residue amplifier, one
+threshold-detection comparator watches the summing node X while a pair of switched current
+sources ramps the output OUT, first with a coarse current I1 (phase E1) until X crosses its
+threshold and then back with I2 = I1/8 (phase E2) until it crosses again. When the ramp stops,
+charge conservation on the feedback capacitor CF leaves OUT at 2 Vin - D VREF, where D is the
+1.5-bit digit (-1, 0 or +1) that a sub-ADC decided with thresholds at +-VREF/4. Two MDACs (C1 and
+C3, both 0.5 pF like CF) take turns: while one transfers its charge, the other samples OUT, so the
+residue goes round the loop nine times with no sample-and-hold.
+
+Before each ramp the output is preset below the residue it is heading for. The preset level is
+chosen by the digit (multi-level input-tracking boosted preset): -VREF, lifted to about
+-VREF/2 - 100 mV by boost capacitors for a digit of 0 or +1, or pushed to about -VREF - 150 mV for
+-1. The coarse ramp therefore only has to cover part of the range, and a full-scale residue still
+ends well inside its 40 ns phase. During E2 the comparator carries a designed threshold shift, so
+that X ends on the level at which the capacitors were sampled and the fine overshoot adds no
+constant to the residue.
+
+The sequencer counts the phases, captures each digit that the switch driver froze and used, and
+forms the code from the ten digits D0 to D9: with Y the sum of D_k 2^(9-k), CODE is
+(Y + 1024) >> 1, clamped to 0 to 1023. The digits are redundant, so a sub-ADC offset well below
+VREF/4 costs no code, and the preset's 100 mV margin covers twice the 4-sigma sub-ADC offset.
+
+## Ports
+
+| port | direction | description |
+|---|---|---|
+| INP, INN | in | analog input, 1 Vpp differential about VCOM, each pin 0.35 to 0.85 V |
+| VREFP, VREFN | in | references, 0.85 V and 0.35 V (VREF = 0.5 V differential) |
+| VCOM | in | common mode, 0.6 V |
+| CLK | in | 25 MHz clock, one phase a period |
+| RST_N | in | synchronous reset, active low, read on the falling CLK edge, after which the first phase is S |
+| CODE[9:0] | out | corrected code, offset binary, changes on a falling CLK edge |
+| VALID | out | high for one period with every new CODE |
+| VDD, VSS | supply | 1.2 V and ground, for analog blocks and logic alike |
+
+The subcircuit is `adc` in cells/adc.spice, with the ports in the order INP INN VREFP VREFN VCOM
+CLK RST_N CODE9 ... CODE0 VALID VDD VSS. In every bench the sequencer runs as RTL in Icarus through
+ngspice's d_cosim, so CODE and VALID come from digital bridges that swing from 0 to VDD with 100 ps
+edges into 5 fF. The sequencer has not been through the kit's OpenROAD flow yet.
+
+## Operating conditions
+
+| quantity | value |
+|---|---|
+| supply VDD | 1.14 to 1.26 V, 1.2 V typical |
+| temperature | -40 to 105 C |
+| input | +-VREF differential (1 Vpp) about VCOM |
+| VREFP, VREFN, VCOM | 0.85, 0.35 and 0.6 V from a buffered source through 10 ohm each |
+| input source | 50 ohm a pin |
+| clock | 25 MHz, 100 ps edges from 50 ohm |
+| LSB | 2 VREF / 1024 = 0.977 mV differential |
+
+The references and the clock come from the bench and do not follow the corner. The sign-off
+corners are tt (tt MOS, 1.2 V, 27 C, typical passives), slow (ss, 1.14 V, -40 C, worst-case
+passives) and fast (ff, 1.26 V, 105 C, best-case passives).
+
+## Timing of a conversion
+
+A conversion is ten periods of CLK: the sample phase S, then nine transfers T1 to T9 of 40 ns
+each, so one conversion starts every 400 ns (2.5 MS/s). In S, OUT follows the input through
+bootstrapped switches while C1 and CF sample it and X is reset to VREFN. The input is held when
+the top plates open, about 0.5 ns after the rising edge that starts T1. The sub-ADC that fires at
+the start of T1 decides D0 from the held input, and each later transfer's sub-ADC decides the next
+digit from the residue before it; D9 is decided at the start of the following S.
+
+The sequencer sets the phase levels on the falling edge, and the switch driver makes every
+accuracy edge from the rising edge with a chain of inverter delays. At tt a phase runs as follows
+(driver-alone bench, design/swdrv_check.py, schematic, commit 0e52b68, from
+doc/notes/swdrv-chain-slopes.md):
+
+| step, from the rising CLK edge | tt |
+|---|---|
+| top plates of the sampling capacitor open | 0.48 ns |
+| new X link closes, sub-ADC fires | 0.89 ns |
+| digit frozen, DAC step | 3.32 ns |
+| preset of OUT | 4.75 to 7.89 ns |
+| boost | 8.52 ns |
+| ramp start, E1 | 10.34 ns |
+
+E1 then runs until the comparator trips, and E2 until it trips back. The rising edge of the next
+phase forces both off, so a missed crossing cannot carry a running source into the next phase. The
+first transfer from +0.127 V (digit +1, residue just above its preset) in the whole converter
+looks as follows.
+
+<!-- plots.py transfer begin -->
+Generated by doc/plots.py from run [D] (commit 5df3b2f), transfer bench at tt, input +0.127 V (extracted core, rest schematic).
+
+| step, from the rising edge of T1 | time |
+|---|---|
+| ramp start (START) | 10.36 ns |
+| coarse phase E1 ends | 12.33 ns |
+| fine phase E2 ends | 18.68 ns |
+| spare in the 40 ns phase | 21.32 ns |
+
+![First transfer at tt](transfer.png)
+<!-- plots.py transfer end -->
+
+CODE and VALID change on the falling edge in the middle of the S phase that follows T9, 9.5
+periods (380 ns) after the input was held and 10.5 periods after the start of its own S. VALID
+stays high for one period, and CODE holds until the next VALID. After reset the first S yields no
+code.
+
+## Results
+
+Every row of signoff/adc.limits.toml, the project's own rows of signoff/adc.toml and the core's
+row of signoff/core.limits.toml are listed below with the figures of one full sign-off run. The
+comparator, ramp control and ramp sources (cmp, rampctl, ramp) are simulated as extracted from
+their layout (capacitance only) in every whole-converter row. Every other block is simulated from
+its schematic with junction areas and estimated wire loads, which the tables call "extracted core,
+rest schematic". signoff's own table (spec/table.md) calls the whole-converter rows met on the
+schematic. Its notes in report.json name bias, ladder, sadc, bootsw and swdrv as the blocks
+simulated from their schematic, and the column "simulated on" is taken from those notes.
+
+The figures come from run [D] of the README: `.ci/run` in a clean clone of commit 5df3b2f, which
+ran `make signoff` on signoff/adc.toml and signoff/core.toml. Rerunning `make datasheet` on a later
+run replaces the table and the curves.
+
+<!-- plots.py results begin -->
+Generated by doc/plots.py from run [D] (commit 5df3b2f), whose folders are /tmp/CiRun.wsTL/clean/build/signoff/adc and /tmp/CiRun.wsTL/clean/build/signoff/core. Every figure in the tables comes from that run.
+
+| row | limit | unit | tt | slow | fast | simulated on | run | status |
+|---|---|---|---|---|---|---|---|---|
+| transfer_spare | at least 4 | ns | 21.32 | 19.8 | 20.91 | extracted core, rest schematic | [D] | met |
+| dc_error_typ | at most 1 (tt only) | LSB | 0.376 |  |  | extracted core, rest schematic | [D] | met |
+| dc_error | at most 2 | LSB | 0.376 | 0.376 | 0.404 | extracted core, rest schematic | [D] | met |
+| residue | at most 0.5 | mV | 0.223 | 0.3635 | 0.298 | extracted core, rest schematic | [D] | met |
+| sadc_offset | sigma at most 10 over 30 samples at tt | mV | 7.139 (sigma of 30 samples) |  |  | schematic | [D] | met |
+| power | at most 0.8 (tt only) | mW | 0.5926 |  |  | extracted core, rest schematic | [D] | met |
+| startup | at most 2 | us | 1.195 | 1.308 | 1.115 | schematic | [D] | met |
+| model_sndr | at least 55 over 30 samples at tt | dB | not run |  |  |  |  | open (signoff/pending) |
+| model_sndr_stretch | at least 58 over 30 samples at tt (stretch) | dB | not run |  |  |  |  | stretch, not run |
+| model_agreement | at most 0.5 | LSB | not run | not run | not run |  |  | open (signoff/pending) |
+| fast_clock_stretch | at most 1 (tt only) (stretch) | LSB | not run |  |  |  |  | stretch, not run |
+| logic_bench | at most 0 (tt only) |  | not run |  |  |  |  | open (signoff/pending) |
+| logic_reset | at most 0 (tt only) |  | 0 |  |  | RTL | [D] | met |
+| flow_violations | at most 0 (tt only) |  | not run |  |  |  |  | open (signoff/pending) |
+| flow_setup | at least 0 (tt only) | ns | not run |  |  |  |  | open (signoff/pending) |
+| flow_hold | at least 0 (tt only) | ns | not run |  |  |  |  | open (signoff/pending) |
+| x_floor | at least 0.05 | V | 0.1153 | 0.1197 | 0.1208 | extracted core, rest schematic | [D] | met |
+| transfer_spare_long | at least 4 | ns | 21.42 | 12.71 | 19.57 | extracted core, rest schematic | [D] | met |
+| core_residue | at most 0.5 | mV | 0.1415 | 0.1457 | 0.3529 | extracted core, rest schematic | [D] | met |
+
+Figures that the benches print beside their rows in the same run (extracted core, rest schematic):
+
+| figure | unit | tt | slow | fast |
+|---|---|---|---|---|
+| dc offset removed | LSB | 0.316 | 0.316 | 1.904 |
+| power (the row holds at tt only) | mW | 0.5926 | 0.4293 | 0.8994 |
+| residue constant, first transfer | mV | 0.286 | 0.1055 | 2.172 |
+| residue constant, MDAC A | mV | 0.1462 | -0.0737 | 1.141 |
+| residue constant, MDAC B | mV | 0.2697 | 0.0458 | 1.193 |
+<!-- plots.py results end -->
+
+The last digit D9 is decided with the same +-VREF/4 thresholds as the others, so every code
+transition sits 0.25 LSB early (an input of -0.3 V gives code 205 where the ideal real code is
+204.3). The dc rows remove it with the constant offset, which the table above lists beside the
+code error.
+
+The residue row measures every transfer of five whole conversions against 2 Vin - D VREF, where
+Vin is the level that the transferring capacitor held. It removes three constants apart (the first
+transfer's, MDAC A's later transfers' and MDAC B's), because the first transfer carries about 2.1
+times the end error of X and every later transfer about once. The curve shows each transfer's
+error with its constant removed, and the legend gives the constants.
+
+![Residue at tt, slow and fast](residue.png)
+
+## Power
+
+The dc bench measures only the total, from the supply and the three reference sources, with the
+charge drawn from the references counted at 1.2 V. The split by block comes from a separate run of
+one conversion at tt (`make power-split`, design/power_split.py), in which the blocks of `adc` are
+lifted to the top level of the deck unchanged and ngspice's `.probe` measures the current into
+every supply and reference pin. The ladder's current, which flows from VREFP to VREFN, is counted
+with the sub-ADCs; the reference charge is what the MDACs, the preset and the boost draw from the
+references. The sequencer runs as RTL in every bench, so its power is not included. It will come
+from the flow's power report.
+
+<!-- plots.py power begin -->
+Generated by doc/plots.py from design/power_split.txt, which `make power-split` wrote at commit 3b0a7c2: one conversion at tt from +0.011 V (code 523), extracted core, rest schematic, 176 s of CPU.
+
+| block | power | share |
+|---|---|---|
+| comparator | 292.8 uW | 49.4 % |
+| ramp sources | 196.8 uW | 33.2 % |
+| ramp control | 5.2 uW | 0.9 % |
+| bias | 20.4 uW | 3.4 % |
+| sub-ADCs and ladder | 28.1 uW | 4.7 % |
+| switch driver and bootstrap switches | 28.7 uW | 4.8 % |
+| reference charge | 20.6 uW | 3.5 % |
+| total | 592.6 uW | |
+
+![Power by block](power.png)
+<!-- plots.py power end -->
+
+The split's total is within 0.2 % of the dc bench's own point at +0.011 V in run [D] (0.5934 mW,
+code 523), because the lifted deck takes other time steps. Against the architecture's budget, the
+same split puts the ramp sources above theirs (164 uA against 110 uA) and the switch driver,
+bootstrap switches and ramp control below theirs (28 uA against 70 uA), with the total at 0.59 mW
+against the 0.8 mW row.
+
+## Model
+
+<!-- plots.py model begin -->
+The model's linearity and spectrum are not drawn yet: the model bench has not run (signoff/pending). doc/plots.py draws them from its outputs once they exist.
+<!-- plots.py model end -->
+
+## Layout of the core
+
+The shared comparator, ramp control and ramp sources are drawn with gdstk (layout/core.py) and
+plotted by layout/plot.py.
+
+| comparator (cmp) | ramp control (rampctl) | ramp sources (ramp) |
+|---|---|---|
+| ![cmp](../layout/cmp.png) | ![rampctl](../layout/rampctl.png) | ![ramp](../layout/ramp.png) |
+
+## What was not run
+
+ngspice has no periodic noise analysis, and its devices are silent in transient, so no transistor
+row above contains noise. The converter's noise is an estimate from `.noise` of the comparator
+(about 115 uV rms at tt and 170 uV at 105 C, doc/notes/cmp-noise-hot.md) and the kT/C of the
+capacitors, and it reaches a figure only through the real-number model, which is not built yet.
+The model's rows (SNDR and its agreement with the transistors), the logic bench around the model
+and the sequencer's flow through OpenROAD are open and listed in signoff/pending.
+
+The sign-off corners are tt, slow and fast. The crossed corners that the ranges allow (ss and ff
+MOS at 105 C and 1.14 V, and MOS against passives) were run once outside CI with `make crossings`, and
+their results are in doc/crossings.md (extracted core). Two rows miss there, and both are listed
+in signoff/pending (doc/notes/crossing-misses.md): the residue at ss, -40 C, 1.14 V with low
+passives (0.541 mV against 0.5 mV, from the first transfer alone), and the drawn core's bench at
+ss, 105 C, 1.14 V (2.64 mV), where the whole converter meets the residue row.
+
+The stretch row at 3 MS/s from a 30 MHz clock runs outside CI with `make stretch` and is not part
+of run [D]. It was last measured in run [B] of the README (commit 22267e5): 0.52 LSB after offset
+removal and 0.601 mW, against 1 LSB.
+
+Mismatch enters the transistor rows only through the sub-ADC's 30 samples. The drawn core's bench
+over 30 fixed-seed mismatch samples at tt was run outside CI (`make core-mismatch`,
+doc/core-mismatch.md). The power split covers one input at tt only.
