@@ -142,7 +142,7 @@ def main():
     corner = os.environ.get("SIGNOFF_CORNER", "?")
     params = adcrun.timing("dc", 40.0)
 
-    # the deck of one dc point, with adc's blocks at top level and a probe on each supply pin
+    # the deck of one dc point, with adc's blocks at top level and a probe on each supply and reference pin
     deck = adcrun.deck_text(arguments.vin, params)
     deck = deck.replace(os.path.join(ROOT, "rtl/seq.spice"), adcrun.seq_copy(folder))
     library = open(os.environ["SIGNOFF_NETLIST"]).read()
