@@ -78,10 +78,9 @@ module cyclic_adc_model #(
         logic       mdac_b;
         logic [1:0] high_low;
 
+        // The sequencer holds PS through reset, so the first phase after it samples the input
         mdac_b = !PO;
-        if (!RST_N) begin
-            sampled <= 1'b0;
-        end else if (PS) begin
+        if (PS) begin
             // D9 of the previous conversion, decided on the last residue
             high_low = decide(RESIDUE, mdac_b);
             #(FREEZE_NS) {FH, FL} = high_low;
