@@ -65,6 +65,11 @@ cosim-test: $(RTL_BUILD)/cyclic_seq.vvp
 	! grep -q -i -E 'unable to open|mismatched|error' $(COSIM_RUN)/seq_cosim_tb.log
 	grep -q '^failures = 0$$' $(COSIM_RUN)/seq_cosim_tb.log
 
+# The sequencer through the kit's stock OpenROAD flow, in build/flow
+.PHONY: flow
+flow: venv
+	$(PYTHON) flow/flow.py
+
 test: venv
 	$(PYTHON) -m pytest -q tests
 
