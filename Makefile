@@ -65,6 +65,18 @@ cosim-test: $(RTL_BUILD)/cyclic_seq.vvp
 	! grep -q -i -E 'unable to open|mismatched|error' $(COSIM_RUN)/seq_cosim_tb.log
 	grep -q '^failures = 0$$' $(COSIM_RUN)/seq_cosim_tb.log
 
+# Both sequencer benches in Icarus, built from the sources into LOGIC_RUN, whose logs
+# benches/logic.sh reads. A failing case does not stop the target: the logs carry the counts.
+LOGIC_RUN ?= build/logic
+.PHONY: logic-bench
+logic-bench:
+	mkdir -p $(LOGIC_RUN)
+	$(IVERILOG) -g2012 -Wall -o $(LOGIC_RUN)/tb_cyclic_seq.vvp rtl/tb_cyclic_seq.sv rtl/cyclic_seq.sv
+	$(IVERILOG) -g2012 -Wall -o $(LOGIC_RUN)/tb_cyclic_adc_model.vvp \
+	  rtl/tb_cyclic_adc_model.sv rtl/cyclic_adc_model.sv rtl/cyclic_seq.sv
+	$(VVP) -n $(LOGIC_RUN)/tb_cyclic_seq.vvp > $(LOGIC_RUN)/tb_cyclic_seq.log
+	$(VVP) -n $(LOGIC_RUN)/tb_cyclic_adc_model.vvp > $(LOGIC_RUN)/tb_cyclic_adc_model.log
+
 # The sequencer through the kit's stock OpenROAD flow, in build/flow
 .PHONY: flow
 flow: venv
