@@ -10,4 +10,4 @@ The model reads RST_N at the rising edge and the sequencer at the falling edge. 
 
 ## Fix
 
-Not applied yet. In the phase process of `rtl/cyclic_adc_model.sv`, every rising edge with PS high should start S whatever RST_N is, which the removal of its reset branch does (`if (!RST_N) sampled <= 1'b0; else if (PS)` becomes `if (PS)`). A copy of the model with that change gives failures = 0 in the same bench. The case stays in the bench.
+Every rising edge with PS high now starts S whatever RST_N is: the reset branch of the model's phase process was removed (commit 1e1c67e). The same bench then gives failures = 0 (`signoff sim signoff/adc.toml logic`, tt). The case stays in the bench.
