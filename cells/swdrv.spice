@@ -79,11 +79,21 @@ XB6 SB1 EVN VSS VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68
 XB7 EVENQ W23 SB2 VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XB8 SB2 ODS VSS VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
-* sub-ADC clocks: A fires at T2 of odd phases and resets at T2 of the next, B the other way round
-XK1N CKA ODDQN VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XK1P CKA ODDQN VDD VDD sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XK2N CKB ODDQ VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XK2P CKB ODDQ VDD VDD sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* sub-ADC clocks: A fires at T2 of odd phases and resets at T2 of the next, B the other way round.
+* Two slow inverters hold each clock until the sampling switches are off, so the latches' kickback
+* reaches no capacitor that is still sampling (doc/notes/sampling-order.md).
+XK1A CKAD1 ODDQN VSS VSS sg13_lv_nmos w=0.3u l=0.4u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ delay
+XK1B CKAD1 ODDQN VDD VDD sg13_lv_pmos w=0.6u l=0.4u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XK1C CKAD2 CKAD1 VSS VSS sg13_lv_nmos w=0.3u l=0.4u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XK1D CKAD2 CKAD1 VDD VDD sg13_lv_pmos w=0.6u l=0.4u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XK1N CKA CKAD2 VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XK1P CKA CKAD2 VDD VDD sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XK2A CKBD1 ODDQ VSS VSS sg13_lv_nmos w=0.3u l=0.4u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ delay
+XK2B CKBD1 ODDQ VDD VDD sg13_lv_pmos w=0.6u l=0.4u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XK2C CKBD2 CKBD1 VSS VSS sg13_lv_nmos w=0.3u l=0.4u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XK2D CKBD2 CKBD1 VDD VDD sg13_lv_pmos w=0.6u l=0.4u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XK2N CKB CKBD2 VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XK2P CKB CKBD2 VDD VDD sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * Sampling windows, T4 to the next T1: C1 in S and even phases (TRA), C3 in odd ones (TRB), and
 * the X reset in S, then the input switches. Each sampling window is also the DAC window of the

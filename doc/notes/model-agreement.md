@@ -1,0 +1,42 @@
+# Model against transistors, one transfer at a time
+
+The agreement bench (`python3 benches/modelrun.py agreement`, row model_agreement) converts two
+inputs on the whole converter, +0.481 V and -0.481 V, and feeds the model every transfer's held
+level, frozen digit and pin reference. The model's parameters come from the core bench's first
+three slots at the same corner (offset and gain of the first transfer, X error for the later
+ones) and the kit capacitors as drawn. Between them the two conversions reach residues from
+-0.46 to +0.46 V with every digit in both MDACs, which one conversion cannot do: a residue above
++0.25 V needs an input above +0.375 V, and one below -0.25 V an input below -0.375 V.
+
+## Records
+
+All runs are design runs with `signoff sim signoff/adc.toml agreement`, extracted core, every
+other block schematic.
+
+| attempt | change | tt | slow | fast |
+|---|---|---|---|---|
+| 0 | first inputs +0.127 V and -0.31 V (residues within 0.29 V only) | 0.27 LSB | | |
+| 1 | inputs +-0.481 V, converter as in run [D] | 0.68 LSB | 0.52 LSB | 0.46 LSB |
+| 2 | core bench driving its X link and OUT link as the converter does | core slots moved by 0.02 mV at most, so no change | | |
+| 3 | sub-ADC clocks fired 0.6 ns later (doc/notes/sampling-order.md), kept | 0.43 LSB | 0.524 LSB | 0.43 LSB |
+| 4 | as 3, with OUT links and input switches opened 0.25 ns after the top plates | 0.69 LSB | 0.34 LSB | |
+| 5 | as 4, with the sub-ADC clocks four slow inverters late | 0.68 LSB | 0.47 LSB | 0.45 LSB |
+
+Attempt 0 is kept as a record only: its inputs never left the inner half of the residue range,
+where the misses below do not show.
+
+The best worst case is attempt 3, 0.524 LSB at slow, from the first transfer of -0.481 V
+(transistors -0.46199 V, model -0.46148 V). Attempts 4 and 5 mend slow and spoil tt.
+
+## What limits it
+
+In every attempt the largest difference is the first transfer of an input near full scale. The
+converter's first transfer carries an error that is odd in the input (about +-0.35 mV at +-0.48 V
+before the fix), which the core bench does not show, because its switches are driven from ideal
+sources with their own timing. The model takes its first-transfer gain from the core bench, so
+it cannot predict that error, and the row depends on the converter's sampling being clean at
+every corner. That error moves with the order in which OUT is released, the top plate and X reset
+turn off and the sub-ADC kicks back, and the three variants show that order moving between tt and
+slow in opposite directions. A sampling sequence that holds at both (for instance edges taken
+from separate taps of the driver's chain rather than from inverter delays) is the next step; it
+changes the switch driver again and needs every whole-converter row rerun.
