@@ -101,3 +101,6 @@ starts, and how early each ratioed latch flips in its window. Run it with
 `python3 design/swdrv_check.py`; it covers tt, slow, fast and the crossings
 ss/105 C/1.14 V and ff/105 C/1.14 V, and every latch flips within the first
 30 % of its window at all five (slow is the worst, at 29 %).
+
+Later the sub-ADC clocks each gained two slow inverters (doc/notes/sampling-order.md), which
+brings the driver to 173 MOS.
