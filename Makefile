@@ -158,7 +158,7 @@ ADC_RUN ?= build/signoff/adc
 CORE_RUN ?= build/signoff/core
 RUN_LABEL ?= in $(ADC_RUN)
 RUN_COMMIT ?=
-MODEL_INPUTS ?= --stand-in tests/cases/plots_stand_in
+MODEL_INPUTS ?=
 .PHONY: datasheet power-split
 datasheet: venv
 	$(PYTHON) doc/plots.py --adc $(ADC_RUN) --core $(CORE_RUN) --label "$(RUN_LABEL)" --commit "$(RUN_COMMIT)" \

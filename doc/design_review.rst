@@ -4,7 +4,8 @@ Design review
 The plan was reviewed before design work by reading it against the specification and working
 concrete cases by hand. A second review of the plan added case S1, and the review of the first
 landing added cases F1 to F8 (found by running the landed converter) and L7 to L10 (found by
-reading the plan and the work orders). Each row gives the failing case, its severity, what the
+reading the plan and the work orders). Cases M1 to M3 were found by the model, agreement and
+logic benches. Each row gives the failing case, its severity, what the
 design does about it, and the test or run that covers it. A row whose run has not been made yet
 says so.
 
@@ -82,8 +83,13 @@ layout and every other block is schematic.
      - The noise budget left out terms.
      - moderate
      - The whole comparator is held to about 120 uV rms (115 uV at tt, 170 uV at 105 C from
-       ``.noise``, see doc/notes/cmp-noise-hot.md).
-     - The model bench, which is not built yet (listed in signoff/pending).
+       ``.noise``, see doc/notes/cmp-noise-hot.md). The model adds every term of the plan's table
+       from block runs at its corner and sample: the input sampling's kT/C (.noise of the input
+       network with the switches held on), the comparator's noise through (C + CF + Cx)/CF with
+       Cx from the comparator's input capacitance and the X wires, and the kT/C that the next
+       capacitor keeps, at every transfer; capacitor mismatch from each sample's own kit
+       capacitors. All noise figures are ``.noise`` estimates (no periodic noise in ngspice).
+     - ``model`` bench, model_sndr over 30 samples at tt: FIGURE_R7.
    * - R8
      - The CPU count missed runs that the lock requires; one dc run was near the 30-minute limit.
      - moderate
@@ -177,11 +183,38 @@ layout and every other block is schematic.
    * - L9
      - Model and transistors compared over a whole conversion diverge by doubling.
      - serious
-     - The agreement bench will compare one transfer at a time, fed the held level and frozen
-       digit that the residue bench now reads.
-     - Agreement bench, not built yet (signoff/pending).
+     - The agreement bench compares one transfer at a time: the model is fed each transfer's
+       held level, frozen digit and pin reference from two whole conversions (+-0.481 V).
+     - ``agreement`` bench at every corner: FIGURE_L9.
    * - L10
      - Preset first drives X below ground; DAC first crosses the wrong way.
      - serious
      - DAC first, preset from T5, clamps bound the overdrive, ramp after recovery (F2, F5).
      - ``x_floor`` and ``residue`` rows at slow.
+   * - M1
+     - The first transfer of an input near full scale (+-0.481 V) ended 0.3 to 0.4 mV off, odd in
+       the input, because the sub-ADC latches fired from the same register edge as the sampling
+       switches and kicked back while C1 and CF were still being sampled.
+     - moderate
+     - The sub-ADC clocks pass two slow inverters and fire about 0.6 ns later (tt: +0.19 and
+       -0.05 mV where +0.42 and -0.30 mV were). At slow an odd error of about 0.35 mV remains,
+       which the core bench does not show (doc/notes/sampling-order.md).
+     - ``agreement`` bench; the row stays open at slow (signoff/pending, five records in
+       doc/notes/model-agreement.md).
+   * - M2
+     - The residue bench's first inputs lie within 0.127 V of zero, so its residues never leave
+       about +-0.28 V of the +-0.5 V range.
+     - moderate
+     - None yet. The agreement bench's transistor side reaches +-0.46 V: its first transfers of
+       +0.481 and -0.481 V end +0.19 and -0.05 mV from 2 Vin - D VREF at tt, +0.31 and -0.39 mV
+       at slow and +1.95 and +2.10 mV at fast (design runs, no offset removed), against first
+       transfer constants of about 0.1, 0.16 and 2.09 mV in the residue bench.
+     - Listed in signoff/pending (residue_full_range).
+   * - M3
+     - The model's first conversion after a reset released behind a rising edge held the aborted
+       conversion's residue, because the model read RST_N where the sequencer reads it half a
+       period later.
+     - minor
+     - The model follows PS alone, which the sequencer holds through reset
+       (doc/notes/model-reset-release.md).
+     - ``logic`` bench, mid-conversion reset cases.

@@ -3,6 +3,7 @@ import json
 import os
 import subprocess
 import sys
+import tempfile
 
 # Device tables. MOS: kind, total w (um), l (um), drawn fingers, fingers per placed unit, "d g s b".
 # rppd: kind, w, total l, series segments, "a b". DUM* entries are dummies, the rest are schematic
@@ -466,8 +467,12 @@ elif __name__ == "__main__":
         os.remove(os.path.join(PCELL_DIR, stale))
     units = sorted({unit_of(d) for cell in DEVICES.values() for d in cell.values()})
     klayout = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.tech/klayout")
-    env = dict(os.environ, KLAYOUT_PATH=klayout, CORE_PCELLS=json.dumps(units))
-    subprocess.run(["klayout", "-zz", "-r", os.path.abspath(__file__)], env=env, check=True)
+    # The kit's PCell library writes a preprocessed module under a fixed name in the temporary
+    # folder and removes it after loading, so two builds at once (the planted faults) would race
+    # on it: each KLayout run gets a folder of its own.
+    with tempfile.TemporaryDirectory(prefix="core_pcells_") as private:
+        env = dict(os.environ, KLAYOUT_PATH=klayout, CORE_PCELLS=json.dumps(units), TMPDIR=private)
+        subprocess.run(["klayout", "-zz", "-r", os.path.abspath(__file__)], env=env, check=True)
     missing = [u for u in units if not os.path.exists(os.path.join(PCELL_DIR, unit_name(*u) + ".gds"))]
     if missing:
         sys.exit(f"KLayout wrote no PCell for {missing}")
