@@ -151,9 +151,9 @@ signoff: all
 	done; \
 	exit $$status
 
-# Datasheet curves and generated tables (doc/plots.py) from one sign-off run's folders. The model's
-# two curves come from typed-in stand-ins, drawn into build/datasheet only, until the model bench
-# has run; then MODEL_INPUTS is emptied and they are drawn from its outputs into doc/.
+# Datasheet curves and generated tables (doc/plots.py) from one sign-off run's folders and the
+# model's long records (make model-records). MODEL_INPUTS="--stand-in tests/cases/plots_stand_in"
+# draws the model's two curves from typed-in stand-ins into build/datasheet only.
 ADC_RUN ?= build/signoff/adc
 CORE_RUN ?= build/signoff/core
 RUN_LABEL ?= in $(ADC_RUN)
