@@ -137,7 +137,7 @@ def noise_parameters(folder, caps, ratio_a, minutes):
 
 
 def icarus(folder, bench, parameters, top):
-    image = os.path.join(folder, f"{top}.vvp")
+    image = os.path.abspath(os.path.join(folder, f"{top}.vvp"))
     command = ["iverilog", "-g2012", "-Wall", "-o", image]
     for name, value in parameters.items():
         command.append(f"-P{top}.{name}={value!r}" if isinstance(value, float) else f"-P{top}.{name}={value}")
