@@ -21,8 +21,9 @@ PARENTS = ["cells/mdac.spice", "cells/mdac_core.spice", "cells/adc.spice", "rtl/
 POINTS = {
     # one within 10 mV of each end, one exactly on the +VREF/4 threshold
     "dc": [-0.492, -0.31, -0.13, 0.011, 0.125, 0.23, 0.37, 0.492],
-    # first inputs of whole conversions: both sides of each threshold and one exactly on +VREF/4
-    "residue": [-0.127, -0.123, 0.123, 0.125, 0.127],
+    # first inputs of whole conversions: both sides of each threshold, one exactly on +VREF/4, and
+    # one near each end, whose transfers reach residues of +-0.46 V (the others stay within 0.28 V)
+    "residue": [-0.481, -0.127, -0.123, 0.123, 0.125, 0.127, 0.481],
     # just above +VREF/4 (digit +1, residue near its preset), just below it, full scale, and just
     # below -VREF/4 (digit -1, the longest coarse ramp, from the -VREF - 150 mV preset to about +VREF/2)
     "transfer": [0.127, 0.123, 0.495, -0.127],

@@ -210,11 +210,10 @@ layout and every other block is schematic.
      - The residue bench's first inputs lie within 0.127 V of zero, so its residues never leave
        about +-0.28 V of the +-0.5 V range.
      - moderate
-     - None yet. The agreement bench's transistor side reaches +-0.46 V: its first transfers of
-       +0.481 and -0.481 V end +0.19 and -0.05 mV from 2 Vin - D VREF at tt, +0.31 and -0.39 mV
-       at slow and +1.95 and +2.10 mV at fast (design runs, no offset removed), against first
-       transfer constants of about 0.1, 0.16 and 2.09 mV in the residue bench.
-     - Listed in signoff/pending (residue_full_range).
+     - The residue bench adds conversions from -0.481 and +0.481 V, whose transfers hold up to
+       +-0.48 V; the row holds with them at 0.3445, 0.429 and 0.274 mV at tt, slow and fast
+       (design runs, doc/notes/residue-full-range.md).
+     - ``residue`` bench, seven conversions a corner.
    * - M3
      - The model's first conversion after a reset released behind a rising edge held the aborted
        conversion's residue, because the model read RST_N where the sequencer reads it half a

@@ -612,6 +612,8 @@ def draw_residue(corners, path, footer):
 
     figure, axes = plt.subplots(figsize=(6.4, 3.8))
     markers = {"first": "o", "mdac_a": "^", "mdac_b": "s"}
+    # every conversion has exactly one first transfer
+    conversions = max(int(np.sum(groups == "first")) for _, _, groups, _, _ in corners.values())
     for k, (corner, (held, deviation, groups, offsets, worst)) in enumerate(corners.items()):
         for group, marker in markers.items():
             chosen = groups == group
@@ -623,7 +625,7 @@ def draw_residue(corners, path, footer):
     axes.text(axes.get_xlim()[1], 0.5, "limit ", ha="right", va="bottom", fontsize=7)
     axes.set_xlabel("level held by the transferring capacitor (mV, differential)")
     axes.set_ylabel("residue error, constant removed (mV)")
-    axes.set_title("Every transfer of five conversions a corner (o first transfer, ^ MDAC A, s MDAC B)", fontsize=9)
+    axes.set_title(f"Every transfer of {conversions} conversions a corner (o first transfer, ^ MDAC A, s MDAC B)", fontsize=9)
     axes.legend(fontsize=6.5, loc="lower left")
     axes.grid(alpha=0.3)
     figure.tight_layout(rect=(0, 0.03, 1, 1))

@@ -7,7 +7,7 @@ of simulated time and one single transfer about 140 ns.
 | configuration | bench | runs | conversion equivalents |
 |---|---|---|---|
 | adc | transfer | 4 single transfers at 3 corners | about 4 |
-| adc | residue | 5 conversions at 3 corners | 15 |
+| adc | residue | 5 conversions at 3 corners (7 since doc/notes/residue-full-range.md) | 15 (21) |
 | adc | dc | 8 conversions at 3 corners | 24 |
 | design/stretch.toml (outside CI) | dc30 | 8 conversions at 30 MHz, tt only | about 7 |
 | adc | sadc | 30 mismatch samples of a 4 us deck, tt only | |
