@@ -158,11 +158,12 @@ ADC_RUN ?= build/signoff/adc
 CORE_RUN ?= build/signoff/core
 RUN_LABEL ?= in $(ADC_RUN)
 RUN_COMMIT ?=
+RECORDS_COMMIT ?=
 MODEL_INPUTS ?=
 .PHONY: datasheet power-split
 datasheet: venv
 	$(PYTHON) doc/plots.py --adc $(ADC_RUN) --core $(CORE_RUN) --label "$(RUN_LABEL)" --commit "$(RUN_COMMIT)" \
-	  $(MODEL_INPUTS)
+	  --records-commit "$(RECORDS_COMMIT)" $(MODEL_INPUTS)
 
 # Block shares of the power at tt, once and outside CI: one conversion with a probe on every
 # supply and reference pin (design/power_split.py); its table is kept in design/power_split.txt

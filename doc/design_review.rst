@@ -13,8 +13,8 @@ Switch resistances come from the design runs recorded in doc/notes/bootsw-turnof
 doc/notes/dac-path-resistance.md (schematic), the comparator noise from the ``.noise`` estimate of
 design/cmp_bench.py (doc/notes/cmp-noise-hot.md, cmp-shift-trim.md), and the figures of F1 to F8
 and L7 to L10 from the notes they cite and from the full sign-off run of commit d1c535b cited in
-the README; the figures of R7, L9 and M1 to M3 come from run [E] of the README and the design
-runs in the notes they cite. In all of these runs the comparator, ramp control and current sources are extracted from their
+the README; the figures of R7, L9 and M1 to M3 come from run [F] of the README (the same as run [E] in
+these rows) and the design runs in the notes they cite. In all of these runs the comparator, ramp control and current sources are extracted from their
 layout and every other block is schematic.
 
 .. list-table::
@@ -90,7 +90,7 @@ layout and every other block is schematic.
        Cx from the comparator's input capacitance and the X wires, and the kT/C that the next
        capacitor keeps, at every transfer; capacitor mismatch from each sample's own kit
        capacitors. All noise figures are ``.noise`` estimates (no periodic noise in ngspice).
-     - ``model`` bench, model_sndr over 30 samples at tt in run [E] (README): comparator 106 to
+     - ``model`` bench, model_sndr over 30 samples at tt in run [F] (README): comparator 106 to
        115 uV, noise gain 2.24 to 2.26, input sampling 96.5 uV, next capacitor 137 uV, 276 to 291 uV
        added to each residue, SNDR 59.08 to 59.44 dB. Nominal design runs at the other corners
        gave 60.0 dB at slow (73 uV) and 58.6 dB at fast, 105 C (140 uV).
@@ -189,7 +189,7 @@ layout and every other block is schematic.
      - serious
      - The agreement bench compares one transfer at a time: the model is fed each transfer's
        held level, frozen digit and pin reference from two whole conversions (+-0.481 V).
-     - ``agreement`` bench at every corner, run [E]: 0.43, 0.52 and 0.43 LSB at tt,
+     - ``agreement`` bench at every corner, run [F]: 0.43, 0.52 and 0.43 LSB at tt,
        slow and fast; open at slow (M1).
    * - L10
      - Preset first drives X below ground; DAC first crosses the wrong way.
@@ -212,8 +212,8 @@ layout and every other block is schematic.
      - moderate
      - The residue bench adds conversions from -0.481 and +0.481 V, whose transfers hold up to
        +-0.48 V; the row holds with them at 0.3445, 0.429 and 0.274 mV at tt, slow and fast
-       (design runs, doc/notes/residue-full-range.md).
-     - ``residue`` bench, seven conversions a corner.
+       (design runs, doc/notes/residue-full-range.md), the same in run [F].
+     - ``residue`` bench, seven conversions a corner, run [F].
    * - M3
      - The model's first conversion after a reset released behind a rising edge held the aborted
        conversion's residue, because the model read RST_N where the sequencer reads it half a

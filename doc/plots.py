@@ -390,7 +390,10 @@ def load_config(path):
 
 
 def read_values(path):
-    """Figures of a run's spec/values.csv as {(row, corner): (value, unit, netlist, where)}."""
+    """Figures of a run's spec/values.csv as {(row, corner): (value, unit, netlist, where)}.
+
+    A row over mismatch samples ('tt sample 3') is gathered under its corner with value a dict of
+    {sample: figure} and where 'tt sample'."""
     text = read_text(path)
     reader = csv.DictReader(text.splitlines())
     if reader.fieldnames != ["row", "where", "value", "unit", "netlist"]:
@@ -399,15 +402,36 @@ def read_values(path):
     for number, record in enumerate(reader, 2):
         if None in record or any(v is None for v in record.values()):
             raise InputError(f"{path}:{number}: wrong number of cells")
-        corner = record["where"].split(",")[0].strip()
-        if corner not in CORNERS:
-            raise InputError(f"{path}:{number}: corner {record['where']!r} is none of {CORNERS}")
+        where = record["where"]
+        match = re.fullmatch(r"(\w+)(?: sample (\d+))?(,.*)?", where.strip())
+        if not match or match.group(1) not in CORNERS:
+            raise InputError(f"{path}:{number}: corner {where!r} is none of {CORNERS}")
+        corner, sample = match.group(1), match.group(2)
+        if sample is not None and match.group(3):
+            raise InputError(f"{path}:{number}: a sample with a statistic: {where!r}")
         key = (record["row"], corner)
-        if key in values:
-            raise InputError(f"{path}:{number}: {key} listed twice")
-        values[key] = (parse_number(record["value"], path, number), record["unit"], record["netlist"],
-                       record["where"])
+        value = parse_number(record["value"], path, number)
+        if sample is None:
+            if key in values:
+                raise InputError(f"{path}:{number}: {key} listed twice")
+            values[key] = (value, record["unit"], record["netlist"], where)
+            continue
+        old = values.setdefault(key, ({}, record["unit"], record["netlist"], f"{corner} sample"))
+        if not isinstance(old[0], dict) or int(sample) in old[0]:
+            raise InputError(f"{path}:{number}: {key} sample {sample} listed twice or beside a single figure")
+        if old[1:3] != (record["unit"], record["netlist"]):
+            raise InputError(f"{path}:{number}: samples of {key} differ in unit or netlist")
+        old[0][int(sample)] = value
     return values
+
+
+def worst_sample(spec, samples):
+    """The worst of a row's samples against its limit: the least for a 'min', the greatest for a 'max'."""
+    if "min" in spec and "max" not in spec:
+        return min(samples.values())
+    if "max" in spec and "min" not in spec:
+        return max(samples.values())
+    raise InputError(f"row {spec['name']}: samples, but not one limit to find their worst against")
 
 
 def read_report(path):
@@ -450,6 +474,11 @@ def netlist_label(spec, netlist, blocks, drawn, schematic):
         if not match:
             raise InputError(f"row {spec['name']}: no view in its description")
         return match.group(1)
+    match = re.search(r"\(([^()]*)\)\s*$", spec.get("about", ""))
+    if match and match.group(1).startswith("model"):
+        # a model row: its parameters come from block runs on the views named after it
+        return f"{match.group(1)}, parameters from " + netlist_label({"name": spec["name"]}, netlist, blocks,
+                                                                        drawn, schematic)
     if netlist not in ("schematic", "layout"):
         raise InputError(f"row {spec['name']}: unknown netlist {netlist!r}")
     extracted = (blocks & drawn) - schematic
@@ -501,7 +530,11 @@ def results_rows(config, values, items, schematic, label, source):
             value, value_unit, netlist, where = record
             if value_unit != unit:
                 raise InputError(f"{source}: row {name} in {value_unit!r}, its configuration says {unit!r}")
-            text = format_value(value)
+            if isinstance(value, dict):
+                text = (f"{format_value(worst_sample(spec, value))} (worst of {len(value)} samples, "
+                        f"{format_value(min(value.values()))} to {format_value(max(value.values()))})")
+            else:
+                text = format_value(value)
             if "," in where:
                 text += f" ({where.split(',', 1)[1].strip()})"
             cells.append(text)
@@ -670,6 +703,8 @@ def draw_spectrum(frequency, power, figures, path, footer, title, stand_in):
 
     figure, axes = plt.subplots(figsize=(6.4, 3.4))
     axes.plot(frequency / 1e6, power, linewidth=0.7)
+    # the noise floor and every spur stay in view; a near-empty DC bin would squash them
+    axes.set_ylim(max(float(np.min(power)), float(np.median(power)) - 40.0) - 5.0, 5.0)
     axes.set_xlabel("frequency (MHz)")
     axes.set_ylabel("power (dBFS)")
     axes.grid(alpha=0.3)
@@ -688,6 +723,7 @@ def main():
     parser.add_argument("--label", required=True, help="the run's name in the README")
     parser.add_argument("--commit", default="", help="the commit that the run was made at")
     parser.add_argument("--linearity", default="build/model/linearity.txt", help="model-linearity output")
+    parser.add_argument("--records-commit", default="", help="the commit at which make model-records ran")
     parser.add_argument("--model", default=None, help="the model bench's run folders (default ADC/spec/model)")
     parser.add_argument("--power", default="design/power_split.txt", help="table of design/power_split.py")
     parser.add_argument("--stand-in", default=None,
@@ -711,12 +747,15 @@ def main():
 
     if arguments.stand_in:
         model_origin = f"STAND-IN typed-in values from {arguments.stand_in}, not model output"
+        records_origin = model_origin
         linearity = read_linearity(os.path.join(arguments.stand_in, "linearity.txt"))
         spectrum = read_spectrum(first_tt_run(os.path.join(arguments.stand_in, "model")))
         model_out = os.path.join("build", "datasheet")
     else:
         model_origin = f"model, run {named}"
         linearity = read_linearity(arguments.linearity)
+        records_origin = ("model, `make model-records` at tt with nominal parameters"
+                          + (f", commit {arguments.records_commit}" if arguments.records_commit else ""))
         spectrum_run = first_tt_run(arguments.model or os.path.join(arguments.adc, "spec", "model"))
         spectrum = read_spectrum(spectrum_run)
         model_out = arguments.out
@@ -731,7 +770,7 @@ def main():
                f"Power by block at {power_info['corner']}, one conversion from {power_info['vin_v']:+.3f} V")
     model_title = "STAND-IN, not model output" if arguments.stand_in else "Model at tt"
     draw_linearity(*linearity, os.path.join(model_out, "model-linearity.png"),
-                   f"doc/plots.py, {model_origin}", model_title, bool(arguments.stand_in))
+                   f"doc/plots.py, {records_origin}", model_title, bool(arguments.stand_in))
     draw_spectrum(*spectrum, os.path.join(model_out, "model-spectrum.png"),
                   f"doc/plots.py, {model_origin}", model_title, bool(arguments.stand_in))
 
@@ -757,7 +796,7 @@ def main():
                       "(signoff/pending). doc/plots.py draws them from its outputs once they exist.")
     else:
         model_text = (f"Generated by doc/plots.py from the model's outputs: {arguments.linearity} "
-                      f"(`make model-linearity`) and {spectrum_run} of run {named}.\n\n"
+                      f"({records_origin}) and {spectrum_run} of run {named}.\n\n"
                       "![Model linearity](model-linearity.png)\n\n![Model spectrum](model-spectrum.png)")
     for name, body in (("results", results), ("transfer", transfer_text), ("power", power_text),
                        ("model", model_text)):

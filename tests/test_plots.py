@@ -211,7 +211,31 @@ def test_values_read_by_row_and_corner():
     assert values[("reset", "tt")][2] == "configured"
 
 
-@pytest.mark.parametrize("case", ["bad_corner", "short_row", "none"])
+def test_values_gather_samples_and_pick_the_worst_against_the_limit():
+    values = plots.read_values(CASES / "plots_values" / "samples" / "values.csv")
+    samples, unit, netlist, where = values[("sndr", "tt")]
+    assert samples == {1: pytest.approx(61.0), 2: pytest.approx(59.1), 3: pytest.approx(60.2)}
+    assert (unit, netlist, where) == ("dB", "schematic", "tt sample")
+    # the worst is the least against a lower limit and the greatest against an upper one,
+    # whichever sample comes first in the file
+    assert plots.worst_sample({"name": "sndr", "min": 55}, samples) == pytest.approx(59.1)
+    assert plots.worst_sample({"name": "skew", "max": 1}, values[("skew", "tt")][0]) == pytest.approx(0.9)
+    with pytest.raises(plots.InputError):
+        plots.worst_sample({"name": "band", "min": 1, "max": 2}, samples)
+
+
+def test_results_rows_sampled_row_names_its_worst_and_spread():
+    config = {"specs": [{"name": "sndr", "figure": "model.sndr_db", "min": 55, "unit": "dB", "samples": 3,
+                         "about": "model figure (model)"}],
+              "benches": {"model": {"name": "model", "cell": ["cmp", "bias"]}}, "drawn": {"cmp"}}
+    values = plots.read_values(CASES / "plots_values" / "samples" / "values.csv")
+    values.pop(("skew", "tt"))
+    rows = plots.results_rows(config, values, {"sndr": {"status": "pass"}}, {"bias"}, "[X]", "case")
+    assert rows[0] == (f"| sndr | at least 55 over 3 samples at tt | dB | 59.1 (worst of 3 samples, 59.1 to 61) |  |  "
+                       f"| model, parameters from {plots.DRAWN_LABEL} | [X] | met |")
+
+
+@pytest.mark.parametrize("case", ["bad_corner", "short_row", "none", "sample_twice", "sample_statistic"])
 def test_values_bad_input_fails(case):
     with pytest.raises(plots.InputError):
         plots.read_values(CASES / "plots_values" / case / "values.csv")

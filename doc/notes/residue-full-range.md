@@ -22,3 +22,6 @@ after 0dae391):
 
 The row holds. The bench's CPU time grows from about 5 to 7 conversions a corner (1274, 1107 and
 1255 s of CPU at tt, slow and fast in these runs), about 18 CPU-minutes a full run.
+
+The full sign-off run [F] of the README (commit 015f896) gave the same three figures, with
+1442, 1394 and 1469 s of CPU for the bench at tt, slow and fast on a fully loaded machine.
