@@ -75,6 +75,10 @@ The model's noise terms at tt (all `.noise` estimates, because ngspice has no pe
 analysis): comparator 106 to 115 uV rms through a noise gain of 2.24 to 2.26, input sampling
 96.5 uV, the next capacitor's kT/C 137 uV, so 276 to 291 uV added to each residue.
 
+After [F] only documents changed, and doc/plots.py (the datasheet's script, which the sign-off
+does not use) learned to read the model bench's per-sample figures, with four new tests: `make
+test` at commit f693ace then passed 242. The sign-off was not rerun for it.
+
 Against run [E] (commit 7106ccb) only the residue row moved, because its bench gained two
 conversions from -0.481 and +0.481 V that cover the outer half of the residue range
 (doc/notes/residue-full-range.md): 0.345, 0.309 and 0.233 mV at tt, slow and fast became 0.3445,

@@ -40,3 +40,13 @@ turn off and the sub-ADC kicks back, and the three variants show that order movi
 slow in opposite directions. A sampling sequence that holds at both (for instance edges taken
 from separate taps of the driver's chain rather than from inverter delays) is the next step; it
 changes the switch driver again and needs every whole-converter row rerun.
+
+## Paths not taken
+
+Run [F] of the README (commit 015f896) repeats attempt 3: 0.430, 0.524 and 0.433 LSB. Two paths
+remain, neither run. Taking the switch driver's sampling edges from separate taps of its chain
+changes the driver again, so every whole-converter row (about 200 CPU-minutes) is rerun for each
+variant, and the three variants above show the order moving in opposite directions between tt and
+slow. Giving the model a first-transfer sampling term needs a short bench of the real sampling
+path (bootstrapped switch, switch driver, MDAC and sub-ADC) in every one of the model bench's 30
+samples and again for its planted fault, on a sign-off that already runs above its CPU budget.
