@@ -60,9 +60,9 @@ layout and every other block is schematic.
      - The comparator's trip point moves by Vsh during E2, from a mirror of the bias that sets I2
        (``cmp`` XMSH). Vsh is trimmed on the extracted core so that X settles on its sampled
        level after the fine phase (doc/notes/cmp-shift-trim.md). The first transfer's offset is
-       0.3 mV at tt and 2.2 mV at fast, but 4.5 mV at the two fast hot crossings, above the
-       plan's 3 mV (doc/crossings.md); the dc rows hold at every corner, and the crossings were
-       not run through the dc bench.
+       0.1 mV at tt and 2.1 mV at fast (run [F]), but 4.6 and 4.8 mV at the two fast hot
+       crossings, above the plan's 3 mV (doc/crossings.md, commit 93fe451); the dc rows hold at
+       every corner, and the crossings were not run through the dc bench.
      - ``dc`` inputs within 10 mV of both ends; ``residue`` prints its three offsets.
    * - R5
      - The fine current still flowing through switches when the comparator trips bows the residue

@@ -95,11 +95,12 @@ one model bench run): a 65536-conversion ramp gives DNL -0.17 to +0.20 LSB and I
 model runs at slow and fast (design runs at commit 7106ccb, `signoff sim ... model --samples 0`)
 gave 60.0 and 58.6 dB.
 
-The crossed corners (fast and slow, hot at 1.14 V, and MOS against passives) were run once outside
-CI with `make crossings` (doc/crossings.md), before the sub-ADC clock change. Two rows miss there
-and are listed in signoff/pending (doc/notes/crossing-misses.md): the residue at ss, -40 C with
-low passives (0.541 mV, from the first transfer alone) and the core bench at ss, 105 C, 1.14 V
-(2.64 mV, its wrong-way slot). The core bench over 30 fixed-seed mismatch samples at tt
+The crossed corners (fast and slow, hot at 1.14 V, and MOS against passives) run outside CI with
+`make crossings` (doc/crossings.md, last at commit 93fe451, which has the circuits of [F]; extracted
+core, rest schematic). Every whole-converter row holds there (residue 0.082 to 0.452 mV from two
+conversions a corner, the case at ss, -40 C with low passives that missed at 0.541 mV before the
+sub-ADC clock change now 0.412 mV). One row misses and is listed in signoff/pending
+(doc/notes/crossing-misses.md): the core bench at ss, 105 C, 1.14 V (2.64 mV, its wrong-way slot). The core bench over 30 fixed-seed mismatch samples at tt
 (`make core-mismatch`, extracted core, doc/core-mismatch.md) holds core_residue in every sample,
 0.13 to 0.45 mV.
 

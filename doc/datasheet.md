@@ -285,12 +285,13 @@ mismatch samples). The model's SNDR row runs at tt only, as the specification se
 was not run over mismatch at slow or fast.
 
 The sign-off corners are tt, slow and fast. The crossed corners that the ranges allow (ss and ff
-MOS at 105 C and 1.14 V, and MOS against passives) were run once outside CI with `make crossings`,
-before the sub-ADC clocks were moved behind the sampling switches, and were not run again since;
-their results are in doc/crossings.md (extracted core). Two rows miss there, and both are listed
-in signoff/pending (doc/notes/crossing-misses.md): the residue at ss, -40 C, 1.14 V with low
-passives (0.541 mV against 0.5 mV, from the first transfer alone), and the drawn core's bench at
-ss, 105 C, 1.14 V (2.64 mV), where the whole converter meets the residue row.
+MOS at 105 C and 1.14 V, and MOS against passives) run outside CI with `make crossings`, last at
+commit 93fe451, whose circuits are those of run [F]; their results are in doc/crossings.md
+(extracted core, rest schematic), with each block's shortest bench and two conversions a corner
+rather than the sign-off's benches. Every whole-converter row holds there (residue 0.082 to
+0.452 mV, transfer spare at least 13.2 ns). One row misses and is listed in signoff/pending
+(doc/notes/crossing-misses.md): the drawn core's bench at ss, 105 C, 1.14 V (2.64 mV), where the
+whole converter meets the residue row (0.452 mV).
 
 The stretch row at 3 MS/s from a 30 MHz clock runs outside CI with `make stretch` and is not part
 of run [F]. It was last measured in run [B] of the README (commit 22267e5), before the sub-ADC

@@ -37,3 +37,15 @@ sign-off's slow corner now passes with five inputs (0.364 mV). The first transfe
 later ones in that its charge comes from the input sampled in S through the bootstrapped input
 switches and the X reset, so the sampling of the input is the first place to look; it was not
 run down. The case is listed in signoff/pending.
+
+## Rerun after the sub-ADC clock change
+
+`make crossings` at commit 93fe451 (the sub-ADC clocks behind the sampling switches,
+doc/notes/sampling-order.md; extracted core, rest schematic) gives the residue at ss, -40 C with
+low passives as 0.412 mV from the same two conversions (-0.13 V and +0.127 V), inside the 0.5 mV
+limit: the sub-ADC's kickback during sampling, which the clock change removed, was the cause of the
+first transfer's sign dependence there. That case is met and leaves signoff/pending. The residue
+at ss, 105 C, 1.14 V is 0.452 mV, the largest of the four crossings (doc/crossings.md).
+
+The core bench does not contain the switch driver, so its miss at ss, 105 C, 1.14 V is unchanged:
+2.64 mV, as before. That case stays in signoff/pending.
