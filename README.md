@@ -58,7 +58,7 @@ doc/plots.py from the same run, with the main curves.
 | x_floor (own row): lowest X level in T1 | at least 0.05 V | 0.115 V [F] | 0.130 V [F] | 0.121 V [F] | met |
 | transfer_spare_long (own row): spare of the longest coarse ramp, input -VREF/4 - 2 mV | at least 4 ns | 16.17 ns [F] | 12.66 ns [F] | 19.56 ns [F] | met |
 | core_residue (signoff/core.toml): drawn core alone, six transfers | 0.5 mV | 0.142 mV [F] | 0.146 mV [F] | 0.353 mV [F] | met |
-| fast_clock_stretch: dc error at 30 MHz (stretch, `make stretch`) | 1 LSB at tt | 0.52 LSB, 0.601 mW [B] | | | met in [B], not run since |
+| fast_clock_stretch: dc error at 30 MHz (stretch, `make stretch`) | 1 LSB at tt | 0.52 LSB (offset 0.46 LSB), 0.602 mW, `make stretch` at 93fe451 | | | met, outside CI |
 
 Run [F]: `.ci/run` in a clean clone of commit 015f896, in a folder with capitals (/tmp/CiRunF.Qz),
 with an empty HOME and ../shared beside it, on a machine with eight cores. It ran `make all`, the

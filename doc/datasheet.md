@@ -294,8 +294,9 @@ rather than the sign-off's benches. Every whole-converter row holds there (resid
 whole converter meets the residue row (0.452 mV).
 
 The stretch row at 3 MS/s from a 30 MHz clock runs outside CI with `make stretch` and is not part
-of run [F]. It was last measured in run [B] of the README (commit 22267e5), before the sub-ADC
-clock change: 0.52 LSB after offset removal and 0.601 mW, against 1 LSB.
+of run [F]. Its last run, at commit 93fe451 (the circuits of run [F], extracted core, rest
+schematic, 1237 s of CPU), gave 0.52 LSB after removing an offset of 0.46 LSB, and 0.602 mW,
+against 1 LSB: met.
 
 Mismatch enters the transistor rows only through the sub-ADC's 30 samples; it enters the model
 through each sample's capacitor ratios and core bench. The drawn core's bench over 30 fixed-seed
