@@ -172,8 +172,9 @@ def main():
     parser.add_argument("--period-ns", type=float, default=40.0)
     # under sign-off several benches share the cores, so one point may take three times its own time
     parser.add_argument("--minutes", type=float, default=85.0, help="time limit of one run")
-    # sign-off counts a command bench as one core and runs several at once, so each takes at most four
-    parser.add_argument("--jobs", type=int, default=min(4, os.cpu_count() or 2))
+    # sign-off counts a command bench as one core and runs several at once, so each takes at most four,
+    # and no more than the cores this process may run on (a CI machine may have only two)
+    parser.add_argument("--jobs", type=int, default=min(4, len(os.sched_getaffinity(0))))
     parser.add_argument("--vin", type=float, nargs="+", help="design runs: these inputs in volts in place of the bench's")
     arguments = parser.parse_args()
 
