@@ -99,8 +99,10 @@ layout and every other block is schematic.
      - moderate
      - The ``dc``, ``residue`` and ``transfer`` benches run their points as single-threaded
        ngspice runs side by side (``benches/adcrun.py``). One conversion took 8.5 minutes of one
-       core at tt in the first landing and takes about 3 now (L7).
-     - CI run time, recorded in the README for each landing.
+       core at tt in the first landing and takes about 3 now (L7). Held to two cores, the whole
+       CI run takes about 130 minutes (README, run [F2]), above its 120-minute limit; open in
+       signoff/pending (ci_two_cores, doc/notes/run-speed.md).
+     - CI run time, recorded in the README for each full run, on eight cores and on two.
    * - R9
      - D9 is decided with the same thresholds, so every code transition is 0.25 LSB early.
      - minor

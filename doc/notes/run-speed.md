@@ -36,3 +36,25 @@ small"), and the run gave no code. A current tolerance of 10 pA (abstol 1e-11, a
 1 pA) lets that operating point converge. The same conversion from -0.13 V with both tolerances
 (design runs, extracted core) moved no transfer by more than 0.006 mV at tt and 0.009 mV at slow,
 and gave code 379 at both corners with both, so the benches use abstol 1e-11.
+
+## Two cores
+
+A CI machine may have only two cores. `.ci/run` of commit 015f896 in a clean clone, held to two
+cores with `taskset -c 6,7` on the eight-core machine, took 130 min of wall time and 232
+CPU-minutes (run [F2] of the README), above the 120 minutes a CI run may take: the adc
+configuration's rows took 102 min, its two faults 21 min (the model bench's 30 samples again)
+and the core configuration 6 min. Three ways to make a conversion cheaper were tried on the
+residue bench's conversion from -0.481 V (design runs, each ngspice pinned to its own core, the
+rest of the machine partly loaded):
+
+| setting | CPU at tt | CPU at slow |
+|---|---|---|
+| as the benches run (step cap 100 ps, method gear, reltol 1e-4) | 183 s | |
+| step cap 150 ps | 174 s | 173 s |
+| step cap 200 ps | 184 s | 162 s |
+| KLU as the linear solver (ngspice `option klu`), a dc conversion from +0.011 V | 151 s against 149 s | |
+
+None is worth its risk: the solver's own truncation-error control, not the cap, sets most steps,
+and KLU solves this circuit no faster than the default sparse solver. The cost sits in the
+circuit's own switching over the 485 ns of a conversion. The CI time on two cores stays open in
+signoff/pending (ci_two_cores).
