@@ -122,22 +122,33 @@ machine ran every bench side by side, so these are above what a quiet core gives
 
 The model bench runs a second time for the MDAC capacitor fault, about as long again.
 
-| full run | commit | wall, eight cores | CPU-minutes |
-|---|---|---|---|
-| first landing, `.ci/run` | 6f08379 | 86 min | 621 |
-| [B] | 22267e5 | 28 min | 188 (one dc point missing) |
-| [C] | d1c535b | 21 min | 151 |
-| [D] | 5df3b2f | 25 min | 172 |
-| (core fault not built) | b294ce1 | 31 min | 210 |
-| [E] | 7106ccb | 32 min | 204 |
-| [F] | 015f896 | 36 min | 239 |
+| full run | commit | cores | wall | CPU-minutes |
+|---|---|---|---|---|
+| first landing, `.ci/run` | 6f08379 | 8 | 86 min | 621 |
+| [B] | 22267e5 | 8 | 28 min | 188 (one dc point missing) |
+| [C] | d1c535b | 8 | 21 min | 151 |
+| [D] | 5df3b2f | 8 | 25 min | 172 |
+| (core fault not built) | b294ce1 | 8 | 31 min | 210 |
+| [E] | 7106ccb | 8 | 32 min | 204 |
+| [F] | 015f896 | 8 | 36 min | 239 |
+| [F2] | 015f896 | 2 (`taskset -c 6,7`) | 130 min | 232 |
+| [G] | dd0ec56 | 2 (`taskset -c 4,5`) | 124 min | 221 |
 
 Run [F] is 35 CPU-minutes above [E]: the residue bench's two new conversions account for about 21
 (two conversions of about 205 s at three corners). The other 14 were not run down; two design runs
-(the model's long records and the switch driver's bench) shared the machine during [F]. The whole sign-off is above the 180 CPU-minutes it aims
-at; the largest shares are the dc bench's 24 conversions (82 CPU-minutes) and the residue bench's
-21 (72). Shared between two cores, [F]'s CPU time alone would take about 120 minutes, at the
-limit of a CI run; a quiet core's 10 to 15 % less brings it to about 105.
+(the model's long records and the switch driver's bench) shared the machine during [F]. The whole
+sign-off is above the 180 CPU-minutes it aims at; the largest shares are the dc bench's 24
+conversions (82 CPU-minutes), the residue bench's 21 (72) and the model bench's 30 samples, run
+twice with its planted fault (about 44).
+
+A CI machine may have only two cores, so [F2] and [G] ran `.ci/run` in clean clones held to two
+of the machine's cores (every other condition as in [F]; other work ran on the remaining cores).
+[F2] took 130 minutes, above the 120 that a CI run may take: the adc rows 102 min, its faults
+21 min, the core configuration 6 min. In [F2] each whole-converter bench still started four
+ngspice runs, because Python counts the machine's eight cores; from commit dd0ec56 a bench takes
+no more runs than the cores it may use, and [G] measures that. [G] took 124 minutes and 221 CPU-minutes, still above the limit, and gave every figure of [F] unchanged, with the same verdicts (adc SIGNOFF OPEN with model_agreement its only open row, core SIGNOFF PASS, all four faults caught) and `make test` 242 passed. The two-core time is
+listed in signoff/pending (ci_two_cores); wider step caps and another linear solver gave no speed
+(doc/notes/run-speed.md).
 
 Rows still unmet, and parts not built yet, are listed in `signoff/pending`, which CI prints.
 

@@ -56,5 +56,6 @@ rest of the machine partly loaded):
 
 None is worth its risk: the solver's own truncation-error control, not the cap, sets most steps,
 and KLU solves this circuit no faster than the default sparse solver. The cost sits in the
-circuit's own switching over the 485 ns of a conversion. The CI time on two cores stays open in
-signoff/pending (ci_two_cores).
+circuit's own switching over the 485 ns of a conversion. With each bench's job count taken from the cores it may use (commit dd0ec56, run [G]) the
+two-core run took 124 min and 221 CPU-minutes, still above the limit. The CI time on two cores
+stays open in signoff/pending (ci_two_cores).
