@@ -469,12 +469,11 @@ def bench_blocks(bench):
 
 def netlist_label(spec, netlist, blocks, drawn, schematic):
     """Which views a row's figures were simulated on, from the run's own record."""
+    match = re.search(r"\(([^()]*)\)\s*$", spec.get("about", ""))
     if netlist == "configured":
-        match = re.search(r"\(([^()]*)\)\s*$", spec.get("about", ""))
         if not match:
             raise InputError(f"row {spec['name']}: no view in its description")
         return match.group(1)
-    match = re.search(r"\(([^()]*)\)\s*$", spec.get("about", ""))
     if match and match.group(1).startswith("model"):
         # a model row: its parameters come from block runs on the views named after it
         return f"{match.group(1)}, parameters from " + netlist_label({"name": spec["name"]}, netlist, blocks,

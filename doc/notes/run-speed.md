@@ -59,3 +59,10 @@ and KLU solves this circuit no faster than the default sparse solver. The cost s
 circuit's own switching over the 485 ns of a conversion. With each bench's job count taken from the cores it may use (commit dd0ec56, run [G]) the
 two-core run took 124 min and 221 CPU-minutes, still above the limit. The CI time on two cores
 stays open in signoff/pending (ci_two_cores).
+
+The residue and agreement benches both convert +0.481 and -0.481 V on the whole converter at
+every corner (six conversions, about 20 CPU-minutes a run): sign-off runs each bench in its own
+folder and the benches share no results, so neither can read the other's waveforms. Merging the
+two, so that the agreement bench is the only one that converts those inputs, would need the
+residue row to come from the agreement bench, whose name the lock fixes as `residue`; it is
+not done.
