@@ -1,7 +1,8 @@
 * adc_tb: whole converter, one DC input, references, input and clock through real source impedances
 
-.param vin=0 tclk=40n tstop=485n tres=139n tphase=100n tcode=482n tpow0=60n tpow1=460n whole=1
+.param vin=0 tclk=40n tstop=485n tres=139n tphase=100n tcode=482n tpow0=60n tpow1=460n whole=1 readout=1
 .csparam tstop={tstop} tres={tres} tphase={tphase} tcode={tcode} tpow0={tpow0} tpow1={tpow1} vhalf={vdd/2} whole={whole}
+.csparam readout={readout}
 .csparam tclk={tclk} vtopen={vcom - vref/2 + 0.1}
 
 * supply and references, the references as a buffered off-chip source through 10 ohm
@@ -53,8 +54,10 @@ save c9 c8 c7 c6 c5 c4 c3 c2 c1 c0 valid i(VDDS) i(VRP) i(VRN) i(VCM)
 * the internal step is capped at 100 ps: against 20 ps it moves no residue by more than 0.05 mV
 * and no code, at tt and slow, and runs 1.5 to 1.7 times faster (doc/notes/run-speed.md)
 tran 100p $&tstop 0 100p
-* results as 'result NAME VALUE' lines for the runner; code and power only when the run holds a whole conversion
+* results as 'result NAME VALUE' lines for the runner; code and power only when the run holds a
+* whole conversion and goes on to read them (readout=0 ends the run after T9's transfer reading)
 if whole > 0
+ if readout > 0
   let k = 9
   foreach node c9 c8 c7 c6 c5 c4 c3 c2 c1 c0
     meas tran vbit find v($node) at=$&tcode
@@ -71,6 +74,7 @@ if whole > 0
   echo "result i_vrefp $&ivrefp"
   echo "result i_vrefn $&ivrefn"
   echo "result i_vcom $&ivcom"
+ end
 
   * Every transfer T1..T9: the level its capacitor held when its top plate opened (C1 in odd
   * phases, C3 in even ones), the digit frozen in that phase, OUT at the end of the phase, and

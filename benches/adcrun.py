@@ -19,23 +19,26 @@ PARENTS = ["cells/mdac.spice", "cells/mdac_core.spice", "cells/adc.spice", "rtl/
 
 # differential inputs in volts
 POINTS = {
-    # one within 10 mV of each end, one exactly on the +VREF/4 threshold
-    "dc": [-0.492, -0.31, -0.13, 0.011, 0.125, 0.23, 0.37, 0.492],
-    # first inputs of whole conversions: both sides of each threshold, one exactly on +VREF/4, and
-    # one near each end, whose transfers reach residues of +-0.46 V (the others stay within 0.28 V)
-    "residue": [-0.481, -0.127, -0.123, 0.123, 0.125, 0.127, 0.481],
+    # One set of conversions gives the codes, the power and every transfer's residue. The ends
+    # (+-0.481 V, 19 mV in from full scale) start first residues near +-0.46 V, the outer half of
+    # the residue range, and +-0.123 and +-0.127 V sit just on either side of each threshold with
+    # +0.125 V exactly on one; -0.31, +0.011 and +0.31 V fill the gaps of the code error's range.
+    "dc": [-0.481, -0.31, -0.127, -0.123, 0.011, 0.123, 0.125, 0.127, 0.31, 0.481],
     # just above +VREF/4 (digit +1, residue near its preset), just below it, full scale, and just
     # below -VREF/4 (digit -1, the longest coarse ramp, from the -VREF - 150 mV preset to about +VREF/2)
     "transfer": [0.127, 0.123, 0.495, -0.127],
 }
 
 
-def timing(bench, period_ns):
-    """Deck parameters for one conversion: reset, S from the second rising edge, T1..T9, next S."""
+def timing(bench, period_ns, readout=True):
+    """Deck parameters for one conversion: reset, S from the second rising edge, T1..T9, next S.
+
+    Without readout the run ends just after T9's transfer reading, with no code or power measured.
+    """
     t = period_ns
     first = t / 2
     s_start = first + t
-    return {
+    params = {
         "tclk": f"{t}n",
         "tphase": f"{s_start + t}n",
         "tres": f"{s_start + 2 * t - 1}n",
@@ -45,6 +48,10 @@ def timing(bench, period_ns):
         "tstop": f"{s_start + 2 * t + 0.5}n" if bench == "transfer" else f"{s_start + 10 * t + t / 2 + 5}n",
         "whole": "0" if bench == "transfer" else "1",
     }
+    if not readout:
+        params["tstop"] = f"{s_start + 10 * t + 0.5}n"
+    params["readout"] = "1" if readout else "0"
+    return params
 
 
 def deck_text(vin, params):
@@ -210,8 +217,8 @@ def main():
                 table.write(f"{name} {value}\n")
         for v, c in zip(points, codes):
             print(f"point vin {v:+.4f} V code {c}")
-        post = [sys.executable, os.path.join(ROOT, "benches", "post_dc.py"), "--points", str(len(points))]
-    elif arguments.bench == "residue":
+
+        # every transfer of the same conversions, for the residue row
         with open(os.path.join(out, "residue.txt"), "w") as table:
             table.write("vin transfer held digit vout vref\n")
             for v, r, f in zip(points, results, folders):
@@ -224,8 +231,8 @@ def main():
                     error = 1e3 * (vout - (2 * held - digit * pins))
                     print(f"point vin {v:+.4f} V T{k} held {held:+.5f} V digit {digit:+d} "
                           f"residue {vout:+.5f} V error {error:+.3f} mV")
-        post = [sys.executable, os.path.join(ROOT, "benches", "post_residue.py"),
-                "--points", str(9 * len(points))]
+        post = [sys.executable, os.path.join(ROOT, "benches", "post_dc.py"), "--points", str(len(points)),
+                "--transfers", str(9 * len(points))]
     else:
         start = float(params["tphase"].rstrip("n"))
         names = ["spare_ns", "spare_below_ns", "spare_full_ns", "spare_long_ns"]

@@ -204,7 +204,7 @@ def residue_points(held, vout, digits, transfers, vref):
 
 
 def residue_corner(adc, corner):
-    path = os.path.join(adc, "spec", "residue", corner, "residue.txt")
+    path = os.path.join(adc, "spec", "dc", corner, "residue.txt")
     data = table(path, ["vin", "transfer", "held", "digit", "vout", "vref"])
     deviation, groups, offsets, worst = residue_points(data["held"], data["vout"], data["digit"],
                                                        data["transfer"], data["vref"])
@@ -549,21 +549,19 @@ def results_rows(config, values, items, schematic, label, source):
 
 
 def printed_figures(adc):
-    """Figures the dc and residue benches print beside their rows, at each corner, as Markdown rows."""
-    names = [("dc", "offset_lsb", "dc offset removed", "LSB"),
-             ("dc", "power_mw", "power (the row holds at tt only)", "mW"),
-             ("residue", "offset_first_mv", "residue constant, first transfer", "mV"),
-             ("residue", "offset_a_mv", "residue constant, MDAC A", "mV"),
-             ("residue", "offset_b_mv", "residue constant, MDAC B", "mV")]
+    """Figures the dc bench prints beside its rows, at each corner, as Markdown rows."""
+    names = [("offset_lsb", "dc offset removed", "LSB"),
+             ("power_mw", "power (the row holds at tt only)", "mW"),
+             ("offset_first_mv", "residue constant, first transfer", "mV"),
+             ("offset_a_mv", "residue constant, MDAC A", "mV"),
+             ("offset_b_mv", "residue constant, MDAC B", "mV")]
     figures = {}
-    for bench in ("dc", "residue"):
-        for corner in CORNERS:
-            log = os.path.join(adc, "spec", bench, corner, "command.log")
-            wanted = [name for b, name, _, _ in names if b == bench]
-            figures[bench, corner] = log_figures(log, wanted)
+    for corner in CORNERS:
+        log = os.path.join(adc, "spec", "dc", corner, "command.log")
+        figures[corner] = log_figures(log, [name for name, _, _ in names])
     rows = []
-    for bench, name, text, unit in names:
-        cells = " | ".join(format_value(figures[bench, corner][name]) for corner in CORNERS)
+    for name, text, unit in names:
+        cells = " | ".join(format_value(figures[corner][name]) for corner in CORNERS)
         rows.append(f"| {text} | {unit} | {cells} |")
     return rows
 

@@ -290,12 +290,17 @@ def figures(stdout):
 
 
 def test_post_dc_good():
-    result = run_post("post_dc.py", CASES / "dc" / "good", "--points", "5", SIGNOFF_VDD="1.2")
+    result = run_post("post_dc.py", CASES / "dc" / "good", "--points", "5", "--transfers", "6", SIGNOFF_VDD="1.2")
     assert result.returncode == 0, result.stderr
     values = figures(result.stdout)
     assert values["offset_lsb"] == pytest.approx(1.5, abs=1e-4)
     assert values["max_error_lsb"] == pytest.approx(1.5, abs=1e-4)
     assert values["power_mw"] == pytest.approx(1.2 * 4.775e-4 * 1e3, abs=1e-4)
+    # every transfer of the same conversions, three constants removed
+    assert values["offset_first_mv"] == pytest.approx(3.0, abs=1e-4)
+    assert values["offset_a_mv"] == pytest.approx(-1.25, abs=1e-4)
+    assert values["offset_b_mv"] == pytest.approx(1.5, abs=1e-4)
+    assert values["max_deviation_mv"] == pytest.approx(1.2, abs=1e-4)
 
 
 @pytest.mark.parametrize("case, message", [
@@ -343,33 +348,25 @@ def test_post_dc_needs_run_folder():
     assert "SIGNOFF_DIR" in result.stderr
 
 
-def test_post_residue_good():
-    result = run_post("post_residue.py", CASES / "residue" / "good", "--points", "6")
-    assert result.returncode == 0, result.stderr
-    values = figures(result.stdout)
-    assert values["offset_first_mv"] == pytest.approx(3.0, abs=1e-4)
-    assert values["offset_a_mv"] == pytest.approx(-1.25, abs=1e-4)
-    assert values["offset_b_mv"] == pytest.approx(1.5, abs=1e-4)
-    assert values["max_deviation_mv"] == pytest.approx(1.2, abs=1e-4)
-
-
-def test_post_residue_rejects_transfer_count():
-    result = run_post("post_residue.py", CASES / "residue" / "good", "--points", "45")
+def test_post_dc_rejects_transfer_count():
+    result = run_post("post_dc.py", CASES / "dc" / "good", "--transfers", "45")
     assert result.returncode != 0
     assert "expected 45" in result.stderr
 
 
 @pytest.mark.parametrize("case, message", [
-    ("no_table", "residue.txt"),
-    ("bad_digit", "digits"),
-    ("missing_column", "missing columns"),
-    ("garbled_cell", "not a number"),
-    ("bad_transfer", "transfer"),
-    ("missing_group", "no transfer of group"),
-    ("far_reference", "pin reference"),
+    ("residue_no_table", "residue.txt"),
+    ("residue_bad_digit", "digits"),
+    ("residue_missing_column", "missing columns"),
+    ("residue_garbled_cell", "not a number"),
+    ("residue_bad_transfer", "transfer"),
+    ("residue_missing_group", "no transfer of group"),
+    ("residue_far_reference", "pin reference"),
 ])
-def test_post_residue_rejects(case, message):
-    result = run_post("post_residue.py", CASES / "residue" / case)
+def test_post_dc_rejects_residue_table(case, message):
+    # the codes and power of these folders are good: the residue table alone must fail the bench
+    result = run_post("post_dc.py", CASES / "dc" / case)
     assert result.returncode != 0
     assert message in result.stderr
     assert "max_deviation_mv" not in result.stdout
+    assert "max_error_lsb" not in result.stdout

@@ -1,6 +1,7 @@
 """Readings of the whole-converter runner: code bits, frozen digit and source currents."""
 
 import os
+import re
 import subprocess
 import sys
 
@@ -77,10 +78,45 @@ def test_timing_of_one_conversion():
     assert params["tres"] == "139.0n"
     assert params["tcode"] == "482.0n"
     assert params["tpow0"] == "60.0n" and params["tpow1"] == "460.0n"
-    # the residue bench measures every transfer of whole conversions, the transfer bench only T1
-    assert adcrun.timing("residue", 40.0)["whole"] == "1"
+    # the dc bench measures every transfer of whole conversions and reads the code, the transfer bench only T1
+    assert params["whole"] == "1" and params["readout"] == "1"
+    assert params["tstop"] == "485.0n"
     assert adcrun.timing("transfer", 40.0)["whole"] == "0"
     assert adcrun.timing("transfer", 40.0)["tstop"] == "140.5n"
+
+
+def test_timing_without_readout():
+    # T9 is read 0.3 ns before its end at 460 ns; the run ends 0.5 ns after that end
+    params = adcrun.timing("dc", 40.0, readout=False)
+    assert params["readout"] == "0"
+    assert params["whole"] == "1"
+    assert params["tstop"] == "460.5n"
+    assert params["tphase"] == adcrun.timing("dc", 40.0)["tphase"]
+
+
+def test_deck_gates_the_readout():
+    text = open(os.path.join(adcrun.ROOT, "benches", "adc_tb.sp")).read()
+    assert re.search(r"^\.csparam readout=\{readout\}$", text, re.M)
+    gate = text.index("if readout > 0")
+    assert gate < text.index("meas tran vbit") < text.index("echo \"result i_vcom") < text.index("result held")
+
+
+def test_dc_inputs_cover_the_residue_range():
+    points = adcrun.POINTS["dc"]
+    assert "residue" not in adcrun.POINTS
+    assert 8 <= len(points) <= 11
+    assert len(set(points)) == len(points)
+    # within 20 mV of each end, and a first residue 2 |vin| - VREF in the outer half of its range
+    assert min(points) <= -0.48 and max(points) >= 0.48
+    assert 2 * max(points) - 0.5 >= 0.45 and 2 * min(points) + 0.5 <= -0.45
+    # exactly on +VREF/4, and just on either side of each threshold
+    assert 0.125 in points
+    for threshold in (0.125, -0.125):
+        assert any(threshold - 0.004 <= v < threshold - 0.001 for v in points)
+        assert any(threshold + 0.001 < v <= threshold + 0.004 for v in points)
+    # no gap wider than a fifth of the range
+    spread = sorted(points)
+    assert max(b - a for a, b in zip(spread, spread[1:])) <= 0.2
 
 
 def test_digit_of_a_transfer():

@@ -1,5 +1,6 @@
 import json
 import os
+import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -110,6 +111,36 @@ def test_residue_points_gain_and_digit_sign():
     # errors of +1000, 0 and -1000 mV
     _, _, _, worst = plots.residue_points(held, 2 * held + digits * 0.5, digits, [1, 1, 1], 0.5)
     assert worst == pytest.approx(1000.0, abs=1e-6)
+
+
+def test_residue_read_from_the_dc_bench(tmp_path):
+    # the residue row's transfers come from the dc bench's conversions
+    folder = tmp_path / "spec" / "dc" / "slow"
+    folder.mkdir(parents=True)
+    shutil.copy(CASES / "plots_residue" / "good" / "residue.txt", folder)
+    held, deviation, groups, offsets, worst = plots.residue_corner(str(tmp_path), "slow")
+    assert offsets["mdac_a"] == pytest.approx(0.7, abs=1e-6)
+    assert worst == pytest.approx(0.4, abs=1e-6)
+    with pytest.raises(plots.InputError):
+        plots.residue_corner(str(tmp_path), "tt")
+
+
+def test_printed_figures_of_the_dc_bench(tmp_path):
+    values = {"offset_lsb": 0.46, "power_mw": 0.594, "offset_first_mv": 0.11, "offset_a_mv": 0.2,
+              "offset_b_mv": 0.14, "max_deviation_mv": 0.3445}
+    for shift, corner in enumerate(plots.CORNERS):
+        folder = tmp_path / "spec" / "dc" / corner
+        folder.mkdir(parents=True)
+        text = "".join(f"{name} = {value + shift}\n" for name, value in values.items())
+        (folder / "command.log").write_text(text)
+    rows = plots.printed_figures(str(tmp_path))
+    assert len(rows) == 5
+    assert rows[0].startswith("| dc offset removed | LSB | 0.46 | 1.46 | 2.46")
+    assert rows[3].startswith("| residue constant, MDAC A | mV | 0.2 | 1.2 | 2.2")
+    # a dc log without the residue constants fails
+    (tmp_path / "spec" / "dc" / "fast" / "command.log").write_text("offset_lsb = 0.4\npower_mw = 0.9\n")
+    with pytest.raises(plots.InputError):
+        plots.printed_figures(str(tmp_path))
 
 
 def test_residue_garbled_fails():
