@@ -113,15 +113,21 @@ def core_parameters(folder, minutes):
     return parameters, caps, cpu
 
 
-def noise_parameters(folder, caps, ratio_a, minutes):
+def noise_decks(pool, folder, minutes):
+    """The comparator's and the sampling networks' .noise decks, started in the pool."""
+    comparator = pool.submit(run_deck, folder, "cmp_noise",
+                             with_models(os.path.join(ROOT, "benches", "model_cmp.sp")), minutes)
+    sampling = pool.submit(run_deck, folder, "sampling_noise",
+                           with_models(os.path.join(ROOT, "benches", "model_sampling.sp")), minutes)
+    return comparator, sampling
+
+
+def noise_parameters(comparator_log, sampling_log, caps, ratio_a):
     """Sampling and transfer noise from .noise of the comparator and of the sampling networks."""
-    log, cpu_cmp = run_deck(folder, "cmp_noise", with_models(os.path.join(ROOT, "benches", "model_cmp.sp")), minutes)
-    comparator = modelmeas.results(log, ["gain", "onoise", "cin"])
+    comparator = modelmeas.results(comparator_log, ["gain", "onoise", "cin"])
     if comparator["gain"] < 10:
         raise RuntimeError(f"comparator gain to DET is {comparator['gain']:.3g}: not at its trip point")
-    log, cpu_sampling = run_deck(folder, "sampling_noise",
-                                 with_models(os.path.join(ROOT, "benches", "model_sampling.sp")), minutes)
-    halves = modelmeas.results(log, ["input_half", "transfer_half"])
+    halves = modelmeas.results(sampling_log, ["input_half", "transfer_half"])
 
     comparator_rms = comparator["onoise"] / comparator["gain"]
     cx = comparator["cin"] + caps["wire_x"] + caps["wire_top"]
@@ -133,7 +139,12 @@ def noise_parameters(folder, caps, ratio_a, minutes):
                "hold_noise_uv": 1e6 * hold_rms}
     parameters = {"NOISE_SAMPLE": sample_rms,
                   "NOISE_TRANSFER": modelmeas.transfer_noise(comparator_rms, gain, hold_rms)}
-    return parameters, figures, cpu_cmp + cpu_sampling
+    return parameters, figures
+
+
+def decks_at_once(decks):
+    """No more ngspice runs at once than the decks, nor than the cores this process may run on."""
+    return max(1, min(decks, len(os.sched_getaffinity(0))))
 
 
 def icarus(folder, bench, parameters, top):
@@ -157,10 +168,24 @@ def seed_of_sample():
     return int(seed) if seed.isdigit() else 1
 
 
-def sndr(folder, minutes):
-    parameters, caps, cpu_core = core_parameters(folder, minutes)
-    noise, figures, cpu_noise = noise_parameters(folder, caps, parameters["RATIO_A"], minutes)
+def block_parameters(folder, minutes):
+    """Every model parameter of this corner and sample, with the noise figures and the decks' CPU seconds.
+
+    The .noise decks need the core bench's capacitors only for arithmetic, so the three decks run
+    side by side: a sample then takes about its core bench's time on two or more cores.
+    """
+    with concurrent.futures.ThreadPoolExecutor(max_workers=decks_at_once(3)) as pool:
+        core = pool.submit(core_parameters, folder, minutes)
+        comparator, sampling = noise_decks(pool, folder, minutes)
+        parameters, caps, cpu_core = core.result()
+        (comparator_log, cpu_cmp), (sampling_log, cpu_sampling) = comparator.result(), sampling.result()
+    noise, figures = noise_parameters(comparator_log, sampling_log, caps, parameters["RATIO_A"])
     parameters.update(noise)
+    return parameters, figures, cpu_core + cpu_cmp + cpu_sampling
+
+
+def sndr(folder, minutes):
+    parameters, figures, cpu_blocks = block_parameters(folder, minutes)
     for name, value in parameters.items():
         print(f"{name.lower()} = {value:.6g}")
     for name, value in figures.items():
@@ -179,7 +204,7 @@ def sndr(folder, minutes):
     print(f"signal_dbfs = {figures['signal_dbfs']:.3f}")
     print(f"sfdr_db = {figures['sfdr_db']:.2f}")
     print(f"enob = {figures['enob']:.3f}")
-    print(f"cpu_blocks_s = {cpu_core + cpu_noise:.1f}")
+    print(f"cpu_blocks_s = {cpu_blocks:.1f}")
     print(f"sndr_db = {figures['sndr_db']:.3f}")
     return 0
 
@@ -187,13 +212,15 @@ def sndr(folder, minutes):
 def agreement(folder, minutes, jobs):
     vdd = float(os.environ["SIGNOFF_VDD"])
     core_folder = os.path.join(folder, "blocks")
-    parameters, _, cpu_core = core_parameters(core_folder, minutes)
 
-    timing = adcrun.timing("residue", 40.0)
+    # the conversions read only the transfers, so they end after T9; the core bench runs beside them
+    timing = adcrun.timing("dc", 40.0, readout=False)
     folders = [os.path.join(folder, f"point{i}") for i in range(len(AGREEMENT_POINTS))]
-    with concurrent.futures.ThreadPoolExecutor(max_workers=min(jobs, len(folders))) as pool:
+    with concurrent.futures.ThreadPoolExecutor(max_workers=min(jobs, len(folders) + 1)) as pool:
         futures = [pool.submit(adcrun.run_point, f, v, timing, minutes) for f, v in zip(folders, AGREEMENT_POINTS)]
+        core = pool.submit(core_parameters, core_folder, minutes)
         runs = [future.result() for future in futures]
+        parameters, _, cpu_core = core.result()
 
     rows = []
     for vin, run, point in zip(AGREEMENT_POINTS, runs, folders):
@@ -277,7 +304,8 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("bench", choices=["sndr", "agreement", "records"])
     parser.add_argument("--minutes", type=float, default=60.0, help="time limit of one ngspice run")
-    parser.add_argument("--jobs", type=int, default=2)
+    # agreement: the two conversions and the core bench, no more at once than the cores this process may use
+    parser.add_argument("--jobs", type=int, default=decks_at_once(3))
     parser.add_argument("--parameters", help="records: the log of a model bench run")
     parser.add_argument("--out", help="records: the folder for the records")
     arguments = parser.parse_args()

@@ -1,0 +1,104 @@
+"""Scheduling and noise arithmetic of the model bench's block decks."""
+
+import math
+import os
+import sys
+import threading
+import time
+
+import pytest
+
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "benches"))
+import modelrun  # noqa: E402
+
+CAPS = {"cfp": 0.5e-12, "cfn": 0.5e-12, "wire_x": 0.01e-12, "wire_top": 0.01e-12}
+COMPARATOR_LOG = "result gain 20\nresult onoise 2e-3\nresult cin 0.03e-12\n"
+SAMPLING_LOG = f"result input_half {50e-6 / math.sqrt(2)}\nresult transfer_half {150e-6 / math.sqrt(2)}\n"
+
+
+def test_noise_known_answer():
+    # comparator 100 uV through (1 + 1 + 0.05/0.5) = 2.1, with 150 uV of hold noise
+    parameters, figures = modelrun.noise_parameters(COMPARATOR_LOG, SAMPLING_LOG, CAPS, 1.0)
+    assert figures["comparator_noise_uv"] == pytest.approx(100.0)
+    assert figures["noise_gain"] == pytest.approx(2.1)
+    assert figures["cx_ff"] == pytest.approx(50.0)
+    assert parameters["NOISE_SAMPLE"] == pytest.approx(50e-6)
+    assert parameters["NOISE_TRANSFER"] == pytest.approx(math.hypot(210e-6, 150e-6))
+
+
+def test_noise_rejects_comparator_off_its_trip_point():
+    with pytest.raises(RuntimeError, match="trip point"):
+        modelrun.noise_parameters(COMPARATOR_LOG.replace("gain 20", "gain 3"), SAMPLING_LOG, CAPS, 1.0)
+
+
+def test_noise_rejects_missing_result():
+    with pytest.raises(ValueError, match="transfer_half"):
+        modelrun.noise_parameters(COMPARATOR_LOG, SAMPLING_LOG.split("\n")[0], CAPS, 1.0)
+
+
+@pytest.mark.parametrize("cores, expected", [({0}, 1), ({2, 3}, 2), (set(range(8)), 3)])
+def test_decks_at_once_follows_the_affinity(monkeypatch, cores, expected):
+    monkeypatch.setattr(modelrun.os, "sched_getaffinity", lambda pid: cores)
+    assert modelrun.decks_at_once(3) == expected
+
+
+class Decks:
+    """Stand-ins for the three ngspice decks, each busy for a fixed time."""
+
+    def __init__(self, seconds, failing=None):
+        self.seconds = seconds
+        self.failing = failing
+        self.running = 0
+        self.most = 0
+        self.lock = threading.Lock()
+
+    def busy(self, name):
+        with self.lock:
+            self.running += 1
+            self.most = max(self.most, self.running)
+        time.sleep(self.seconds)
+        with self.lock:
+            self.running -= 1
+        if name == self.failing:
+            raise RuntimeError(f"{name}: ngspice exited 1")
+
+    def core(self, folder, minutes):
+        self.busy("core")
+        return {"RATIO_A": 1.0, "RATIO_B": 1.0}, CAPS, 7.0
+
+    def deck(self, folder, name, text, minutes):
+        self.busy(name)
+        return (COMPARATOR_LOG if name == "cmp_noise" else SAMPLING_LOG), 3.0
+
+
+def stand_in(monkeypatch, decks, cores):
+    monkeypatch.setattr(modelrun.os, "sched_getaffinity", lambda pid: cores)
+    monkeypatch.setattr(modelrun, "core_parameters", decks.core)
+    monkeypatch.setattr(modelrun, "run_deck", decks.deck)
+    monkeypatch.setattr(modelrun, "with_models", lambda path: path)
+
+
+def test_block_decks_run_side_by_side(monkeypatch, tmp_path):
+    decks = Decks(0.5)
+    stand_in(monkeypatch, decks, {0, 1, 2, 3})
+    start = time.monotonic()
+    parameters, figures, cpu = modelrun.block_parameters(str(tmp_path), 1)
+    assert time.monotonic() - start < 1.0
+    assert decks.most == 3
+    assert cpu == pytest.approx(13.0)
+    assert parameters["NOISE_TRANSFER"] == pytest.approx(math.hypot(210e-6, 150e-6))
+    assert parameters["RATIO_A"] == 1.0
+
+
+def test_block_decks_one_at_a_time_on_one_core(monkeypatch, tmp_path):
+    decks = Decks(0.2)
+    stand_in(monkeypatch, decks, {5})
+    modelrun.block_parameters(str(tmp_path), 1)
+    assert decks.most == 1
+
+
+@pytest.mark.parametrize("failing", ["core", "cmp_noise", "sampling_noise"])
+def test_block_decks_fail_with_any_deck(monkeypatch, tmp_path, failing):
+    stand_in(monkeypatch, Decks(0.05, failing=failing), {0, 1})
+    with pytest.raises(RuntimeError, match=failing):
+        modelrun.block_parameters(str(tmp_path), 1)
