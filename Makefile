@@ -142,13 +142,30 @@ model-linearity: model-records
 clean:
 	rm -rf $(RTL_BUILD) $(COSIM_RUN)
 
-# the main job: every configuration in signoff/, each run whole even when one before it fails
-.PHONY: signoff
+# The main job: every configuration in signoff/, each run whole even when another fails. They
+# run side by side, so that a two-core machine is kept busy while one configuration's fault runs
+# its samples on one core; each log is kept in a file and printed whole once all have ended.
+SIGNOFF ?= signoff
+SIGNOFF_CONFIGS ?= $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+SIGNOFF_LOGS ?= build/logs
+.PHONY: signoff signoff-configs
 signoff: all
-	status=0; \
-	for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
-	  signoff run $$config || status=1; \
+	$(MAKE) --no-print-directory signoff-configs
+
+signoff-configs:
+	mkdir -p $(SIGNOFF_LOGS)
+	status=0; pids=(); logs=(); \
+	for config in $(SIGNOFF_CONFIGS); do \
+	  log=$(SIGNOFF_LOGS)/signoff-$$(basename $$config .toml).log; \
+	  $(SIGNOFF) run $$config > $$log 2>&1 & \
+	  pids+=($$!); logs+=($$log); \
 	done; \
+	for i in "$${!pids[@]}"; do \
+	  code=0; wait $${pids[$$i]} || code=$$?; \
+	  echo "$(SIGNOFF) run, $${logs[$$i]}, exit status $$code:"; cat $${logs[$$i]}; echo; \
+	  [ $$code -eq 0 ] || status=1; \
+	done; \
+	[ $${#pids[@]} -gt 0 ] || { echo "no configuration in signoff/" >&2; status=1; }; \
 	exit $$status
 
 # Datasheet curves and generated tables (doc/plots.py) from one sign-off run's folders and the
