@@ -142,30 +142,40 @@ model-linearity: model-records
 clean:
 	rm -rf $(RTL_BUILD) $(COSIM_RUN)
 
-# The main job: every configuration in signoff/, each run whole even when another fails. They
-# run side by side, so that a two-core machine is kept busy while one configuration's fault runs
-# its samples on one core; each log is kept in a file and printed whole once all have ended.
+# The main job: every configuration in signoff/, each run whole even when another fails. The adc
+# configuration starts first. Its model fault runs 30 samples one after another on one core, so
+# the others start as soon as its fault stage has begun (its faults folder is newer than the
+# start), or once it has ended. Each log is kept in a file and printed whole once all have ended.
 SIGNOFF ?= signoff
-SIGNOFF_CONFIGS ?= $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+SIGNOFF_OUT ?= build/signoff
+SIGNOFF_FIRST ?= signoff/adc.toml
+SIGNOFF_REST ?= $(filter-out $(SIGNOFF_FIRST) %.limits.toml,$(wildcard signoff/*.toml))
 SIGNOFF_LOGS ?= build/logs
+SIGNOFF_POLL ?= 10
 .PHONY: signoff signoff-configs
 signoff: all
 	$(MAKE) --no-print-directory signoff-configs
 
 signoff-configs:
 	mkdir -p $(SIGNOFF_LOGS)
-	status=0; pids=(); logs=(); \
-	for config in $(SIGNOFF_CONFIGS); do \
+	[ -f "$(SIGNOFF_FIRST)" ] || { echo "no configuration $(SIGNOFF_FIRST)" >&2; exit 1; }
+	start=$(SIGNOFF_LOGS)/start; touch $$start; \
+	faults=$(SIGNOFF_OUT)/$$(basename $(SIGNOFF_FIRST) .toml)/faults; \
+	logs=($(SIGNOFF_LOGS)/signoff-$$(basename $(SIGNOFF_FIRST) .toml).log); \
+	$(SIGNOFF) run $(SIGNOFF_FIRST) > $${logs[0]} 2>&1 & \
+	pids=($$!); \
+	for config in $(SIGNOFF_REST); do \
 	  log=$(SIGNOFF_LOGS)/signoff-$$(basename $$config .toml).log; \
-	  $(SIGNOFF) run $$config > $$log 2>&1 & \
+	  { while kill -0 $${pids[0]} 2>/dev/null && ! [ $$faults -nt $$start ]; do sleep $(SIGNOFF_POLL); done; \
+	    $(SIGNOFF) run $$config; } > $$log 2>&1 & \
 	  pids+=($$!); logs+=($$log); \
 	done; \
+	status=0; \
 	for i in "$${!pids[@]}"; do \
 	  code=0; wait $${pids[$$i]} || code=$$?; \
 	  echo "$(SIGNOFF) run, $${logs[$$i]}, exit status $$code:"; cat $${logs[$$i]}; echo; \
 	  [ $$code -eq 0 ] || status=1; \
 	done; \
-	[ $${#pids[@]} -gt 0 ] || { echo "no configuration in signoff/" >&2; status=1; }; \
 	exit $$status
 
 # Datasheet curves and generated tables (doc/plots.py) from one sign-off run's folders and the
