@@ -66,3 +66,38 @@ folder and the benches share no results, so neither can read the other's wavefor
 two, so that the agreement bench is the only one that converts those inputs, would need the
 residue row to come from the agreement bench, whose name the lock fixes as `residue`; it is
 not done.
+
+## One set of conversions, and the cores kept busy
+
+Each change below was run once at tt on two cores (`taskset -c 2,3`, extracted core, rest
+schematic) beside the figure it replaces. The machine was shared with other work in both cases,
+so CPU seconds compare only roughly across runs, and exactly only side by side.
+
+| change | before | after |
+|---|---|---|
+| conversions a corner | 15: the dc bench's 8 and the residue bench's 7 | 10, the dc bench's |
+| dc bench at tt | 1640 s for 8 conversions, and 1442 s for the residue bench's 7 [F] | 1718 s for 10 (172 s each) |
+| codes at tt | offset 0.46 LSB, largest error 0.52 LSB [F] | offset 0.244 LSB, largest error 0.304 LSB |
+| power at tt | 0.594 mW [F] | 0.5932 mW |
+| residue row at tt | 0.3445 mV, constants 0.11, 0.20 and 0.14 mV, residue bench [F] | 0.3495 mV, constants 0.1155, 0.184 and 0.1404 mV, dc bench |
+| one agreement conversion, +0.481 V, two runs side by side | 152.6 s, run to the code at 485 ns | 144.5 s, ended after T9 at 460.5 ns |
+| agreement bench at tt | 361 s [F], core bench before the conversions | 360.8 s, core bench in the first free slot |
+| a model sample's decks at tt | 43.7 s, one after another | 42.3 s (the core bench's), side by side |
+| configurations in `make signoff` | adc, then core | core from adc's fault stage on |
+
+The dc run is `taskset -c 2,3 signoff sim signoff/adc.toml dc --corner tt --out build/dc_tt` at
+commit a2d1fda. Its codes are 19, 194, 382, 386, 523, 638, 640, 642, 829 and 1004 for the ten
+inputs from -0.481 to +0.481 V. Taken alone, the residue bench's seven inputs among them give
+0.3445 mV with constants 0.1105, 0.201 and 0.1404 mV, the figures of [F] to the last digit, so the
+dc bench reads the transfers exactly as the residue bench did. The row moves to 0.3495 mV because
+of the new +0.31 V input, whose first transfer lies 0.3495 mV above the first transfer's constant
+(the first transfer of -0.127 V lies as far below it).
+
+The agreement run is `taskset -c 2,3 signoff sim signoff/adc.toml agreement --corner tt --out
+build/ag_tt` at commit 429f4ef: residue_error_lsb 0.4296, against 0.430 in [F]. Its two
+conversions took 155 and 168 s and its core bench 38 s. The two conversions compared side by side
+were design runs of `benches/adcrun.py`'s run_point from +0.481 V with `timing("dc", 40.0)` and
+`timing("dc", 40.0, readout=False)`. They read the same held level and OUT at every transfer to
+the last printed digit. The end of the run saves 5.3 % of a conversion, as the kit notes give for
+reading the code after T9. On two cores the core bench starts as soon as one conversion ends, so
+the bench took 193 s of wall time against about 206 s with the core bench first.
