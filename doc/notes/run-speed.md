@@ -101,3 +101,7 @@ were design runs of `benches/adcrun.py`'s run_point from +0.481 V with `timing("
 the last printed digit. The end of the run saves 5.3 % of a conversion, as the kit notes give for
 reading the code after T9. On two cores the core bench starts as soon as one conversion ends, so
 the bench took 193 s of wall time against about 206 s with the core bench first.
+
+The transfer bench, whose runs hold no whole conversion and so never reach the new switch, was run
+the same way at commit 6e80573 (`signoff sim signoff/adc.toml transfer --corner tt`): spare 21.325 ns,
+longest coarse ramp 16.169 ns and X floor 0.1152 V, the figures of [F], in 147.2 s of CPU.
