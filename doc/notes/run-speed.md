@@ -102,6 +102,6 @@ the last printed digit. The end of the run saves 5.3 % of a conversion, as the k
 reading the code after T9. On two cores the core bench starts as soon as one conversion ends, so
 the bench took 193 s of wall time against about 206 s with the core bench first.
 
-The transfer bench, whose runs hold no whole conversion and so never reach the new switch, was run
+The transfer bench, whose runs end after T1 and so never reach the readout parameter, was run
 the same way at commit 6e80573 (`signoff sim signoff/adc.toml transfer --corner tt`): spare 21.325 ns,
 longest coarse ramp 16.169 ns and X floor 0.1152 V, the figures of [F], in 147.2 s of CPU.
