@@ -29,10 +29,10 @@ $(VENV)/installed: requirements.txt
 
 rtl: $(RTL_BUILD)/cyclic_seq.vvp
 
-# d_cosim loads this image from $ROOT/build/rtl in every bench
-$(RTL_BUILD)/cyclic_seq.vvp: rtl/cyclic_seq.sv
+# d_cosim loads this image from $ROOT/build/rtl in every bench, the sequencer inside its power-up wrapper
+$(RTL_BUILD)/cyclic_seq.vvp: rtl/cyclic_seq_cosim.sv rtl/cyclic_seq.sv
 	mkdir -p $(RTL_BUILD)
-	$(IVERILOG) -g2012 -Wall -o $@ $<
+	$(IVERILOG) -g2012 -Wall -s cyclic_seq_cosim -o $@ $^
 
 $(RTL_BUILD)/tb_cyclic_seq.vvp: rtl/tb_cyclic_seq.sv rtl/cyclic_seq.sv
 	mkdir -p $(RTL_BUILD)

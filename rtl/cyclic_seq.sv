@@ -5,7 +5,8 @@
 // driver which phase the next rising edge starts (PS, PO), and the digit the
 // driver froze in the current phase is folded into the running sum Y. The
 // digit captured in S is D9 of the previous conversion, which completes Y and
-// loads CODE with a one-period VALID pulse.
+// loads CODE with a one-period VALID pulse. A low RST_N clears every register
+// at once and holds PS high, so the first rising edge after it starts S.
 
 module cyclic_seq (
     input  logic       CLK,
@@ -45,7 +46,12 @@ module cyclic_seq (
     assign total   = (sum <<< 1) + digit;
     assign shifted = ($signed({total[11], total}) + 13'sd1024) >>> 1;
 
-    always_ff @(negedge CLK) begin
+    // Reset asserts without a clock, so PS and PO are defined from power-up
+    // while the clock still rests. Release is synchronous and needs no
+    // synchroniser: RST_N is timed by the host against the rising edge, like
+    // FH and FL, and the registers act on the first falling edge after it
+    // rises, half a period later (recovery is checked in the flow's timing).
+    always_ff @(negedge CLK or negedge RST_N) begin
         if (!RST_N) begin
             phase  <= 4'd0;
             PS     <= 1'b1;
