@@ -1,7 +1,8 @@
 * adc_tb: whole converter, one DC input, references, input and clock through real source impedances
 
-.param vin=0 tclk=40n tstop=485n tres=139n tphase=100n tcode=482n tpow0=60n tpow1=460n whole=1
+.param vin=0 tclk=40n trelease=10n tstate=19.5n tstop=445n tres=99n tphase=60n tcode=442n tpow0=20n tpow1=420n whole=1
 .csparam tstop={tstop} tres={tres} tphase={tphase} tcode={tcode} tpow0={tpow0} tpow1={tpow1} vhalf={vdd/2} whole={whole}
+.csparam tstate={tstate}
 .csparam tclk={tclk} vtopen={vcom - vref/2 + 0.1}
 
 * supply and references, the references as a buffered off-chip source through 10 ohm
@@ -20,10 +21,11 @@ RIP sip inp 50
 VIN sin 0 {vcom - vin/2}
 RIN sin inn 50
 
-* clock with 100 ps edges from 50 ohm, first rising edge at tclk/2; reset released in the second phase
+* clock with 100 ps edges from 50 ohm, first rising edge at tclk/2, which starts S; reset low
+* from power-up and released with a 100 ps edge while the clock still rests
 VCK sck 0 pulse(0 {vdd} {tclk/2 - 50p} 100p 100p {tclk/2 - 100p} {tclk})
 RCK sck clk 50
-VRS srs 0 pwl(0 0 {1.75*tclk} 0 {1.75*tclk + 100p} {vdd})
+VRS srs 0 pwl(0 0 {trelease} 0 {trelease + 100p} {vdd})
 RRS srs rst_n 50
 
 XADC inp inn vrefp vrefn vcm clk rst_n c9 c8 c7 c6 c5 c4 c3 c2 c1 c0 valid vdd 0 adc
@@ -50,9 +52,25 @@ save c9 c8 c7 c6 c5 c4 c3 c2 c1 c0 valid i(VDDS) i(VRP) i(VRN) i(VCM)
 + xadc.outp xadc.outn xadc.xp xadc.xn xadc.fh xadc.fl xadc.e1 xadc.e2 xadc.det xadc.start
 + xadc.tra xadc.trb xadc.xmda.topp xadc.xmda.topn xadc.xmda.botp xadc.xmda.botn
 + xadc.xmdb.topp xadc.xmdb.topn xadc.xmdb.botp xadc.xmdb.botn vrefp vrefn
++ xadc.xdrv.oddq xadc.xdrv.oddqn xadc.xdrv.evenq xadc.xdrv.evenqn xadc.xdrv.fhn xadc.xdrv.m
++ xadc.bst xadc.bstn xadc.po xadc.ps xadc.cka xadc.ckb xadc.hia xadc.loa xadc.hib xadc.lob
 * the internal step is capped at 100 ps: against 20 ps it moves no residue by more than 0.05 mV
 * and no code, at tt and slow, and runs 1.5 to 1.7 times faster (doc/notes/run-speed.md)
 tran 100p $&tstop 0 100p
+
+* Start state just before the first rising edge: every latch of the switch driver, the phase
+* levels, both sub-ADC clocks and the sub-ADC outputs, which the runner requires at a rail. A
+* failed meas keeps its old value, so each starts from mid-rail, which the runner rejects.
+foreach node oddq oddqn evenq evenqn fhn m
+  let vstate = vhalf
+  meas tran vstate find v(xadc.xdrv.$node) at=$&tstate
+  echo "result start_$node $&vstate"
+end
+foreach node fh fl bst bstn po ps cka ckb hia loa hib lob
+  let vstate = vhalf
+  meas tran vstate find v(xadc.$node) at=$&tstate
+  echo "result start_$node $&vstate"
+end
 * results as 'result NAME VALUE' lines for the runner; code and power only when the run holds a whole conversion
 if whole > 0
   let k = 9

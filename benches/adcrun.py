@@ -14,6 +14,7 @@ import time
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "benches"))
 import adcmeas  # noqa: E402
+import startstate  # noqa: E402
 
 PARENTS = ["cells/mdac.spice", "cells/mdac_core.spice", "cells/adc.spice", "rtl/seq.spice"]
 
@@ -31,12 +32,14 @@ POINTS = {
 
 
 def timing(bench, period_ns):
-    """Deck parameters for one conversion: reset, S from the second rising edge, T1..T9, next S."""
+    """Deck parameters for one conversion: reset from power-up, S from the first rising edge, T1..T9, next S."""
     t = period_ns
-    first = t / 2
-    s_start = first + t
+    s_start = t / 2
     return {
         "tclk": f"{t}n",
+        # reset released halfway to the first edge, start state read half a nanosecond before it
+        "trelease": f"{t / 4}n",
+        "tstate": f"{s_start - 0.5}n",
         "tphase": f"{s_start + t}n",
         "tres": f"{s_start + 2 * t - 1}n",
         "tcode": f"{s_start + 10 * t + t / 2 + 2}n",
@@ -100,6 +103,11 @@ def wait_with_usage(process, seconds):
         time.sleep(0.5)
 
 
+def parse_results(output):
+    """The 'result NAME VALUE' lines of a run's log, as text."""
+    return {match.group(1): match.group(2) for match in re.finditer(r"^result (\S+) (\S+)$", output, flags=re.M)}
+
+
 def run_point(folder, vin, params, minutes):
     os.makedirs(folder, exist_ok=True)
     kit = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.tech", "ngspice", ".spiceinit")
@@ -113,13 +121,14 @@ def run_point(folder, vin, params, minutes):
                                    stderr=subprocess.STDOUT)
         code, cpu = wait_with_usage(process, 60 * minutes)
     output = open(os.path.join(folder, "point.log")).read()
-    results = {"cpu_s": f"{cpu}"}
-    for match in re.finditer(r"^result (\S+) (\S+)$", output, flags=re.M):
-        results[match.group(1)] = match.group(2)
+    results = dict(parse_results(output), cpu_s=f"{cpu}")
     if code != 0:
         raise RuntimeError(f"{folder}: ngspice exited {code}")
     if re.search(r"^(Error|ERROR)|timestep too small|doAnalyses: TRAN", output, flags=re.M):
         raise RuntimeError(f"{folder}: ngspice reported an error, see point.log")
+    startstate.check_operating_point(output, folder)
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    startstate.check_start_levels(results, vdd, folder)
     return results
 
 

@@ -16,6 +16,7 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "benches"))
 import adcrun  # noqa: E402
 import modelmeas  # noqa: E402
+import startstate  # noqa: E402
 
 RTL = [os.path.join(ROOT, "rtl", name) for name in ("cyclic_adc_model.sv", "cyclic_seq.sv")]
 
@@ -90,6 +91,7 @@ def run_deck(folder, name, text, minutes):
         raise RuntimeError(f"{name}: ngspice exited {code}")
     if re.search(r"^(Error|ERROR)|timestep too small", output, flags=re.M):
         raise RuntimeError(f"{name}: ngspice reported an error, see {name}.log")
+    startstate.check_operating_point(output, name)
     return output, cpu
 
 

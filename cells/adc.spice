@@ -18,7 +18,7 @@ XSDA OUTP OUTN THP THN CKA HIA LOA VDD VSS sadc
 XSDB OUTP OUTN THP THN CKB HIB LOB VDD VSS sadc
 
 * phase edges, digit freeze and switch drive
-XDRV CLK PO PS HIA LOA HIB LOB CKA CKB FH FL XRST INSN TXA TXB TRA SMPAN TRB SMPBN
+XDRV CLK RST_N PO PS HIA LOA HIB LOB CKA CKB FH FL XRST INSN TXA TXB TRA SMPAN TRB SMPBN
 + DPA DPAN DMA DMAN DZAN DPB DPBN DMB DMBN DZBN PRE PREN BST BSTN START VDD VSS swdrv
 
 * sequencer and code correction

@@ -13,6 +13,8 @@ sys.path.insert(0, HERE)
 from kit import PDK_ROOT, header  # noqa: E402
 
 ROOT = os.path.dirname(HERE)
+sys.path.insert(0, os.path.join(ROOT, "benches"))
+import startstate  # noqa: E402
 DRAWN = ["cmp", "rampctl", "ramp"]
 
 
@@ -62,6 +64,11 @@ def main():
     print(f"cpu_s = {cpu:.1f}")
     if done.returncode != 0 or re.search(r"^(Error|ERROR)|timestep too small", log, flags=re.M):
         print(f"ngspice failed, see {folder}/core.log")
+        return 1
+    try:
+        startstate.check_operating_point(log, folder)
+    except RuntimeError as error:
+        print(error)
         return 1
     if "max_deviation_mv" not in log:
         print("no figure")

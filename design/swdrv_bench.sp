@@ -28,6 +28,10 @@ RIN sin inn 50
 VCK sck 0 pulse(0 {vdd} {tclk/2 - 50p} 100p 100p {tclk/2 - 100p} {tclk})
 RCK sck clk 50
 
+* reset low from power-up, released before the first rising edge
+VRS srs 0 pwl(0 0 {tclk/4} 0 {tclk/4 + 100p} {vdd})
+RRS srs rst_n 50
+
 * phase levels as the sequencer's bridge drives them, changed 1 ps after each falling edge:
 * T8 (even), T9 (odd), S, T1 (odd), T2 (even), T3 (odd)
 VPO spo 0 pwl(0 0 {tclk + 1p} 0 {tclk + 101p} {vdd} {2*tclk + 1p} {vdd} {2*tclk + 101p} 0
@@ -54,7 +58,7 @@ CLA loa 0 2f
 CHB hib 0 2f
 CLB lob 0 2f
 
-XDRV clk po ps hia loa hib lob cka ckb fh fl xrst insn txa txb tra smpan trb smpbn
+XDRV clk rst_n po ps hia loa hib lob cka ckb fh fl xrst insn txa txb tra smpan trb smpbn
 + dpa dpan dma dman dzan dpb dpbn dmb dmbn dzbn pre pren bst bstn start vdd 0 swdrv
 
 * switch loads: the MDACs and the shared core, with OUT and X held loosely

@@ -72,15 +72,26 @@ def test_drawn_current_sign():
 
 def test_timing_of_one_conversion():
     params = adcrun.timing("dc", 40.0)
-    # S from the second rising edge at 60 ns, T1 at 100 ns, CODE read 2 ns after the falling edge in the next S
-    assert params["tphase"] == "100.0n"
-    assert params["tres"] == "139.0n"
-    assert params["tcode"] == "482.0n"
-    assert params["tpow0"] == "60.0n" and params["tpow1"] == "460.0n"
+    # reset released at 10 ns, S from the first rising edge at 20 ns, T1 at 60 ns, CODE read 2 ns
+    # after the falling edge in the next S
+    assert params["trelease"] == "10.0n"
+    assert params["tstate"] == "19.5n"
+    assert params["tphase"] == "60.0n"
+    assert params["tres"] == "99.0n"
+    assert params["tcode"] == "442.0n"
+    assert params["tpow0"] == "20.0n" and params["tpow1"] == "420.0n"
     # the residue bench measures every transfer of whole conversions, the transfer bench only T1
     assert adcrun.timing("residue", 40.0)["whole"] == "1"
     assert adcrun.timing("transfer", 40.0)["whole"] == "0"
-    assert adcrun.timing("transfer", 40.0)["tstop"] == "140.5n"
+    assert adcrun.timing("transfer", 40.0)["tstop"] == "100.5n"
+
+
+def test_timing_follows_the_period():
+    # at 30 MHz every time scales with the period and S still starts at the first edge
+    params = adcrun.timing("dc", 33.3)
+    assert float(params["tphase"].rstrip("n")) == pytest.approx(1.5 * 33.3)
+    assert float(params["tstate"].rstrip("n")) == pytest.approx(33.3 / 2 - 0.5)
+    assert float(params["trelease"].rstrip("n")) < float(params["tstate"].rstrip("n"))
 
 
 def test_digit_of_a_transfer():
