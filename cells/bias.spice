@@ -14,9 +14,10 @@ XN2 VBP VBN NR VSS sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 * 25 kohm, sets 5 uA a branch
 XR1 NR VSS VSS rppd w=0.5u l=48.5u
 
-* start-up, injects into the core while VBN is low
-* strong enough to charge the decoupling within 0.3 us
-XS1 VBP START VBN VSS sg13_lv_nmos w=2u l=0.25u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* Start-up pulls VBP into the core's resistor while VBN is low. Into VBN its drive fell with the
+* rising VBN and shut off before VBP, which carries the cells' 1 pF of gate, had come down; to
+* ground it leaked 0.3 uA at ff and 105 C. At the operating point NR sits above START, so it is off.
+XS1 VBP START NR VSS sg13_lv_nmos w=2u l=0.25u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 * long, so START stays high until VBN nears its final value
 XS2 START VBN VSS VSS sg13_lv_nmos w=0.5u l=4u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 * 0.45 uA pull-up
