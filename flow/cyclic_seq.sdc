@@ -15,8 +15,9 @@ set_driving_cell -lib_cell sg13g2_buf_1 -pin X [all_inputs]
 set_load 0.02 [all_outputs]
 
 # FH and FL are the digit that the switch driver freezes after the rising edge,
-# 2 to 3 ns late at the slow corner and not before 0.5 ns at the fast one. The
-# synchronous reset comes from the same side of the edge.
+# 2 to 3 ns late at the slow corner and not before 0.5 ns at the fast one. RST_N
+# is released from the same side of the edge; its assertion is asynchronous, and
+# its release is timed here as the registers' recovery and removal.
 set_input_delay -clock clk -max 3.0 [get_ports {FH FL RST_N}]
 set_input_delay -clock clk -min 0.5 [get_ports {FH FL RST_N}]
 

@@ -175,7 +175,7 @@ make signoff   # builds the RTL, tables and layout, then runs signoff on every c
 | INP, INN | in | analog input, 0.35 to 0.85 V each, through 50 ohm |
 | VREFP, VREFN, VCOM | in | 0.85 V, 0.35 V, 0.6 V from a buffered source through 10 ohm |
 | CLK | in | 25 MHz, one phase per period |
-| RST_N | in | synchronous reset, the first phase after it is S |
+| RST_N | in | reset, asserted asynchronously and released synchronously; low from power-up, the first phase after it is S |
 | CODE[9:0] | out | corrected code, offset binary |
 | VALID | out | one period high per new CODE |
 
