@@ -94,5 +94,20 @@ every printed start level is within 1 mV of its rail. At the operating point (th
 transient solution) ODDQ, EVENQ, FH, M, BSTN, CKA and CKB are below 1 uV and their complements at
 the supply, and no run fell back to a transient operating point.
 
+The logic bench and the reset test pass on the changed sequencer (`make rtl-test`, `make
+cosim-test`, and `taskset -c 0,1 signoff sim signoff/adc.toml logic`: 0 failures, 0 unknown
+outputs after reset). The flow (`signoff sim signoff/adc.toml flow`, layout, commit ad559bc)
+routes with 0 violations; worst setup slack 15.03 ns (15.19 ns in [F]) and hold slack 0.130 ns
+(0.131 ns), and the sequencer's power is 61.8 uW at slow and 93.2 uW at fast, against 55.6 and
+84.2 uW in [F], because every register now carries its reset. The driver-alone bench
+(`python3 design/swdrv_check.py --corners tt`, schematic) passes with the reset in place.
+
+Two whole conversions at tt (a design run of `benches/adcrun.py dc --vin -0.481 0.125` on the
+netlist of the transfer run at commit aab138f, held to cores 0 and 1) pass both checks and give
+codes 20 and 640, with 149 s of CPU a conversion and 0.594 mW. Review D1 reported code 19 or 18
+at -0.481 V depending on the length of the old start-up; the ideal code of this input is 19.46 LSB,
+and with the offset of about 0.46 LSB at tt it lands within 0.1 LSB of the edge between 19 and
+20, so small shifts flip it.
+
 Not run for this change: the dc, residue, agreement and model benches, the power split and the
 crossings' conversions.
