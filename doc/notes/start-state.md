@@ -85,7 +85,10 @@ fast; after is commit d0e384f.
 | CPU of the bench | 139.8 s | 117.2 s | 189 s | 140.4 s | 201 s | 146.6 s |
 
 The tt runs were made side by side in one session, so their CPU times compare: the shorter start
-saves 16%. The slow and fast runs shared the two cores with short start-up runs. The first
+saves 16%. After the bias start-up change (commit aab138f, doc/notes/bias-startup.md) the bench
+gave at tt 21.316, 21.365, 16.788 and 16.191 ns and 0.1153 V (105.6 s), at slow 19.861, 19.873,
+13.561 and 12.486 ns and 0.1282 V (95.9 s), and at fast 22.630, 22.650, 20.027 and 19.561 ns and
+0.1207 V (110.7 s), on a quieter machine. The slow and fast runs shared the two cores with short start-up runs. The first
 transfer's figures move on purpose, because before they came from one arbitrary start state.
 
 On the waveforms of the four tt points, E1, E2 and START stay below 1 mV before S and through S
@@ -100,7 +103,7 @@ outputs after reset). The flow (`signoff sim signoff/adc.toml flow`, layout, com
 routes with 0 violations; worst setup slack 15.03 ns (15.19 ns in [F]) and hold slack 0.130 ns
 (0.131 ns), and the sequencer's power is 61.8 uW at slow and 93.2 uW at fast, against 55.6 and
 84.2 uW in [F], because every register now carries its reset. The driver-alone bench
-(`python3 design/swdrv_check.py --corners tt`, schematic) passes with the reset in place.
+(`python3 design/swdrv_check.py --corners tt,slow,fast`, schematic) passes with the reset in place.
 
 Two whole conversions at tt (a design run of `benches/adcrun.py dc --vin -0.481 0.125` on the
 netlist of the transfer run at commit aab138f, held to cores 0 and 1) pass both checks and give
