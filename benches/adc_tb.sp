@@ -49,7 +49,7 @@ option method=gear reltol=1e-4 abstol=1e-11 rshunt=1e10
 save c9 c8 c7 c6 c5 c4 c3 c2 c1 c0 valid i(VDDS) i(VRP) i(VRN) i(VCM)
 + xadc.outp xadc.outn xadc.xp xadc.xn xadc.fh xadc.fl xadc.e1 xadc.e2 xadc.det xadc.start
 + xadc.tra xadc.trb xadc.xmda.topp xadc.xmda.topn xadc.xmda.botp xadc.xmda.botn
-+ xadc.xmdb.topp xadc.xmdb.topn xadc.xmdb.botp xadc.xmdb.botn vrefp vrefn
++ xadc.xmdb.topp xadc.xmdb.topn xadc.xmdb.botp xadc.xmdb.botn vrefp vrefn xadc.xrst xadc.txa xadc.txb
 * the internal step is capped at 100 ps: against 20 ps it moves no residue by more than 0.05 mV
 * and no code, at tt and slow, and runs 1.5 to 1.7 times faster (doc/notes/run-speed.md)
 tran 100p $&tstop 0 100p
@@ -72,41 +72,150 @@ if whole > 0
   echo "result i_vrefn $&ivrefn"
   echo "result i_vcom $&ivcom"
 
-  * Every transfer T1..T9: the level its capacitor held when its top plate opened (C1 in odd
-  * phases, C3 in even ones), the digit frozen in that phase, OUT at the end of the phase, and
-  * the reference at the converter's pins, which sits below the bench's by the ladder's drop.
-  * The held level is read as the gate of the top-plate switch falls to 0.1 V above VREFN: the
-  * floating plates move soon after, and their parasitics then shift the voltage across the
-  * capacitor without changing its charge.
-  let heldA = v(xadc.xmda.botp) - v(xadc.xmda.topp) - v(xadc.xmda.botn) + v(xadc.xmda.topn)
-  let heldB = v(xadc.xmdb.botp) - v(xadc.xmdb.topp) - v(xadc.xmdb.botn) + v(xadc.xmdb.topn)
+  * Every transfer T1..T9: the level held by the capacitors that carry it into the transfer, the
+  * digit frozen in that phase, OUT at the end of the phase, and the reference at the converter's
+  * pins, which sits below the bench's by the ladder's drop.
+  *
+  * Held level. Once X floats, its charge Q = -(C vC + CF vF) + Cx vX is kept until the transfer
+  * ends (vC and vF across the transferring capacitor C and CF, bottom or OUT minus top, vX the
+  * X level, Cx the comparator input, wires and off switches at X). With the plate at the DAC level
+  * and X back at vX' at the end, CF (OUT' - vX') = C vC + CF vF - Cx vX - C VDAC + (C + Cx) vX', so
+  * OUT' = (1 + C/CF) h - (C/CF) VDAC + (1 + (C + Cx)/CF) vX', with the held level
+  * h = (C vC + CF vF - Cx vX) / (C + CF), the charge at X over C + CF. The last term is the same
+  * in every transfer of a kind, because X ends where the comparator trips. Each side is taken with
+  * its own capacitors as drawn in this run, and Cx from the transfer's own fine phase, in which X
+  * moves by CF/(C + CF + Cx) of OUT. After S, C1 and CF share X and are read when the later of XRST
+  * and TRA opens, with X still at its reset level. After a transfer, the sampling capacitor is read
+  * as its top-plate switch opens, when its top plate is still at VREFN, and CF and X as the old X
+  * link opens, before the new one closes. A switch counts as open when its gate is 0.1 V above
+  * VREFN.
+  let c1p = @c.xadc.xmda.xcp.c1[capacitance]
+  let c1n = @c.xadc.xmda.xcn.c1[capacitance]
+  let c3p = @c.xadc.xmdb.xcp.c1[capacitance]
+  let c3n = @c.xadc.xmdb.xcn.c1[capacitance]
+  let cfp = @c.xadc.xcore.xcfp.c1[capacitance]
+  let cfn = @c.xadc.xcore.xcfn.c1[capacitance]
+  let vap = v(xadc.xmda.botp) - v(xadc.xmda.topp)
+  let van = v(xadc.xmda.botn) - v(xadc.xmda.topn)
+  let vbp = v(xadc.xmdb.botp) - v(xadc.xmdb.topp)
+  let vbn = v(xadc.xmdb.botn) - v(xadc.xmdb.topn)
+  let vfp = v(xadc.outp) - v(xadc.xp)
+  let vfn = v(xadc.outn) - v(xadc.xn)
+  let heldS = (c1p * vap + cfp * vfp) / (c1p + cfp) - (c1n * van + cfn * vfn) / (c1n + cfn)
+  let cfm = (cfp + cfn) / 2
+  let xdiff = v(xadc.xp) - v(xadc.xn)
   let outdiff = v(xadc.outp) - v(xadc.outn)
   let refdiff = v(vrefp) - v(vrefn)
   let k = 1
   while k le 9
     let edge = tphase + (k - 1) * tclk
     let tfrom = edge - 100p
+    let tlast = edge + 2n
     let late = edge + tclk - 300p
-    let topen = -1
-    if k % 2 eq 1
-      meas tran topen when v(xadc.tra)=$&vtopen fall=1 from=$&tfrom
-      meas tran vheld find heldA at=$&topen
-    else
-      meas tran topen when v(xadc.trb)=$&vtopen fall=1 from=$&tfrom
-      meas tran vheld find heldB at=$&topen
+    let good = 0
+    let tcap = -1
+    let tlink = -1
+    let tnext = -1
+    let vheld = 1e3
+    let cm = (c1p + c1n) / 2
+    if k % 2 eq 0
+      let cm = (c3p + c3n) / 2
     end
+    let tfineon = -1
+    let tfine = -1
+    let xa = 1e3
+    let xb = 1e3
+    let oa = 1e3
+    let ob = 1e3
+    let xs = 1e3
+    let cx = -1
+    meas tran tfineon when v(xadc.e2)=$&vhalf rise=1 from=$&edge
+    meas tran tfine when v(xadc.e2)=$&vhalf fall=1 from=$&edge
+    let ta = tfine - 2n
+    let tb = tfine - 0.3n
+    if tfineon > edge & tfineon < ta & tfine < late
+      meas tran xa find xdiff at=$&ta
+      meas tran xb find xdiff at=$&tb
+      meas tran oa find outdiff at=$&ta
+      meas tran ob find outdiff at=$&tb
+      if abs(xb - xa) > 1e-3 & xa < 10 & xb < 10 & oa < 10 & ob < 10
+        let cx = cfm * (ob - oa) / (xb - xa) - cm - cfm
+      end
+    end
+    if k = 1
+      let treset = -1
+      meas tran treset when v(xadc.xrst)=$&vtopen fall=1 from=$&tfrom
+      meas tran tcap when v(xadc.tra)=$&vtopen fall=1 from=$&tfrom
+      if treset > tcap
+        let tcap = treset
+      end
+      if treset > tfrom & tcap > tfrom & tcap < tlast & cx > 0
+        meas tran vheld find heldS at=$&tcap
+        meas tran xs find xdiff at=$&tcap
+        if vheld < 10 & xs < 10
+          let vheld = vheld - cx * xs / (cm + cfm)
+          let good = 1
+        end
+      end
+    else
+      let vcp = 1e3
+      let vcn = 1e3
+      let vxp = 1e3
+      let vxn = 1e3
+      if k % 2 eq 1
+        meas tran tcap when v(xadc.tra)=$&vtopen fall=1 from=$&tfrom
+        meas tran tlink when v(xadc.txb)=$&vtopen fall=1 from=$&tfrom
+        meas tran tnext when v(xadc.txa)=$&vtopen rise=1 from=$&tfrom
+      else
+        meas tran tcap when v(xadc.trb)=$&vtopen fall=1 from=$&tfrom
+        meas tran tlink when v(xadc.txa)=$&vtopen fall=1 from=$&tfrom
+        meas tran tnext when v(xadc.txb)=$&vtopen rise=1 from=$&tfrom
+      end
+      * the old X link must open before the new one closes, or CF has no level of its own
+      if tcap > tfrom & tcap < tlast & tlink > tfrom & tnext > tlink & tnext < tlast & cx > 0
+        if k % 2 eq 1
+          meas tran vcp find vap at=$&tcap
+          meas tran vcn find van at=$&tcap
+          let cp = c1p
+          let cn = c1n
+        else
+          meas tran vcp find vbp at=$&tcap
+          meas tran vcn find vbn at=$&tcap
+          let cp = c3p
+          let cn = c3n
+        end
+        meas tran vxp find vfp at=$&tlink
+        meas tran vxn find vfn at=$&tlink
+        meas tran xs find xdiff at=$&tlink
+        if vcp < 10 & vcn < 10 & vxp < 10 & vxn < 10 & xs < 10
+          let vheld = (cp * vcp + cfp * vxp) / (cp + cfp) - (cn * vcn + cfn * vxn) / (cn + cfn)
+          let vheld = vheld - cx * xs / (cm + cfm)
+          let good = 1
+        end
+      end
+    end
+    let vend = 1e3
+    let vfhk = 1e3
+    let vflk = 1e3
+    let vrefk = 1e3
     meas tran vend find outdiff at=$&late
     meas tran vfhk find v(xadc.fh) at=$&late
     meas tran vflk find v(xadc.fl) at=$&late
     meas tran vrefk find refdiff at=$&late
-    * no held level is reported when the top plate did not open, so the runner fails
-    if topen > edge - 100p & topen < edge + 2n
+    * a failed measure keeps its old value, so each starts from 1e3 and is reported only if it moved;
+    * a missing result fails the runner
+    if good = 1 & vheld < 10
       echo "result held$&k $&vheld"
+      echo "result cx$&k $&cx"
+    else
+      echo "held level of T$&k not measured"
     end
-    echo "result vout$&k $&vend"
-    echo "result vref$&k $&vrefk"
-    echo "result fh$&k $&vfhk"
-    echo "result fl$&k $&vflk"
+    if vend < 10 & vfhk < 10 & vflk < 10 & vrefk < 10
+      echo "result vout$&k $&vend"
+      echo "result vref$&k $&vrefk"
+      echo "result fh$&k $&vfhk"
+      echo "result fl$&k $&vflk"
+    end
     let k = k + 1
   end
 end

@@ -1,28 +1,34 @@
 * core: one transfer at a time through the comparator, ramp control and ramp sources, residue against its ideal
 
-* Six sample-and-transfer slots. In each, OUT and the transferring capacitor follow the input while
-* X is reset, then the capacitor's bottom plate steps to the digit's DAC level, OUT is preset and
-* boosted, and the coarse and fine ramps run until X is back at its sampled level. The model bench
-* runs the first three (slots=3).
+* Eight slots of one 44 ns period. In a first-transfer slot OUT, C1 and CF follow the input while
+* X is reset, then C1's bottom plate steps to the digit's DAC level, OUT is preset and boosted, and
+* the coarse and fine ramps run until X is back at its sampled level; C3 samples OUT meanwhile. In
+* an MDAC B slot no input is sampled: C1 leaves X, C3 joins it and transfers the residue that it
+* and CF hold, as in the converter's even transfers. The model bench runs the first four (slots=4),
+* which cover both digit signs at the ends of the range for the first transfer and for MDAC B.
 .param tslot=44n tsmp=12n
 * The ramp starts 2 ns after the boost, as the switch driver starts it at the slow corner. X and OUT
 * are still settling from the preset and the boost before that, and an earlier start moved the -1
 * residue there.
 .param tdac=2.5n tpre=3.0n tbst=4.3n tstart=6.3n tend={tslot - tsmp - 0.4n}
 
-* inputs and digits: the wrong-way DAC step (+VREF/4 + 2 mV, +1), the longest coarse ramp
-* (-VREF/4 - 2 mV, -1), both ends, zero, and a residue just above the digit-0 preset
-.param vin1=0.127 d1=1
-.param vin2=-0.127 d2=-1
-.param vin3=0.49 d3=1
-.param vin4=0 d4=0
-.param vin5=-0.49 d5=-1
-.param vin6=-0.123 d6=0
+* inputs, digits and kinds (b = 1 for MDAC B): both ends with their MDAC B transfers, the
+* wrong-way DAC step (+VREF/4 + 2 mV, +1), the longest coarse ramp (-VREF/4 - 2 mV, -1), zero, and
+* a residue just above the digit-0 preset
+.param vin1=-0.49 d1=-1 b1=0
+.param vin2=-0.49 d2=-1 b2=1
+.param vin3=0.49 d3=1 b3=0
+.param vin4=0.49 d4=1 b4=1
+.param vin5=0.127 d5=1 b5=0
+.param vin6=-0.127 d6=-1 b6=0
+.param vin7=0 d7=0 b7=0
+.param vin8=-0.123 d8=0 b8=0
 
-.param slots=6
-.param s1=0 s2={tslot} s3={2*tslot} s4={3*tslot} s5={4*tslot} s6={5*tslot} tstop={slots*tslot}
-.param edge1={s1 + tsmp} edge2={s2 + tsmp} edge3={s3 + tsmp}
-.param edge4={s4 + tsmp} edge5={s5 + tsmp} edge6={s6 + tsmp}
+.param slots=8
+.param s1=0 s2={tslot} s3={2*tslot} s4={3*tslot} s5={4*tslot} s6={5*tslot} s7={6*tslot} s8={7*tslot}
+.param tstop={slots*tslot}
+.param edge1={s1 + tsmp} edge2={s2 + tsmp} edge3={s3 + tsmp} edge4={s4 + tsmp}
+.param edge5={s5 + tsmp} edge6={s6 + tsmp} edge7={s7 + tsmp} edge8={s8 + tsmp}
 
 * control levels of each slot's digit: DAC to VREFP (lp), VREFN (lm), VCOM (lz); boost up (lb)
 .param lp1={vdd*max(d1, 0)} lm1={vdd*max(-d1, 0)} lz1={vdd*(1 - abs(d1))} lb1={vdd*min(d1 + 1, 1)}
@@ -31,10 +37,13 @@
 .param lp4={vdd*max(d4, 0)} lm4={vdd*max(-d4, 0)} lz4={vdd*(1 - abs(d4))} lb4={vdd*min(d4 + 1, 1)}
 .param lp5={vdd*max(d5, 0)} lm5={vdd*max(-d5, 0)} lz5={vdd*(1 - abs(d5))} lb5={vdd*min(d5 + 1, 1)}
 .param lp6={vdd*max(d6, 0)} lm6={vdd*max(-d6, 0)} lz6={vdd*(1 - abs(d6))} lb6={vdd*min(d6 + 1, 1)}
+.param lp7={vdd*max(d7, 0)} lm7={vdd*max(-d7, 0)} lz7={vdd*(1 - abs(d7))} lb7={vdd*min(d7 + 1, 1)}
+.param lp8={vdd*max(d8, 0)} lm8={vdd*max(-d8, 0)} lz8={vdd*(1 - abs(d8))} lb8={vdd*min(d8 + 1, 1)}
 
 .csparam tslot={tslot} tsmp={tsmp} tend={tend} tstart={tstart} tstop={tstop} vhalf={vdd/2}
-.csparam slots={slots}
-.csparam d1={d1} d2={d2} d3={d3} d4={d4} d5={d5} d6={d6}
+.csparam slots={slots} vtopen={vcom - vref/2 + 0.1}
+.csparam d1={d1} d2={d2} d3={d3} d4={d4} d5={d5} d6={d6} d7={d7} d8={d8}
+.csparam b1={b1} b2={b2} b3={b3} b4={b4} b5={b5} b6={b6} b7={b7} b8={b8}
 
 * supply and references, the references as a buffered off-chip source through 10 ohm
 VDDS vdds 0 {vdd}
@@ -60,10 +69,10 @@ XCMP xp xn e2 vbp vbn det vdd 0 cmp
 XCTL det start e1 e2 vdd 0 rampctl
 XRMP outp outn e1 e2 vbp vbn vbpc vbnc vdd 0 ramp
 
-* MDAC devices: CF, input switches, X reset, preset and boost; C1 transfers, C3 samples OUT
+* MDAC devices: CF, input switches, X reset, preset and boost; C1 and C3 with their switches
 XMC inp inn xp xn outp outn vrefp vrefn insn xrst pre pren bst bstn vdd 0 mdac_core
-XMA xp xn outp outn vrefp vcm vrefn txa xrst smpan dp dpn dm dmn dzn vdd 0 mdac
-XMB xp xn outp outn vrefp vcm vrefn 0 trb smpbn 0 vdd 0 vdd vdd vdd 0 mdac
+XMA xp xn outp outn vrefp vcm vrefn txa tra smpan dpa dpna dma dmna dzna vdd 0 mdac
+XMB xp xn outp outn vrefp vcm vrefn txb trb smpbn dpb dpnb dmb dmnb dznb vdd 0 mdac
 
 * sub-ADC load, A decides at the start of each transfer, B rests in reset
 XLAD vrefp vrefn thp thn 0 ladder
@@ -74,22 +83,51 @@ CLA loa 0 10f
 CHB hib 0 10f
 CLB lob 0 10f
 
-* switch controls with 100 ps edges through 200 ohm; each slot samples from its start s + 0.3 ns
-* until its edge at s + tsmp, and every switch starts open so the bootstrap capacitors charge
-VTX txs 0 {vdd}
-RTX txs txa 200
-VXR xrsts 0 pulse(0 {vdd} 0.3n 100p 100p {tsmp - 0.2n} {tslot})
+* Switch controls with 100 ps edges through 200 ohm. Each first-transfer slot samples from its
+* start s + 0.3 ns until its edge at s + tsmp, and every switch starts open so the bootstrap
+* capacitors charge. The slot patterns below are gated by the MDAC B mask, which changes only in
+* the last 100 ps of a slot, when every gated pattern rests.
+VMB bmask 0 pwl(0 {b1} {s2-100p} {b1} {s2} {b2} {s3-100p} {b2} {s3} {b3} {s4-100p} {b3} {s4} {b4}
++ {s5-100p} {b4} {s5} {b5} {s6-100p} {b5} {s6} {b6} {s7-100p} {b6} {s7} {b7} {s8-100p} {b7} {s8}
++ {b8})
+VXR pxr 0 pulse(0 {vdd} 0.3n 100p 100p {tsmp - 0.2n} {tslot})
+BXR xrsts 0 v=v(pxr) * (1 - v(bmask))
 RXR xrsts xrst 200
-VIS insns 0 pulse({vdd} 0 0.3n 100p 100p {tsmp - 0.1n} {tslot})
+VIS pis 0 pulse({vdd} 0 0.3n 100p 100p {tsmp - 0.1n} {tslot})
+BIS insns 0 v=v(vdds) - (v(vdds) - v(pis)) * (1 - v(bmask))
 RIS insns insn 200
-VSA smpans 0 pulse({vdd} 0 0.3n 100p 100p {tsmp - 0.1n} {tslot})
+VSA psa 0 pulse({vdd} 0 0.3n 100p 100p {tsmp - 0.1n} {tslot})
 RSA smpans smpan 200
-VCK ckas 0 pulse(0 {vdd} {tsmp + 0.5n} 100p 100p {tslot - tsmp - 0.9n} {tslot})
+* sub-ADC A fires 0.5 ns after each first-transfer edge and resets at the slot's end, or, before
+* an MDAC B slot, 0.5 ns after its edge, as the converter's idle sub-ADC resets once the new X link
+* has closed
+VCK ckas 0 pwl(0 0 {edge1+0.5n+0.2n*b1} 0 {edge1+0.6n+0.2n*b1} {vdd*(1-b1)}
++ {edge1+tend+0.1n+b2*(tslot-tend+0.4n)} {vdd*(1-b1)} {edge1+tend+0.2n+b2*(tslot-tend+0.4n)} 0
++ {edge2+0.5n+0.2n*b2} 0 {edge2+0.6n+0.2n*b2} {vdd*(1-b2)} {edge2+tend+0.1n+b3*(tslot-tend+0.4n)}
++ {vdd*(1-b2)} {edge2+tend+0.2n+b3*(tslot-tend+0.4n)} 0 {edge3+0.5n+0.2n*b3} 0 {edge3+0.6n+0.2n*b3}
++ {vdd*(1-b3)} {edge3+tend+0.1n+b4*(tslot-tend+0.4n)} {vdd*(1-b3)}
++ {edge3+tend+0.2n+b4*(tslot-tend+0.4n)} 0 {edge4+0.5n+0.2n*b4} 0 {edge4+0.6n+0.2n*b4} {vdd*(1-b4)}
++ {edge4+tend+0.1n+b5*(tslot-tend+0.4n)} {vdd*(1-b4)} {edge4+tend+0.2n+b5*(tslot-tend+0.4n)} 0
++ {edge5+0.5n+0.2n*b5} 0 {edge5+0.6n+0.2n*b5} {vdd*(1-b5)} {edge5+tend+0.1n+b6*(tslot-tend+0.4n)}
++ {vdd*(1-b5)} {edge5+tend+0.2n+b6*(tslot-tend+0.4n)} 0 {edge6+0.5n+0.2n*b6} 0 {edge6+0.6n+0.2n*b6}
++ {vdd*(1-b6)} {edge6+tend+0.1n+b7*(tslot-tend+0.4n)} {vdd*(1-b6)}
++ {edge6+tend+0.2n+b7*(tslot-tend+0.4n)} 0 {edge7+0.5n+0.2n*b7} 0 {edge7+0.6n+0.2n*b7} {vdd*(1-b7)}
++ {edge7+tend+0.1n+b8*(tslot-tend+0.4n)} {vdd*(1-b7)} {edge7+tend+0.2n+b8*(tslot-tend+0.4n)} 0
++ {edge8+0.5n+0.2n*b8} 0 {edge8+0.6n+0.2n*b8} {vdd*(1-b8)} {edge8+tend+0.1n+0*(tslot-tend+0.4n)}
++ {vdd*(1-b8)} {edge8+tend+0.2n+0*(tslot-tend+0.4n)} 0)
 RCK ckas cka 200
-VTR trbs 0 pulse(0 {vdd} {tsmp + tdac} 100p 100p {tend - tdac} {tslot})
+VTR ptr 0 pulse(0 {vdd} {tsmp + tdac} 100p 100p {tend - tdac} {tslot})
+BTR trbs 0 v=v(ptr) * (1 - v(bmask))
 RTR trbs trb 200
-VSB smpbns 0 pulse({vdd} 0 {tsmp + tdac} 100p 100p {tend - tdac + 100p} {tslot})
+VSB psb 0 pulse({vdd} 0 {tsmp + tdac} 100p 100p {tend - tdac + 100p} {tslot})
+BSB smpbns 0 v=v(vdds) - (v(vdds) - v(psb)) * (1 - v(bmask))
 RSB smpbns smpbn 200
+
+* C1 samples as C3 does while C3 transfers, so OUT carries the converter's load in every slot; in
+* S its top-plate switch clamps X with the X reset, as in the converter
+BTA tras 0 v=v(pxr) * (1 - v(bmask)) + v(ptr) * v(bmask)
+RTA tras tra 200
+BSA smpans 0 v=v(vdds) - (v(vdds) - v(psa)) * (1 - v(bmask)) - (v(vdds) - v(psb)) * v(bmask)
 VPR pres 0 pulse(0 {vdd} {tsmp + tpre} 100p 100p {tbst - tpre - 100p} {tslot})
 RPR pres pre 200
 VPN prens 0 pulse({vdd} 0 {tsmp + tpre} 100p 100p {tbst - tpre - 100p} {tslot})
@@ -97,103 +135,244 @@ RPN prens pren 200
 VST starts 0 pulse(0 {vdd} {tsmp + tstart} 100p 100p {tend - tstart - 100p} {tslot})
 RST starts start 200
 
-* DAC of the transferring capacitor, the digit's switch in each window
-VDP dps 0 pwl(0 0 {edge1+tdac} 0 {edge1+tdac+100p} {lp1} {edge1+tend} {lp1} {edge1+tend+100p} 0
-+ {edge2+tdac} 0 {edge2+tdac+100p} {lp2} {edge2+tend} {lp2} {edge2+tend+100p} 0 {edge3+tdac} 0
-+ {edge3+tdac+100p} {lp3} {edge3+tend} {lp3} {edge3+tend+100p} 0 {edge4+tdac} 0 {edge4+tdac+100p}
-+ {lp4} {edge4+tend} {lp4} {edge4+tend+100p} 0 {edge5+tdac} 0 {edge5+tdac+100p} {lp5} {edge5+tend}
-+ {lp5} {edge5+tend+100p} 0 {edge6+tdac} 0 {edge6+tdac+100p} {lp6} {edge6+tend} {lp6}
-+ {edge6+tend+100p} 0)
-RDP dps dp 200
+* X links: C1's is on except from an MDAC B slot's edge to its end; C3's closes 0.3 ns after that
+* edge, once C1's has opened, and opens as the transfer ends
+VWA pwa 0 pulse(0 1 {tsmp} 100p 100p {tslot - tsmp - 0.4n} {tslot})
+BTX txas 0 v=v(vdds) * (1 - v(bmask) * v(pwa))
+RTX txas txa 200
+VWB pwb 0 pulse(0 1 {tsmp + 0.3n} 100p 100p {tend - 0.4n} {tslot})
+BTB txbs 0 v=v(vdds) * v(bmask) * v(pwb)
+RTB txbs txb 200
 
-VDPN dpns 0 pwl(0 {vdd} {edge1+tdac} {vdd} {edge1+tdac+100p} {vdd-lp1} {edge1+tend} {vdd-lp1}
-+ {edge1+tend+100p} {vdd} {edge2+tdac} {vdd} {edge2+tdac+100p} {vdd-lp2} {edge2+tend} {vdd-lp2}
-+ {edge2+tend+100p} {vdd} {edge3+tdac} {vdd} {edge3+tdac+100p} {vdd-lp3} {edge3+tend} {vdd-lp3}
-+ {edge3+tend+100p} {vdd} {edge4+tdac} {vdd} {edge4+tdac+100p} {vdd-lp4} {edge4+tend} {vdd-lp4}
-+ {edge4+tend+100p} {vdd} {edge5+tdac} {vdd} {edge5+tdac+100p} {vdd-lp5} {edge5+tend} {vdd-lp5}
-+ {edge5+tend+100p} {vdd} {edge6+tdac} {vdd} {edge6+tdac+100p} {vdd-lp6} {edge6+tend} {vdd-lp6}
-+ {edge6+tend+100p} {vdd})
-RDPN dpns dpn 200
+* DAC levels of the slot's digit in its transfer window, to C1 in first-transfer slots and to C3
+* in MDAC B slots. Before an MDAC B slot C1 keeps its DAC level until its X link has opened, as the
+* switch driver releases it at the next phase's first edge; released earlier, the switch would
+* kick X while C1 still holds it.
+VDPA dpas 0 pwl(0 0 {edge1+tdac} 0 {edge1+tdac+100p} {lp1*(1-b1)} {edge1+tend+b2*(tslot-tend+0.3n)}
++ {lp1*(1-b1)} {edge1+tend+b2*(tslot-tend+0.3n)+100p} 0 {edge2+tdac} 0 {edge2+tdac+100p}
++ {lp2*(1-b2)} {edge2+tend+b3*(tslot-tend+0.3n)} {lp2*(1-b2)} {edge2+tend+b3*(tslot-tend+0.3n)+100p}
++ 0 {edge3+tdac} 0 {edge3+tdac+100p} {lp3*(1-b3)} {edge3+tend+b4*(tslot-tend+0.3n)} {lp3*(1-b3)}
++ {edge3+tend+b4*(tslot-tend+0.3n)+100p} 0 {edge4+tdac} 0 {edge4+tdac+100p} {lp4*(1-b4)}
++ {edge4+tend+b5*(tslot-tend+0.3n)} {lp4*(1-b4)} {edge4+tend+b5*(tslot-tend+0.3n)+100p} 0
++ {edge5+tdac} 0 {edge5+tdac+100p} {lp5*(1-b5)} {edge5+tend+b6*(tslot-tend+0.3n)} {lp5*(1-b5)}
++ {edge5+tend+b6*(tslot-tend+0.3n)+100p} 0 {edge6+tdac} 0 {edge6+tdac+100p} {lp6*(1-b6)}
++ {edge6+tend+b7*(tslot-tend+0.3n)} {lp6*(1-b6)} {edge6+tend+b7*(tslot-tend+0.3n)+100p} 0
++ {edge7+tdac} 0 {edge7+tdac+100p} {lp7*(1-b7)} {edge7+tend+b8*(tslot-tend+0.3n)} {lp7*(1-b7)}
++ {edge7+tend+b8*(tslot-tend+0.3n)+100p} 0 {edge8+tdac} 0 {edge8+tdac+100p} {lp8*(1-b8)}
++ {edge8+tend+0*(tslot-tend+0.3n)} {lp8*(1-b8)} {edge8+tend+0*(tslot-tend+0.3n)+100p} 0)
+RDPA dpas dpa 200
+VDPNA dpnas 0 pwl(0 {vdd} {edge1+tdac} {vdd} {edge1+tdac+100p} {vdd-lp1*(1-b1)}
++ {edge1+tend+b2*(tslot-tend+0.3n)} {vdd-lp1*(1-b1)} {edge1+tend+b2*(tslot-tend+0.3n)+100p} {vdd}
++ {edge2+tdac} {vdd} {edge2+tdac+100p} {vdd-lp2*(1-b2)} {edge2+tend+b3*(tslot-tend+0.3n)}
++ {vdd-lp2*(1-b2)} {edge2+tend+b3*(tslot-tend+0.3n)+100p} {vdd} {edge3+tdac} {vdd} {edge3+tdac+100p}
++ {vdd-lp3*(1-b3)} {edge3+tend+b4*(tslot-tend+0.3n)} {vdd-lp3*(1-b3)}
++ {edge3+tend+b4*(tslot-tend+0.3n)+100p} {vdd} {edge4+tdac} {vdd} {edge4+tdac+100p} {vdd-lp4*(1-b4)}
++ {edge4+tend+b5*(tslot-tend+0.3n)} {vdd-lp4*(1-b4)} {edge4+tend+b5*(tslot-tend+0.3n)+100p} {vdd}
++ {edge5+tdac} {vdd} {edge5+tdac+100p} {vdd-lp5*(1-b5)} {edge5+tend+b6*(tslot-tend+0.3n)}
++ {vdd-lp5*(1-b5)} {edge5+tend+b6*(tslot-tend+0.3n)+100p} {vdd} {edge6+tdac} {vdd} {edge6+tdac+100p}
++ {vdd-lp6*(1-b6)} {edge6+tend+b7*(tslot-tend+0.3n)} {vdd-lp6*(1-b6)}
++ {edge6+tend+b7*(tslot-tend+0.3n)+100p} {vdd} {edge7+tdac} {vdd} {edge7+tdac+100p} {vdd-lp7*(1-b7)}
++ {edge7+tend+b8*(tslot-tend+0.3n)} {vdd-lp7*(1-b7)} {edge7+tend+b8*(tslot-tend+0.3n)+100p} {vdd}
++ {edge8+tdac} {vdd} {edge8+tdac+100p} {vdd-lp8*(1-b8)} {edge8+tend+0*(tslot-tend+0.3n)}
++ {vdd-lp8*(1-b8)} {edge8+tend+0*(tslot-tend+0.3n)+100p} {vdd})
+RDPNA dpnas dpna 200
+VDMA dmas 0 pwl(0 0 {edge1+tdac} 0 {edge1+tdac+100p} {lm1*(1-b1)} {edge1+tend+b2*(tslot-tend+0.3n)}
++ {lm1*(1-b1)} {edge1+tend+b2*(tslot-tend+0.3n)+100p} 0 {edge2+tdac} 0 {edge2+tdac+100p}
++ {lm2*(1-b2)} {edge2+tend+b3*(tslot-tend+0.3n)} {lm2*(1-b2)} {edge2+tend+b3*(tslot-tend+0.3n)+100p}
++ 0 {edge3+tdac} 0 {edge3+tdac+100p} {lm3*(1-b3)} {edge3+tend+b4*(tslot-tend+0.3n)} {lm3*(1-b3)}
++ {edge3+tend+b4*(tslot-tend+0.3n)+100p} 0 {edge4+tdac} 0 {edge4+tdac+100p} {lm4*(1-b4)}
++ {edge4+tend+b5*(tslot-tend+0.3n)} {lm4*(1-b4)} {edge4+tend+b5*(tslot-tend+0.3n)+100p} 0
++ {edge5+tdac} 0 {edge5+tdac+100p} {lm5*(1-b5)} {edge5+tend+b6*(tslot-tend+0.3n)} {lm5*(1-b5)}
++ {edge5+tend+b6*(tslot-tend+0.3n)+100p} 0 {edge6+tdac} 0 {edge6+tdac+100p} {lm6*(1-b6)}
++ {edge6+tend+b7*(tslot-tend+0.3n)} {lm6*(1-b6)} {edge6+tend+b7*(tslot-tend+0.3n)+100p} 0
++ {edge7+tdac} 0 {edge7+tdac+100p} {lm7*(1-b7)} {edge7+tend+b8*(tslot-tend+0.3n)} {lm7*(1-b7)}
++ {edge7+tend+b8*(tslot-tend+0.3n)+100p} 0 {edge8+tdac} 0 {edge8+tdac+100p} {lm8*(1-b8)}
++ {edge8+tend+0*(tslot-tend+0.3n)} {lm8*(1-b8)} {edge8+tend+0*(tslot-tend+0.3n)+100p} 0)
+RDMA dmas dma 200
+VDMNA dmnas 0 pwl(0 {vdd} {edge1+tdac} {vdd} {edge1+tdac+100p} {vdd-lm1*(1-b1)}
++ {edge1+tend+b2*(tslot-tend+0.3n)} {vdd-lm1*(1-b1)} {edge1+tend+b2*(tslot-tend+0.3n)+100p} {vdd}
++ {edge2+tdac} {vdd} {edge2+tdac+100p} {vdd-lm2*(1-b2)} {edge2+tend+b3*(tslot-tend+0.3n)}
++ {vdd-lm2*(1-b2)} {edge2+tend+b3*(tslot-tend+0.3n)+100p} {vdd} {edge3+tdac} {vdd} {edge3+tdac+100p}
++ {vdd-lm3*(1-b3)} {edge3+tend+b4*(tslot-tend+0.3n)} {vdd-lm3*(1-b3)}
++ {edge3+tend+b4*(tslot-tend+0.3n)+100p} {vdd} {edge4+tdac} {vdd} {edge4+tdac+100p} {vdd-lm4*(1-b4)}
++ {edge4+tend+b5*(tslot-tend+0.3n)} {vdd-lm4*(1-b4)} {edge4+tend+b5*(tslot-tend+0.3n)+100p} {vdd}
++ {edge5+tdac} {vdd} {edge5+tdac+100p} {vdd-lm5*(1-b5)} {edge5+tend+b6*(tslot-tend+0.3n)}
++ {vdd-lm5*(1-b5)} {edge5+tend+b6*(tslot-tend+0.3n)+100p} {vdd} {edge6+tdac} {vdd} {edge6+tdac+100p}
++ {vdd-lm6*(1-b6)} {edge6+tend+b7*(tslot-tend+0.3n)} {vdd-lm6*(1-b6)}
++ {edge6+tend+b7*(tslot-tend+0.3n)+100p} {vdd} {edge7+tdac} {vdd} {edge7+tdac+100p} {vdd-lm7*(1-b7)}
++ {edge7+tend+b8*(tslot-tend+0.3n)} {vdd-lm7*(1-b7)} {edge7+tend+b8*(tslot-tend+0.3n)+100p} {vdd}
++ {edge8+tdac} {vdd} {edge8+tdac+100p} {vdd-lm8*(1-b8)} {edge8+tend+0*(tslot-tend+0.3n)}
++ {vdd-lm8*(1-b8)} {edge8+tend+0*(tslot-tend+0.3n)+100p} {vdd})
+RDMNA dmnas dmna 200
+VDZNA dznas 0 pwl(0 {vdd} {edge1+tdac} {vdd} {edge1+tdac+100p} {vdd-lz1*(1-b1)}
++ {edge1+tend+b2*(tslot-tend+0.3n)} {vdd-lz1*(1-b1)} {edge1+tend+b2*(tslot-tend+0.3n)+100p} {vdd}
++ {edge2+tdac} {vdd} {edge2+tdac+100p} {vdd-lz2*(1-b2)} {edge2+tend+b3*(tslot-tend+0.3n)}
++ {vdd-lz2*(1-b2)} {edge2+tend+b3*(tslot-tend+0.3n)+100p} {vdd} {edge3+tdac} {vdd} {edge3+tdac+100p}
++ {vdd-lz3*(1-b3)} {edge3+tend+b4*(tslot-tend+0.3n)} {vdd-lz3*(1-b3)}
++ {edge3+tend+b4*(tslot-tend+0.3n)+100p} {vdd} {edge4+tdac} {vdd} {edge4+tdac+100p} {vdd-lz4*(1-b4)}
++ {edge4+tend+b5*(tslot-tend+0.3n)} {vdd-lz4*(1-b4)} {edge4+tend+b5*(tslot-tend+0.3n)+100p} {vdd}
++ {edge5+tdac} {vdd} {edge5+tdac+100p} {vdd-lz5*(1-b5)} {edge5+tend+b6*(tslot-tend+0.3n)}
++ {vdd-lz5*(1-b5)} {edge5+tend+b6*(tslot-tend+0.3n)+100p} {vdd} {edge6+tdac} {vdd} {edge6+tdac+100p}
++ {vdd-lz6*(1-b6)} {edge6+tend+b7*(tslot-tend+0.3n)} {vdd-lz6*(1-b6)}
++ {edge6+tend+b7*(tslot-tend+0.3n)+100p} {vdd} {edge7+tdac} {vdd} {edge7+tdac+100p} {vdd-lz7*(1-b7)}
++ {edge7+tend+b8*(tslot-tend+0.3n)} {vdd-lz7*(1-b7)} {edge7+tend+b8*(tslot-tend+0.3n)+100p} {vdd}
++ {edge8+tdac} {vdd} {edge8+tdac+100p} {vdd-lz8*(1-b8)} {edge8+tend+0*(tslot-tend+0.3n)}
++ {vdd-lz8*(1-b8)} {edge8+tend+0*(tslot-tend+0.3n)+100p} {vdd})
+RDZNA dznas dzna 200
 
-VDM dms 0 pwl(0 0 {edge1+tdac} 0 {edge1+tdac+100p} {lm1} {edge1+tend} {lm1} {edge1+tend+100p} 0
-+ {edge2+tdac} 0 {edge2+tdac+100p} {lm2} {edge2+tend} {lm2} {edge2+tend+100p} 0 {edge3+tdac} 0
-+ {edge3+tdac+100p} {lm3} {edge3+tend} {lm3} {edge3+tend+100p} 0 {edge4+tdac} 0 {edge4+tdac+100p}
-+ {lm4} {edge4+tend} {lm4} {edge4+tend+100p} 0 {edge5+tdac} 0 {edge5+tdac+100p} {lm5} {edge5+tend}
-+ {lm5} {edge5+tend+100p} 0 {edge6+tdac} 0 {edge6+tdac+100p} {lm6} {edge6+tend} {lm6}
-+ {edge6+tend+100p} 0)
-RDM dms dm 200
+VDPB dpbs 0 pwl(0 0 {edge1+tdac} 0 {edge1+tdac+100p} {lp1*b1} {edge1+tend} {lp1*b1}
++ {edge1+tend+100p} 0 {edge2+tdac} 0 {edge2+tdac+100p} {lp2*b2} {edge2+tend} {lp2*b2}
++ {edge2+tend+100p} 0 {edge3+tdac} 0 {edge3+tdac+100p} {lp3*b3} {edge3+tend} {lp3*b3}
++ {edge3+tend+100p} 0 {edge4+tdac} 0 {edge4+tdac+100p} {lp4*b4} {edge4+tend} {lp4*b4}
++ {edge4+tend+100p} 0 {edge5+tdac} 0 {edge5+tdac+100p} {lp5*b5} {edge5+tend} {lp5*b5}
++ {edge5+tend+100p} 0 {edge6+tdac} 0 {edge6+tdac+100p} {lp6*b6} {edge6+tend} {lp6*b6}
++ {edge6+tend+100p} 0 {edge7+tdac} 0 {edge7+tdac+100p} {lp7*b7} {edge7+tend} {lp7*b7}
++ {edge7+tend+100p} 0 {edge8+tdac} 0 {edge8+tdac+100p} {lp8*b8} {edge8+tend} {lp8*b8}
++ {edge8+tend+100p} 0)
+RDPB dpbs dpb 200
+VDPNB dpnbs 0 pwl(0 {vdd} {edge1+tdac} {vdd} {edge1+tdac+100p} {vdd-lp1*b1} {edge1+tend}
++ {vdd-lp1*b1} {edge1+tend+100p} {vdd} {edge2+tdac} {vdd} {edge2+tdac+100p} {vdd-lp2*b2}
++ {edge2+tend} {vdd-lp2*b2} {edge2+tend+100p} {vdd} {edge3+tdac} {vdd} {edge3+tdac+100p}
++ {vdd-lp3*b3} {edge3+tend} {vdd-lp3*b3} {edge3+tend+100p} {vdd} {edge4+tdac} {vdd}
++ {edge4+tdac+100p} {vdd-lp4*b4} {edge4+tend} {vdd-lp4*b4} {edge4+tend+100p} {vdd} {edge5+tdac}
++ {vdd} {edge5+tdac+100p} {vdd-lp5*b5} {edge5+tend} {vdd-lp5*b5} {edge5+tend+100p} {vdd}
++ {edge6+tdac} {vdd} {edge6+tdac+100p} {vdd-lp6*b6} {edge6+tend} {vdd-lp6*b6} {edge6+tend+100p}
++ {vdd} {edge7+tdac} {vdd} {edge7+tdac+100p} {vdd-lp7*b7} {edge7+tend} {vdd-lp7*b7}
++ {edge7+tend+100p} {vdd} {edge8+tdac} {vdd} {edge8+tdac+100p} {vdd-lp8*b8} {edge8+tend}
++ {vdd-lp8*b8} {edge8+tend+100p} {vdd})
+RDPNB dpnbs dpnb 200
+VDMB dmbs 0 pwl(0 0 {edge1+tdac} 0 {edge1+tdac+100p} {lm1*b1} {edge1+tend} {lm1*b1}
++ {edge1+tend+100p} 0 {edge2+tdac} 0 {edge2+tdac+100p} {lm2*b2} {edge2+tend} {lm2*b2}
++ {edge2+tend+100p} 0 {edge3+tdac} 0 {edge3+tdac+100p} {lm3*b3} {edge3+tend} {lm3*b3}
++ {edge3+tend+100p} 0 {edge4+tdac} 0 {edge4+tdac+100p} {lm4*b4} {edge4+tend} {lm4*b4}
++ {edge4+tend+100p} 0 {edge5+tdac} 0 {edge5+tdac+100p} {lm5*b5} {edge5+tend} {lm5*b5}
++ {edge5+tend+100p} 0 {edge6+tdac} 0 {edge6+tdac+100p} {lm6*b6} {edge6+tend} {lm6*b6}
++ {edge6+tend+100p} 0 {edge7+tdac} 0 {edge7+tdac+100p} {lm7*b7} {edge7+tend} {lm7*b7}
++ {edge7+tend+100p} 0 {edge8+tdac} 0 {edge8+tdac+100p} {lm8*b8} {edge8+tend} {lm8*b8}
++ {edge8+tend+100p} 0)
+RDMB dmbs dmb 200
+VDMNB dmnbs 0 pwl(0 {vdd} {edge1+tdac} {vdd} {edge1+tdac+100p} {vdd-lm1*b1} {edge1+tend}
++ {vdd-lm1*b1} {edge1+tend+100p} {vdd} {edge2+tdac} {vdd} {edge2+tdac+100p} {vdd-lm2*b2}
++ {edge2+tend} {vdd-lm2*b2} {edge2+tend+100p} {vdd} {edge3+tdac} {vdd} {edge3+tdac+100p}
++ {vdd-lm3*b3} {edge3+tend} {vdd-lm3*b3} {edge3+tend+100p} {vdd} {edge4+tdac} {vdd}
++ {edge4+tdac+100p} {vdd-lm4*b4} {edge4+tend} {vdd-lm4*b4} {edge4+tend+100p} {vdd} {edge5+tdac}
++ {vdd} {edge5+tdac+100p} {vdd-lm5*b5} {edge5+tend} {vdd-lm5*b5} {edge5+tend+100p} {vdd}
++ {edge6+tdac} {vdd} {edge6+tdac+100p} {vdd-lm6*b6} {edge6+tend} {vdd-lm6*b6} {edge6+tend+100p}
++ {vdd} {edge7+tdac} {vdd} {edge7+tdac+100p} {vdd-lm7*b7} {edge7+tend} {vdd-lm7*b7}
++ {edge7+tend+100p} {vdd} {edge8+tdac} {vdd} {edge8+tdac+100p} {vdd-lm8*b8} {edge8+tend}
++ {vdd-lm8*b8} {edge8+tend+100p} {vdd})
+RDMNB dmnbs dmnb 200
+VDZNB dznbs 0 pwl(0 {vdd} {edge1+tdac} {vdd} {edge1+tdac+100p} {vdd-lz1*b1} {edge1+tend}
++ {vdd-lz1*b1} {edge1+tend+100p} {vdd} {edge2+tdac} {vdd} {edge2+tdac+100p} {vdd-lz2*b2}
++ {edge2+tend} {vdd-lz2*b2} {edge2+tend+100p} {vdd} {edge3+tdac} {vdd} {edge3+tdac+100p}
++ {vdd-lz3*b3} {edge3+tend} {vdd-lz3*b3} {edge3+tend+100p} {vdd} {edge4+tdac} {vdd}
++ {edge4+tdac+100p} {vdd-lz4*b4} {edge4+tend} {vdd-lz4*b4} {edge4+tend+100p} {vdd} {edge5+tdac}
++ {vdd} {edge5+tdac+100p} {vdd-lz5*b5} {edge5+tend} {vdd-lz5*b5} {edge5+tend+100p} {vdd}
++ {edge6+tdac} {vdd} {edge6+tdac+100p} {vdd-lz6*b6} {edge6+tend} {vdd-lz6*b6} {edge6+tend+100p}
++ {vdd} {edge7+tdac} {vdd} {edge7+tdac+100p} {vdd-lz7*b7} {edge7+tend} {vdd-lz7*b7}
++ {edge7+tend+100p} {vdd} {edge8+tdac} {vdd} {edge8+tdac+100p} {vdd-lz8*b8} {edge8+tend}
++ {vdd-lz8*b8} {edge8+tend+100p} {vdd})
+RDZNB dznbs dznb 200
 
-VDMN dmns 0 pwl(0 {vdd} {edge1+tdac} {vdd} {edge1+tdac+100p} {vdd-lm1} {edge1+tend} {vdd-lm1}
-+ {edge1+tend+100p} {vdd} {edge2+tdac} {vdd} {edge2+tdac+100p} {vdd-lm2} {edge2+tend} {vdd-lm2}
-+ {edge2+tend+100p} {vdd} {edge3+tdac} {vdd} {edge3+tdac+100p} {vdd-lm3} {edge3+tend} {vdd-lm3}
-+ {edge3+tend+100p} {vdd} {edge4+tdac} {vdd} {edge4+tdac+100p} {vdd-lm4} {edge4+tend} {vdd-lm4}
-+ {edge4+tend+100p} {vdd} {edge5+tdac} {vdd} {edge5+tdac+100p} {vdd-lm5} {edge5+tend} {vdd-lm5}
-+ {edge5+tend+100p} {vdd} {edge6+tdac} {vdd} {edge6+tdac+100p} {vdd-lm6} {edge6+tend} {vdd-lm6}
-+ {edge6+tend+100p} {vdd})
-RDMN dmns dmn 200
-
-VDZN dzns 0 pwl(0 {vdd} {edge1+tdac} {vdd} {edge1+tdac+100p} {vdd-lz1} {edge1+tend} {vdd-lz1}
-+ {edge1+tend+100p} {vdd} {edge2+tdac} {vdd} {edge2+tdac+100p} {vdd-lz2} {edge2+tend} {vdd-lz2}
-+ {edge2+tend+100p} {vdd} {edge3+tdac} {vdd} {edge3+tdac+100p} {vdd-lz3} {edge3+tend} {vdd-lz3}
-+ {edge3+tend+100p} {vdd} {edge4+tdac} {vdd} {edge4+tdac+100p} {vdd-lz4} {edge4+tend} {vdd-lz4}
-+ {edge4+tend+100p} {vdd} {edge5+tdac} {vdd} {edge5+tdac+100p} {vdd-lz5} {edge5+tend} {vdd-lz5}
-+ {edge5+tend+100p} {vdd} {edge6+tdac} {vdd} {edge6+tdac+100p} {vdd-lz6} {edge6+tend} {vdd-lz6}
-+ {edge6+tend+100p} {vdd})
-RDZN dzns dzn 200
-
-VBSTN bstns 0 pwl(0 {lb1} {edge1+tbst} {lb1} {edge1+tbst+100p} {vdd-lb1} {s2} {vdd-lb1} {s2+100p}
-+ {lb2} {edge2+tbst} {lb2} {edge2+tbst+100p} {vdd-lb2} {s3} {vdd-lb2} {s3+100p} {lb3} {edge3+tbst}
-+ {lb3} {edge3+tbst+100p} {vdd-lb3} {s4} {vdd-lb3} {s4+100p} {lb4} {edge4+tbst} {lb4}
-+ {edge4+tbst+100p} {vdd-lb4} {s5} {vdd-lb4} {s5+100p} {lb5} {edge5+tbst} {lb5} {edge5+tbst+100p}
-+ {vdd-lb5} {s6} {vdd-lb5} {s6+100p} {lb6} {edge6+tbst} {lb6} {edge6+tbst+100p} {vdd-lb6})
+* Boost: each level holds until the next slot's preset, which writes the next one, as in the
+* switch driver. A step while OUT floats would move X before C3 transfers.
+VBSTN bstns 0 pwl(0 {lb1} {edge1+tbst} {lb1} {edge1+tbst+100p} {vdd-lb1} {edge2+tpre+0.2n} {vdd-lb1}
++ {edge2+tpre+0.3n} {lb2} {edge2+tbst} {lb2} {edge2+tbst+100p} {vdd-lb2} {edge3+tpre+0.2n} {vdd-lb2}
++ {edge3+tpre+0.3n} {lb3} {edge3+tbst} {lb3} {edge3+tbst+100p} {vdd-lb3} {edge4+tpre+0.2n} {vdd-lb3}
++ {edge4+tpre+0.3n} {lb4} {edge4+tbst} {lb4} {edge4+tbst+100p} {vdd-lb4} {edge5+tpre+0.2n} {vdd-lb4}
++ {edge5+tpre+0.3n} {lb5} {edge5+tbst} {lb5} {edge5+tbst+100p} {vdd-lb5} {edge6+tpre+0.2n} {vdd-lb5}
++ {edge6+tpre+0.3n} {lb6} {edge6+tbst} {lb6} {edge6+tbst+100p} {vdd-lb6} {edge7+tpre+0.2n} {vdd-lb6}
++ {edge7+tpre+0.3n} {lb7} {edge7+tbst} {lb7} {edge7+tbst+100p} {vdd-lb7} {edge8+tpre+0.2n} {vdd-lb7}
++ {edge8+tpre+0.3n} {lb8} {edge8+tbst} {lb8} {edge8+tbst+100p} {vdd-lb8})
 RBSTN bstns bstn 200
 
-VBST bsts 0 pwl(0 {vdd-lb1} {edge1+tbst} {vdd-lb1} {edge1+tbst+100p} {lb1} {s2} {lb1} {s2+100p}
-+ {vdd-lb2} {edge2+tbst} {vdd-lb2} {edge2+tbst+100p} {lb2} {s3} {lb2} {s3+100p} {vdd-lb3}
-+ {edge3+tbst} {vdd-lb3} {edge3+tbst+100p} {lb3} {s4} {lb3} {s4+100p} {vdd-lb4} {edge4+tbst}
-+ {vdd-lb4} {edge4+tbst+100p} {lb4} {s5} {lb4} {s5+100p} {vdd-lb5} {edge5+tbst} {vdd-lb5}
-+ {edge5+tbst+100p} {lb5} {s6} {lb5} {s6+100p} {vdd-lb6} {edge6+tbst} {vdd-lb6} {edge6+tbst+100p}
-+ {lb6})
+VBST bsts 0 pwl(0 {vdd-lb1} {edge1+tbst} {vdd-lb1} {edge1+tbst+100p} {lb1} {edge2+tpre+0.2n} {lb1}
++ {edge2+tpre+0.3n} {vdd-lb2} {edge2+tbst} {vdd-lb2} {edge2+tbst+100p} {lb2} {edge3+tpre+0.2n} {lb2}
++ {edge3+tpre+0.3n} {vdd-lb3} {edge3+tbst} {vdd-lb3} {edge3+tbst+100p} {lb3} {edge4+tpre+0.2n} {lb3}
++ {edge4+tpre+0.3n} {vdd-lb4} {edge4+tbst} {vdd-lb4} {edge4+tbst+100p} {lb4} {edge5+tpre+0.2n} {lb4}
++ {edge5+tpre+0.3n} {vdd-lb5} {edge5+tbst} {vdd-lb5} {edge5+tbst+100p} {lb5} {edge6+tpre+0.2n} {lb5}
++ {edge6+tpre+0.3n} {vdd-lb6} {edge6+tbst} {vdd-lb6} {edge6+tbst+100p} {lb6} {edge7+tpre+0.2n} {lb6}
++ {edge7+tpre+0.3n} {vdd-lb7} {edge7+tbst} {vdd-lb7} {edge7+tbst+100p} {lb7} {edge8+tpre+0.2n} {lb7}
++ {edge8+tpre+0.3n} {vdd-lb8} {edge8+tbst} {vdd-lb8} {edge8+tbst+100p} {lb8})
 RBST bsts bst 200
 
 VIP sinp 0 pwl(0 {vcom+vin1/2} {s2} {vcom+vin1/2} {s2+100p} {vcom+vin2/2} {s3} {vcom+vin2/2}
 + {s3+100p} {vcom+vin3/2} {s4} {vcom+vin3/2} {s4+100p} {vcom+vin4/2} {s5} {vcom+vin4/2} {s5+100p}
-+ {vcom+vin5/2} {s6} {vcom+vin5/2} {s6+100p} {vcom+vin6/2})
++ {vcom+vin5/2} {s6} {vcom+vin5/2} {s6+100p} {vcom+vin6/2} {s7} {vcom+vin6/2} {s7+100p}
++ {vcom+vin7/2} {s8} {vcom+vin7/2} {s8+100p} {vcom+vin8/2})
 RIP sinp inp 50
 
 VIN sinn 0 pwl(0 {vcom-vin1/2} {s2} {vcom-vin1/2} {s2+100p} {vcom-vin2/2} {s3} {vcom-vin2/2}
 + {s3+100p} {vcom-vin3/2} {s4} {vcom-vin3/2} {s4+100p} {vcom-vin4/2} {s5} {vcom-vin4/2} {s5+100p}
-+ {vcom-vin5/2} {s6} {vcom-vin5/2} {s6+100p} {vcom-vin6/2})
++ {vcom-vin5/2} {s6} {vcom-vin5/2} {s6+100p} {vcom-vin6/2} {s7} {vcom-vin6/2} {s7+100p}
++ {vcom-vin7/2} {s8} {vcom-vin7/2} {s8+100p} {vcom-vin8/2})
 RIN sinn inn 50
 
 .control
 set num_threads=1
 option method=gear reltol=1e-4 rshunt=1e10
-save outp outn xp xn vrefp vrefn e1 e2 det start
+save outp outn xp xn vrefp vrefn e1 e2 det start xrst tra txa txb trb
++ xma.topp xma.topn xma.botp xma.botn xmb.topp xmb.topn xmb.botp xmb.botn
 tran 20p $&tstop
 
 let outd = v(outp) - v(outn)
 let xd = v(xp) - v(xn)
 let vrd = v(vrefp) - v(vrefn)
-let digits = vector(6)
+let digits = vector(8)
 let digits[0] = d1
 let digits[1] = d2
 let digits[2] = d3
 let digits[3] = d4
 let digits[4] = d5
 let digits[5] = d6
+let digits[6] = d7
+let digits[7] = d8
+let kinds = vector(8)
+let kinds[0] = b1
+let kinds[1] = b2
+let kinds[2] = b3
+let kinds[3] = b4
+let kinds[4] = b5
+let kinds[5] = b6
+let kinds[6] = b7
+let kinds[7] = b8
+
+* Held level as in benches/adc_tb.sp: the charge at X over C + CF, each side with its own kit
+* capacitors as drawn in this run, less the charge of the X parasitics. C1 and CF are read as the
+* later of the X reset and C1's top-plate switch opens; for MDAC B, C3 as its top-plate switch
+* opens and CF and X as C1's X link opens, before C3's closes. The X parasitics Cx come from the
+* slot's own fine phase, where X, with C and CF on it, moves by CF/(C + CF + Cx) of OUT.
+let c1p = @c.xma.xcp.c1[capacitance]
+let c1n = @c.xma.xcn.c1[capacitance]
+let c3p = @c.xmb.xcp.c1[capacitance]
+let c3n = @c.xmb.xcn.c1[capacitance]
+let cfp = @c.xmc.xcfp.c1[capacitance]
+let cfn = @c.xmc.xcfn.c1[capacitance]
+let vap = v(xma.botp) - v(xma.topp)
+let van = v(xma.botn) - v(xma.topn)
+let vbp = v(xmb.botp) - v(xmb.topp)
+let vbn = v(xmb.botn) - v(xmb.topn)
+let vfp = v(outp) - v(xp)
+let vfn = v(outn) - v(xn)
+let heldS = (c1p * vap + cfp * vfp) / (c1p + cfp) - (c1n * van + cfn * vfn) / (c1n + cfn)
+let cfm = (cfp + cfn) / 2
+
 let emax = -1e9
 let emin = 1e9
+let bmax = -1e9
+let bmin = 1e9
 let failed = 0
 
-* per slot: OUT and X as sampled just before the X reset opens, OUT where it stopped
+* per slot: the held level and X as the sampled node floats, OUT and X where the ramp stopped
 let k = 0
 while k < slots
   let te = k * tslot + tsmp
-  let tsample = te + 0.2n
   let tstop_k = te + tend - 0.1n
   let tfrom = te + tstart
+  let tnear = te - 1n
+  let tlast = te + 2n
   let digit = digits[k]
+  let kind = kinds[k]
   let vs = 1e3
   let xs = 1e3
   let vo = 1e3
@@ -202,8 +381,68 @@ while k < slots
   let e1on = -1e3
   let e2on = -1e3
   let e2stop = -1e3
-  meas tran vs find outd at=$&tsample
-  meas tran xs find xd at=$&tsample
+  let tcap = -1
+  let tlink = -1
+  let tnext = -1
+  let tfine = -1
+  let tfineon = -1
+  let xa = 1e3
+  let xb = 1e3
+  let oa = 1e3
+  let ob = 1e3
+  let cx = -1
+  meas tran tfineon when v(e2)=$&vhalf rise=1 from=$&tfrom
+  meas tran tfine when v(e2)=$&vhalf fall=1 from=$&tfrom
+  let ta = tfine - 2n
+  let tb = tfine - 0.3n
+  if tfineon > tfrom & tfineon < ta & tfine < tstop_k
+    meas tran xa find xd at=$&ta
+    meas tran xb find xd at=$&tb
+    meas tran oa find outd at=$&ta
+    meas tran ob find outd at=$&tb
+    if abs(xb - xa) > 1e-3 & xa < 10 & xb < 10 & oa < 10 & ob < 10
+      if kind = 0
+        let cx = cfm * (ob - oa) / (xb - xa) - (c1p + c1n) / 2 - cfm
+      else
+        let cx = cfm * (ob - oa) / (xb - xa) - (c3p + c3n) / 2 - cfm
+      end
+    end
+  end
+  if kind = 0
+    let treset = -1
+    meas tran treset when v(xrst)=$&vtopen fall=1 from=$&tnear
+    meas tran tcap when v(tra)=$&vtopen fall=1 from=$&tnear
+    if treset > tcap
+      let tcap = treset
+    end
+    if treset > tnear & tcap > tnear & tcap < tlast & cx > 0
+      meas tran vs find heldS at=$&tcap
+      meas tran xs find xd at=$&tcap
+      if vs < 10 & xs < 10
+        let vs = vs - cx * xs / ((c1p + c1n) / 2 + cfm)
+      end
+    end
+  else
+    let tprev = te - tsmp - 2n
+    let vcp = 1e3
+    let vcn = 1e3
+    let vxp = 1e3
+    let vxn = 1e3
+    meas tran tcap when v(trb)=$&vtopen fall=1 from=$&tprev
+    meas tran tlink when v(txa)=$&vtopen fall=1 from=$&tnear
+    meas tran tnext when v(txb)=$&vtopen rise=1 from=$&tnear
+    if tcap > tprev & tcap < te & tlink > tnear & tnext > tlink & tnext < tlast & cx > 0
+      meas tran vcp find vbp at=$&tcap
+      meas tran vcn find vbn at=$&tcap
+      meas tran vxp find vfp at=$&tlink
+      meas tran vxn find vfn at=$&tlink
+      meas tran xs find xd at=$&tlink
+      if vcp < 10 & vcn < 10 & vxp < 10 & vxn < 10 & xs < 10
+        let vs = (c3p * vcp + cfp * vxp) / (c3p + cfp) - (c3n * vcn + cfn * vxn) / (c3n + cfn)
+        let vs = vs - cx * xs / ((c3p + c3n) / 2 + cfm)
+      end
+    end
+  end
   meas tran vo find outd at=$&tstop_k
   meas tran xo find xd at=$&tstop_k
   meas tran vr find vrd at=$&tstop_k
@@ -214,22 +453,36 @@ while k < slots
     echo "core: a measure failed in slot $&k"
     let failed = 1
   else
-    * charge at X with C1 = CF: X back at its sampled level puts OUT at 2 v - D VREF
+    * charge at X with C = CF: X back at its sampled level puts OUT at 2 v - D VREF
     let ideal = 2 * vs - digit * vr
     let err = 1000 * (vo - ideal)
     let xerr = 1000 * (xo - xs)
     let coarse_ns = 1e9 * e1on / (2 * vhalf)
     let fine_ns = 1e9 * e2on / (2 * vhalf)
-    echo "slot $&k digit $&digit ideal $&ideal V error $&err mV, X off by $&xerr mV, E1 $&coarse_ns ns, E2 $&fine_ns ns, held $&vs V, reference $&vr V"
+    if kind = 0
+      echo "slot $&k mdac A digit $&digit ideal $&ideal V error $&err mV, X off by $&xerr mV, E1 $&coarse_ns ns, E2 $&fine_ns ns, Cx $&cx F, held $&vs V, reference $&vr V"
+    else
+      echo "slot $&k mdac B digit $&digit ideal $&ideal V error $&err mV, X off by $&xerr mV, E1 $&coarse_ns ns, E2 $&fine_ns ns, Cx $&cx F, held $&vs V, reference $&vr V"
+    end
     * a fine phase still on here has missed its crossing, and its error counts as it stands
     if e2stop > vhalf
       echo "slot $&k: the fine phase was still on when OUT was read"
     end
-    if err > emax
-      let emax = err
-    end
-    if err < emin
-      let emin = err
+    * the first transfers and MDAC B's later ones carry different constants, as in the converter
+    if kind = 0
+      if err > emax
+        let emax = err
+      end
+      if err < emin
+        let emin = err
+      end
+    else
+      if err > bmax
+        let bmax = err
+      end
+      if err < bmin
+        let bmin = err
+      end
     end
   end
   let k = k + 1
@@ -239,6 +492,13 @@ if failed = 0
   let offset = (emax + emin) / 2
   let deviation = (emax - emin) / 2
   echo "offset_mv = $&offset"
+  if bmax > -1e8
+    let offset_b = (bmax + bmin) / 2
+    echo "offset_b_mv = $&offset_b"
+    if (bmax - bmin) / 2 > deviation
+      let deviation = (bmax - bmin) / 2
+    end
+  end
   echo "max_deviation_mv = $&deviation"
 end
 .endc

@@ -1,47 +1,61 @@
 * model_sampling: the kT/C that the input network and a transferring capacitor keep, from .noise
 
 * ngspice has no periodic noise analysis, so every switch is held on and the noise integrated
-* across the capacitors: an estimate of what each keeps when its top plate opens. One half of
-* each differential network is simulated, and the runner doubles its variance.
+* across the capacitors: an estimate of what each keeps when its top plate opens. Both networks are
+* built from the converter's cells with their control pins at the levels of the phase.
 
-* input network in S: the bench's 50 ohm source, the input switch with its gate one supply above
-* its source as the bootstrap holds it, OUT with CF to X (X reset on), C1 through its OUT link,
-* the boost capacitor and a sub-ADC pair's inputs
-VSRC src 0 dc {vcom + vref/2} ac 1
-RSRC src in 50
-VGIN gin 0 {vcom + vref/2 + vdd}
-XSIN in gin out 0 sg13_lv_nmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u
-XCF x out cap_cmim w=18.26u l=18.26u
+.include $ROOT/cells/bootsw.spice
+.include $ROOT/cells/mdac.spice
+.include $ROOT/cells/mdac_core.spice
+
+VDD vdd 0 {vdd}
+VRP vrefp 0 {vcom + vref/2}
 VRN vrefn 0 {vcom - vref/2}
-VON on 0 {vdd}
-XXR x on vrefn 0 sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-VGLK glk 0 {vcom + vref/2 + vdd}
-XLK out glk bot 0 sg13_lv_nmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u
-XC1 top bot cap_cmim w=18.26u l=18.26u
-XTR top on vrefn 0 sg13_lv_nmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u
-XCB out vrefn cap_cmim w=10.33u l=10.33u
+VCM vcm 0 {vcom}
 
-* The level that C1 and CF hold is their charge over C1 + CF, not OUT's node voltage: equal
-* capacitors make it the mean of the two capacitor voltages.
-EHC held1 0 bot top 0.5
-EHF held held1 out x 0.5
+* Input network in S at full scale: the bench's 50 ohm sources, input switches on, X reset on,
+* preset off, boost plates at rest; C1 on X, on VREFN and through its OUT link on OUT; C3 open
+VSP sp 0 dc {vcom + vref/2} ac 1
+RSP sp inp 50
+VSN sn 0 dc {vcom - vref/2}
+RSN sn inn 50
+XCORE inp inn xp xn outp outn vrefp vrefn 0 vdd 0 vdd 0 vdd vdd 0 mdac_core
+XMA xp xn outp outn vrefp vcm vrefn vdd vdd 0 0 vdd 0 vdd vdd vdd 0 mdac
+XMB xp xn outp outn vrefp vcm vrefn 0 0 vdd 0 vdd 0 vdd vdd vdd 0 mdac
 
-* a transferring capacitor C3 sampling OUT through its link, OUT taken as a stiff node, which
-* gives the larger of the two bounds
-VOUT3 out3 0 dc {vcom + vref/2} ac 1
-VGL3 gl3 0 {vcom + vref/2 + vdd}
-XLK3 out3 gl3 bot3 0 sg13_lv_nmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u
-XC3 top3 bot3 cap_cmim w=18.26u l=18.26u
-XTR3 top3 on vrefn 0 sg13_lv_nmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u
+* A bootstrap capacitor is open at DC, so each closed switch's capacitor is held at the VDD that it
+* charges to while the switch is open; the gate then sits one supply above terminal A.
+VBIP xcore.xinp.ctop xcore.xinp.cbot {vdd}
+VBIN xcore.xinn.ctop xcore.xinn.cbot {vdd}
+VBAP xma.xolp.ctop xma.xolp.cbot {vdd}
+VBAN xma.xoln.ctop xma.xoln.cbot {vdd}
+
+* The level that C1 and CF hold is their charge mean: with equal capacitors, the mean of the two
+* capacitor voltages on each side
+EHP held1p 0 xma.botp xma.topp 0.5
+EHFP heldp held1p outp xp 0.5
+EHN held1n 0 xma.botn xma.topn 0.5
+EHFN heldn held1n outn xn 0.5
+
+* C3 sampling OUT through its link with its top plate on VREFN, OUT taken as a stiff node, which
+* gives the larger of the two bounds; its X link is open
+VOP out3p 0 dc {vcom + vref/2} ac 1
+VON out3n 0 dc {vcom - vref/2}
+XMT vrefn vrefn out3p out3n vrefp vcm vrefn 0 vdd 0 0 vdd 0 vdd vdd vdd 0 mdac
+VBTP xmt.xolp.ctop xmt.xolp.cbot {vdd}
+VBTN xmt.xoln.ctop xmt.xoln.cbot {vdd}
+ETP heldtp 0 xmt.botp xmt.topp 1
+ETN heldtn 0 xmt.botn xmt.topn 1
 
 .control
 set num_threads=1
-noise v(held) vsrc dec 50 1k 1000g
+option rshunt=1e12
+noise v(heldp, heldn) vsp dec 50 1k 1000g
 setplot noise2
-echo "result input_half $&onoise_total"
+echo "result input $&onoise_total"
 setplot const
-noise v(bot3, top3) vout3 dec 50 1k 1000g
+noise v(heldtp, heldtn) vop dec 50 1k 1000g
 setplot noise4
-echo "result transfer_half $&onoise_total"
+echo "result transfer $&onoise_total"
 .endc
 .end

@@ -8,7 +8,7 @@ import numpy as np
 
 
 SLOT = re.compile(
-    r"^slot (?P<slot>\d+) digit (?P<digit>-?\d+) ideal (?P<ideal>\S+) V error (?P<error>\S+) mV, "
+    r"^slot (?P<slot>\d+) (?:mdac (?P<mdac>[AB]) )?digit (?P<digit>-?\d+) ideal (?P<ideal>\S+) V error (?P<error>\S+) mV, "
     r"X off by (?P<xerr>\S+) mV, .*held (?P<held>\S+) V, reference (?P<vref>\S+) V$", re.M)
 RESULT = re.compile(r"^result (\S+) (\S+)$", re.M)
 
@@ -35,7 +35,8 @@ def results(log, names):
 
 
 def core_slots(log, count=6):
-    """Slot lines of the core bench: digit, held level, reference, residue and X error, in volts."""
+    """Slot lines of the core bench: MDAC, digit, held level, reference, residue and X error, in
+    volts. A line without an MDAC is a first transfer of MDAC A."""
     slots = []
     for m in SLOT.finditer(log):
         digit = int(m.group("digit"))
@@ -44,6 +45,7 @@ def core_slots(log, count=6):
         ideal = _finite(m.group("ideal"), "ideal")
         error = _finite(m.group("error"), "error") * 1e-3
         slots.append({
+            "mdac": m.group("mdac") or "A",
             "digit": digit,
             "held": _finite(m.group("held"), "held"),
             "vref": _finite(m.group("vref"), "reference"),
@@ -63,24 +65,35 @@ def capacitor_ratio(c_positive, c_negative, cf_positive, cf_negative):
     return (values[0] / values[2] + values[1] / values[3]) / 2
 
 
-def core_fit(slots, ratio):
-    """Offsets and gain error of the residue from the core bench's first transfers.
+def core_fit(slots, ratio_a, ratio_b):
+    """Offsets and gain error of the residue from the core bench's transfers.
 
     Each slot's residue is compared with the charge balance (1 + r) v - r D VREF of its own
-    capacitors, and the errors are fitted as offset + gain_error * ideal. The later transfers carry
-    about r times the X error, because CF already holds X at its end level.
+    capacitors. The first transfers (MDAC A's slots) must have digits of both signs; their errors
+    are fitted as offset + gain_error * ideal. MDAC B's slots are later transfers, and their
+    constant is the mean error left once the gain error is applied. MDAC A's later transfers pass
+    the same X links and X node, so their constant is MDAC B's scaled by (1 + rA) / (1 + rB).
     """
-    ratio = _finite(ratio, "ratio")
-    if not slots:
-        raise ValueError("core fit: no slots")
-    ideal = np.array([(1 + ratio) * s["held"] - ratio * s["digit"] * s["vref"] for s in slots])
-    error = np.array([s["vout"] for s in slots]) - ideal
+    ratio_a = _finite(ratio_a, "ratio A")
+    ratio_b = _finite(ratio_b, "ratio B")
+    first = [s for s in slots if s.get("mdac", "A") == "A"]
+    later = [s for s in slots if s.get("mdac") == "B"]
+    if not first or not later:
+        raise ValueError("core fit: needs first transfers and MDAC B transfers")
+    if not ({1, -1} <= {s["digit"] for s in first}):
+        raise ValueError("core fit: the first transfers need digits of both signs")
+
+    ideal = np.array([(1 + ratio_a) * s["held"] - ratio_a * s["digit"] * s["vref"] for s in first])
+    error = np.array([s["vout"] for s in first]) - ideal
     if np.ptp(ideal) < 0.1:
         raise ValueError("core fit: the slots span less than 0.1 V of residue")
     design = np.column_stack([np.ones_like(ideal), ideal])
     (offset, gain_error), *_ = np.linalg.lstsq(design, error, rcond=None)
-    later = ratio * float(np.mean([s["x_error"] for s in slots]))
-    return {"offset_first": float(offset), "gain_error": float(gain_error), "offset_later": later}
+
+    ideal_b = np.array([(1 + ratio_b) * s["held"] - ratio_b * s["digit"] * s["vref"] for s in later])
+    offset_b = float(np.mean(np.array([s["vout"] for s in later]) - (1 + gain_error) * ideal_b))
+    return {"offset_first": float(offset), "gain_error": float(gain_error),
+            "offset_b": offset_b, "offset_a": offset_b * (1 + ratio_a) / (1 + ratio_b)}
 
 
 def noise_gain(ratio, cx, cf):
@@ -151,8 +164,9 @@ def linearity(codes, bits=10):
     return np.arange(1, 2 ** bits - 1), dnl, inl
 
 
-def residue_error_lsb(model, transistors, vref, bits=10):
-    """Largest difference between two residue records, in LSB of 2 VREF / 2^bits."""
+def residue_error_lsb(model, transistors, vref=0.5, bits=10):
+    """Largest difference between two residue records, in LSB of 2 VREF / 2^bits with VREF the
+    nominal reference, not the one measured at the pins."""
     model = np.asarray(model, dtype=float)
     transistors = np.asarray(transistors, dtype=float)
     if model.ndim != 1 or model.size == 0 or model.shape != transistors.shape:

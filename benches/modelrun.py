@@ -5,7 +5,6 @@ transfer at a time (agreement)."""
 
 import argparse
 import concurrent.futures
-import math
 import os
 import re
 import shutil
@@ -55,9 +54,10 @@ def with_models(path):
     return "\n".join([lines[0]] + includes + kept) + "\n"
 
 
-# The core bench's first three slots span -0.25 to +0.48 V of residue with both digits, enough
-# for an offset and a gain, at half the CPU of all six
-CORE_SLOTS = 3
+# The core bench's first four slots: a first transfer and an MDAC B transfer at each end of the
+# range, with digits of both signs, which give the first transfer's offset and gain and MDAC B's
+# constant at under half the CPU of all eight
+CORE_SLOTS = 4
 
 
 def core_text():
@@ -100,16 +100,20 @@ def core_parameters(folder, minutes):
     caps = {name[4:]: value for name, value in caps.items()}
     ratio_a = modelmeas.capacitor_ratio(caps["c1p"], caps["c1n"], caps["cfp"], caps["cfn"])
     ratio_b = modelmeas.capacitor_ratio(caps["c3p"], caps["c3n"], caps["cfp"], caps["cfn"])
-    fit = modelmeas.core_fit(modelmeas.core_slots(log, CORE_SLOTS), ratio_a)
-    x_error = fit["offset_later"] / ratio_a
+    fit = modelmeas.core_fit(modelmeas.core_slots(log, CORE_SLOTS), ratio_a, ratio_b)
     parameters = {
         "RATIO_A": ratio_a,
         "RATIO_B": ratio_b,
         "GAIN_ERROR": fit["gain_error"],
         "OFFSET_FIRST": fit["offset_first"],
-        "OFFSET_A": ratio_a * x_error,
-        "OFFSET_B": ratio_b * x_error,
+        "OFFSET_A": fit["offset_a"],
+        "OFFSET_B": fit["offset_b"],
     }
+    # The sub-ADC latch offsets stay at zero. Redundancy absorbs any offset within VREF/4, and the
+    # agreement bench feeds the transistors' frozen digits, so a sub-ADC run in every sample would
+    # cost CPU and move no figure.
+    print("sub-ADC latch offsets: zero in the model; the redundancy absorbs offsets within VREF/4 "
+          "and the agreement bench feeds the transistors' frozen digits")
     return parameters, caps, cpu
 
 
@@ -121,14 +125,13 @@ def noise_parameters(folder, caps, ratio_a, minutes):
         raise RuntimeError(f"comparator gain to DET is {comparator['gain']:.3g}: not at its trip point")
     log, cpu_sampling = run_deck(folder, "sampling_noise",
                                  with_models(os.path.join(ROOT, "benches", "model_sampling.sp")), minutes)
-    halves = modelmeas.results(log, ["input_half", "transfer_half"])
+    sampling = modelmeas.results(log, ["input", "transfer"])
 
     comparator_rms = comparator["onoise"] / comparator["gain"]
     cx = comparator["cin"] + caps["wire_x"] + caps["wire_top"]
     gain = modelmeas.noise_gain(ratio_a, cx, (caps["cfp"] + caps["cfn"]) / 2)
-    # two equal, independent halves
-    sample_rms = math.sqrt(2) * halves["input_half"]
-    hold_rms = math.sqrt(2) * halves["transfer_half"]
+    sample_rms = sampling["input"]
+    hold_rms = sampling["transfer"]
     figures = {"comparator_noise_uv": 1e6 * comparator_rms, "cx_ff": 1e15 * cx, "noise_gain": gain,
                "hold_noise_uv": 1e6 * hold_rms}
     parameters = {"NOISE_SAMPLE": sample_rms,
@@ -200,12 +203,11 @@ def agreement(folder, minutes, jobs):
         for k in range(1, 10):
             rows.append((vin, k, adcrun.number(run, f"held{k}", point), adcrun.digit_of(run, point, vdd, k),
                          adcrun.number(run, f"vout{k}", point), adcrun.number(run, f"vref{k}", point)))
-    vref = sum(row[5] for row in rows) / len(rows)
     with open(os.path.join(folder, "transfers.txt"), "w") as table:
-        for _, k, held, digit, _, _ in rows:
-            table.write(f"{k} {held!r} {digit}\n")
+        for _, k, held, digit, _, reference in rows:
+            table.write(f"{k} {held!r} {digit} {reference!r}\n")
 
-    model = dict(parameters, VREF=vref, ROWS=len(rows))
+    model = dict(parameters, ROWS=len(rows))
     icarus(folder, "tb_model_agreement.sv", model, "tb_model_agreement")
     modelled = modelmeas.np.loadtxt(os.path.join(folder, "residues.txt"), ndmin=1)
     if modelled.size != len(rows):
@@ -213,13 +215,14 @@ def agreement(folder, minutes, jobs):
 
     for name, value in parameters.items():
         print(f"{name.lower()} = {value:.6g}")
-    lsb = 2 * vref / 1024
-    for (vin, k, held, digit, vout, _), residue in zip(rows, modelled):
-        print(f"point vin {vin:+.4f} V T{k} held {held:+.5f} V digit {digit:+d} transistors {vout:+.5f} V "
-              f"model {residue:+.5f} V difference {(residue - vout) / lsb:+.3f} LSB")
+    nominal = float(os.environ.get("SIGNOFF_VREF", "0.5"))
+    lsb = 2 * nominal / 1024
+    for (vin, k, held, digit, vout, reference), residue in zip(rows, modelled):
+        print(f"point vin {vin:+.4f} V T{k} held {held:+.6f} V digit {digit:+d} reference {reference:.5f} V "
+              f"transistors {vout:+.6f} V model {residue:+.6f} V difference {(residue - vout) / lsb:+.3f} LSB")
     seconds = cpu_core + sum(adcrun.number(r, "cpu_s", f) for r, f in zip(runs, folders))
     print(f"cpu_bench_s = {seconds:.1f}")
-    error = modelmeas.residue_error_lsb(modelled, [row[4] for row in rows], vref)
+    error = modelmeas.residue_error_lsb(modelled, [row[4] for row in rows], nominal)
     print(f"residue_error_lsb = {error:.4f}")
     return 0
 

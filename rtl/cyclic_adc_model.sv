@@ -64,13 +64,18 @@ module cyclic_adc_model #(
         return int'(high_low[1]) + int'(high_low[0]) - 1;
     endfunction
 
-    // Charge balance at X with the capacitor of the transferring MDAC, without noise
-    function automatic real transfer(real level, int digit, logic mdac_b, logic first);
+    // Charge balance at X with the capacitor of the transferring MDAC, without noise, against
+    // the reference that the DAC passes
+    function automatic real transfer_at(real level, int digit, logic mdac_b, logic first, real reference);
         real ratio, offset, ideal;
         ratio  = mdac_b ? RATIO_B : RATIO_A;
         offset = first ? OFFSET_FIRST : (mdac_b ? OFFSET_B : OFFSET_A);
-        ideal  = (1.0 + ratio) * level - ratio * digit * VREF;
+        ideal  = (1.0 + ratio) * level - ratio * digit * reference;
         return (1.0 + GAIN_ERROR) * ideal + offset;
+    endfunction
+
+    function automatic real transfer(real level, int digit, logic mdac_b, logic first);
+        return transfer_at(level, digit, mdac_b, first, VREF);
     endfunction
 
     // Phase edges, taken as the switch driver takes PS and PO

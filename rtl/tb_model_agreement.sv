@@ -1,12 +1,12 @@
 `timescale 1ns/1ps
 
 // The model's residue for each transfer of transfers.txt (transfer number, held level in volts,
-// frozen digit), written to residues.txt. Each transfer starts from the transistors' own held
-// level and digit, so no difference is carried from one transfer to the next.
+// frozen digit, reference at the pins in volts), written to residues.txt. Each transfer starts
+// from the transistors' own held level, digit and reference, so no difference is carried from one
+// transfer to the next.
 
 module tb_model_agreement;
 
-    parameter real VREF         = 0.5;
     parameter real RATIO_A      = 1.0;
     parameter real RATIO_B      = 1.0;
     parameter real GAIN_ERROR   = 0.0;
@@ -22,7 +22,7 @@ module tb_model_agreement;
     real        held, residue;
 
     cyclic_adc_model #(
-        .VREF(VREF), .RATIO_A(RATIO_A), .RATIO_B(RATIO_B), .GAIN_ERROR(GAIN_ERROR),
+        .RATIO_A(RATIO_A), .RATIO_B(RATIO_B), .GAIN_ERROR(GAIN_ERROR),
         .OFFSET_FIRST(OFFSET_FIRST), .OFFSET_A(OFFSET_A), .OFFSET_B(OFFSET_B)
     ) model (
         .CLK(CLK), .RST_N(RST_N), .VIN(0.0), .CODE(code), .VALID(valid),
@@ -31,17 +31,17 @@ module tb_model_agreement;
 
     initial begin
         int  source, sink, transfer, digit, count;
-        real level;
+        real level, reference;
 
         source = $fopen("transfers.txt", "r");
         sink = $fopen("residues.txt", "w");
         if (source == 0) $fatal(1, "no transfers.txt");
         count = 0;
-        while ($fscanf(source, "%d %f %d\n", transfer, level, digit) == 3) begin
-            if (transfer < 1 || transfer > 9 || digit < -1 || digit > 1)
-                $fatal(1, "row %0d: transfer %0d digit %0d", count + 1, transfer, digit);
+        while ($fscanf(source, "%d %f %d %f\n", transfer, level, digit, reference) == 4) begin
+            if (transfer < 1 || transfer > 9 || digit < -1 || digit > 1 || reference < 0.4 || reference > 0.6)
+                $fatal(1, "row %0d: transfer %0d digit %0d reference %f", count + 1, transfer, digit, reference);
             // odd transfers are MDAC A's, T1 its first
-            $fdisplay(sink, "%.9e", model.transfer(level, digit, transfer % 2 == 0, transfer == 1));
+            $fdisplay(sink, "%.9e", model.transfer_at(level, digit, transfer % 2 == 0, transfer == 1, reference));
             count++;
         end
         $fclose(sink);

@@ -125,43 +125,105 @@ def test_core_slots_rejects_garbled():
         modelmeas.core_slots(core_log().replace("error 0.5 mV", "error nan mV"), 3)
 
 
-def synthetic_slots(offset, gain_error, ratio, x_error):
+def test_core_slots_read_mdac():
+    slots = modelmeas.core_slots(core_log("modelmeas_core_b.log"), 4)
+    assert [s["mdac"] for s in slots] == ["A", "B", "A", "B"]
+    assert [s["digit"] for s in slots] == [-1, -1, 1, 1]
+    assert slots[1]["held"] == pytest.approx(-0.48)
+    assert slots[1]["vout"] == pytest.approx(-0.46 + 0.3e-3)
+    # a line without an MDAC is a first transfer of MDAC A
+    assert {s["mdac"] for s in modelmeas.core_slots(core_log(), 3)} == {"A"}
+
+
+def test_core_slots_rejects_unknown_mdac():
+    with pytest.raises(ValueError):
+        modelmeas.core_slots(core_log("modelmeas_core_b.log").replace("mdac B", "mdac C"), 4)
+
+
+FIRST = [(1, 0.127), (-1, -0.127), (1, 0.49), (0, 0.0), (-1, -0.49)]
+LATER = [(-1, -0.48), (1, 0.48)]
+
+
+def synthetic_slots(offset, gain_error, ratio_a, offset_b, ratio_b=None, first=FIRST, later=LATER):
+    ratio_b = ratio_a if ratio_b is None else ratio_b
     slots = []
-    for digit, held in [(1, 0.127), (-1, -0.127), (1, 0.49), (0, 0.0), (-1, -0.49)]:
-        ideal = (1 + ratio) * held - ratio * digit * 0.5
-        slots.append({"digit": digit, "held": held, "vref": 0.5,
-                      "vout": ideal + offset + gain_error * ideal, "x_error": x_error})
+    for digit, held in first:
+        ideal = (1 + ratio_a) * held - ratio_a * digit * 0.5
+        slots.append({"mdac": "A", "digit": digit, "held": held, "vref": 0.5,
+                      "vout": ideal + offset + gain_error * ideal, "x_error": 0.0})
+    for digit, held in later:
+        ideal = (1 + ratio_b) * held - ratio_b * digit * 0.5
+        slots.append({"mdac": "B", "digit": digit, "held": held, "vref": 0.5,
+                      "vout": (1 + gain_error) * ideal + offset_b, "x_error": 0.0})
     return slots
 
 
 def test_core_fit_known_answer():
-    fit = modelmeas.core_fit(synthetic_slots(2e-3, -3e-4, 1.0, 0.9e-3), 1.0)
+    fit = modelmeas.core_fit(synthetic_slots(2e-3, -3e-4, 1.0, 0.9e-3), 1.0, 1.0)
     assert fit["offset_first"] == pytest.approx(2e-3, abs=1e-9)
     assert fit["gain_error"] == pytest.approx(-3e-4, abs=1e-9)
-    assert fit["offset_later"] == pytest.approx(0.9e-3)
+    assert fit["offset_b"] == pytest.approx(0.9e-3, abs=1e-9)
+    assert fit["offset_a"] == pytest.approx(0.9e-3, abs=1e-9)
 
 
 def test_core_fit_sign_of_offset_and_gain():
-    fit = modelmeas.core_fit(synthetic_slots(-1e-3, 5e-4, 1.0, -0.4e-3), 1.0)
+    fit = modelmeas.core_fit(synthetic_slots(-1e-3, 5e-4, 1.0, -0.4e-3), 1.0, 1.0)
     assert fit["offset_first"] == pytest.approx(-1e-3, abs=1e-9)
     assert fit["gain_error"] == pytest.approx(5e-4, abs=1e-9)
-    assert fit["offset_later"] == pytest.approx(-0.4e-3)
+    assert fit["offset_b"] == pytest.approx(-0.4e-3, abs=1e-9)
 
 
-def test_core_fit_takes_the_ratio():
+def test_core_fit_two_end_slots():
+    # the model bench's four slots: one first transfer and one MDAC B transfer at each end
+    slots = synthetic_slots(0.3e-3, -2e-4, 1.0, 0.1e-3, first=[(-1, -0.49), (1, 0.49)])
+    fit = modelmeas.core_fit(slots, 1.0, 1.0)
+    assert fit["offset_first"] == pytest.approx(0.3e-3, abs=1e-9)
+    assert fit["gain_error"] == pytest.approx(-2e-4, abs=1e-9)
+    assert fit["offset_b"] == pytest.approx(0.1e-3, abs=1e-9)
+
+
+def test_core_fit_order_of_slots():
+    slots = synthetic_slots(0.3e-3, -2e-4, 1.0, 0.1e-3)
+    forward = modelmeas.core_fit(slots, 1.0, 1.0)
+    backward = modelmeas.core_fit(slots[::-1], 1.0, 1.0)
+    for name in forward:
+        assert backward[name] == pytest.approx(forward[name], abs=1e-12)
+
+
+def test_core_fit_takes_the_ratios():
     # residues made with a ratio of 1.01 show no gain error against that ratio, and a clear
     # positive one (about 0.3%) against a ratio of 1
     slots = synthetic_slots(0.0, 0.0, 1.01, 0.0)
-    assert modelmeas.core_fit(slots, 1.01)["gain_error"] == pytest.approx(0, abs=1e-9)
-    assert modelmeas.core_fit(slots, 1.0)["gain_error"] == pytest.approx(3.0e-3, abs=0.3e-3)
+    assert modelmeas.core_fit(slots, 1.01, 1.01)["gain_error"] == pytest.approx(0, abs=1e-9)
+    assert modelmeas.core_fit(slots, 1.0, 1.01)["gain_error"] == pytest.approx(3.0e-3, abs=0.3e-3)
+    # MDAC B's constant against its own ratio: a ratio of 1.002 for C3 read as 1 leaves
+    # 0.002 * (held - D VREF) = +-0.04 mV at each end, which cancels in the mean of both signs
+    slots = synthetic_slots(0.0, 0.0, 1.0, 0.2e-3, ratio_b=1.002)
+    assert modelmeas.core_fit(slots, 1.0, 1.002)["offset_b"] == pytest.approx(0.2e-3, abs=1e-9)
+    fit = modelmeas.core_fit(slots, 1.0, 1.002)
+    assert fit["offset_a"] == pytest.approx(0.2e-3 * 2.0 / 2.002, abs=1e-12)
+
+
+def test_core_fit_rejects_one_digit_sign():
+    slots = synthetic_slots(0, 0, 1, 0, first=[(1, 0.127), (1, 0.49), (0, -0.1)])
+    with pytest.raises(ValueError):
+        modelmeas.core_fit(slots, 1.0, 1.0)
+
+
+def test_core_fit_rejects_missing_mdac_b():
+    slots = [s for s in synthetic_slots(0, 0, 1, 0) if s["mdac"] == "A"]
+    with pytest.raises(ValueError):
+        modelmeas.core_fit(slots, 1.0, 1.0)
 
 
 def test_core_fit_rejects_narrow_slots():
-    slots = [s for s in synthetic_slots(0, 0, 1, 0) if s["digit"] == 0]
+    slots = synthetic_slots(0, 0, 1, 0, first=[(1, 0.25), (-1, -0.25)])
     with pytest.raises(ValueError):
-        modelmeas.core_fit(slots, 1.0)
+        modelmeas.core_fit(slots, 1.0, 1.0)
     with pytest.raises(ValueError):
-        modelmeas.core_fit([], 1.0)
+        modelmeas.core_fit([], 1.0, 1.0)
+    with pytest.raises(ValueError):
+        modelmeas.core_fit(synthetic_slots(0, 0, 1, 0), 1.0, None)
 
 
 def test_capacitor_ratio():
@@ -196,6 +258,12 @@ def test_results():
 
 
 # agreement
+
+def test_residue_error_nominal_lsb():
+    # one LSB is 2 VREF / 1024 = 0.977 mV with VREF = 0.5 V unless told otherwise
+    assert modelmeas.residue_error_lsb([0.1], [0.1 + 0.977e-3]) == pytest.approx(1.0, abs=1e-3)
+    assert modelmeas.residue_error_lsb([0.1], [0.1 - 0.4885e-3]) == pytest.approx(0.5, abs=1e-3)
+
 
 def test_residue_error_known_answer():
     lsb = 2 * 0.5 / 1024
