@@ -116,11 +116,37 @@ VCK ckas 0 pwl(0 0 {edge1+0.5n+0.2n*b1} 0 {edge1+0.6n+0.2n*b1} {vdd*(1-b1)}
 + {edge8+0.5n+0.2n*b8} 0 {edge8+0.6n+0.2n*b8} {vdd*(1-b8)} {edge8+tend+0.1n+0*(tslot-tend+0.4n)}
 + {vdd*(1-b8)} {edge8+tend+0.2n+0*(tslot-tend+0.4n)} 0)
 RCK ckas cka 200
-VTR ptr 0 pulse(0 {vdd} {tsmp + tdac} 100p 100p {tend - tdac} {tslot})
-BTR trbs 0 v=v(ptr) * (1 - v(bmask))
+VPTR ptr 0 pulse(0 {vdd} {tsmp + tdac} 100p 100p {tend - tdac} {tslot})
+VPSB psb 0 pulse({vdd} 0 {tsmp + tdac} 100p 100p {tend - tdac + 100p} {tslot})
+
+* C3 samples OUT while C1 transfers. Before an MDAC B slot its top plate opens at that slot's edge
+* with C1's X link, and its OUT link 0.2 ns later, as in the converter.
+VTR trbs 0 pwl(0 0 {edge1+tdac} 0 {edge1+tdac+100p} {vdd*(1-b1)} {edge1+tend+b2*(tslot-tend)}
++ {vdd*(1-b1)} {edge1+tend+b2*(tslot-tend)+100p} 0 {edge2+tdac} 0 {edge2+tdac+100p} {vdd*(1-b2)}
++ {edge2+tend+b3*(tslot-tend)} {vdd*(1-b2)} {edge2+tend+b3*(tslot-tend)+100p} 0 {edge3+tdac} 0
++ {edge3+tdac+100p} {vdd*(1-b3)} {edge3+tend+b4*(tslot-tend)} {vdd*(1-b3)}
++ {edge3+tend+b4*(tslot-tend)+100p} 0 {edge4+tdac} 0 {edge4+tdac+100p} {vdd*(1-b4)}
++ {edge4+tend+b5*(tslot-tend)} {vdd*(1-b4)} {edge4+tend+b5*(tslot-tend)+100p} 0 {edge5+tdac} 0
++ {edge5+tdac+100p} {vdd*(1-b5)} {edge5+tend+b6*(tslot-tend)} {vdd*(1-b5)}
++ {edge5+tend+b6*(tslot-tend)+100p} 0 {edge6+tdac} 0 {edge6+tdac+100p} {vdd*(1-b6)}
++ {edge6+tend+b7*(tslot-tend)} {vdd*(1-b6)} {edge6+tend+b7*(tslot-tend)+100p} 0 {edge7+tdac} 0
++ {edge7+tdac+100p} {vdd*(1-b7)} {edge7+tend+b8*(tslot-tend)} {vdd*(1-b7)}
++ {edge7+tend+b8*(tslot-tend)+100p} 0 {edge8+tdac} 0 {edge8+tdac+100p} {vdd*(1-b8)}
++ {edge8+tend+0*(tslot-tend)} {vdd*(1-b8)} {edge8+tend+0*(tslot-tend)+100p} 0)
 RTR trbs trb 200
-VSB psb 0 pulse({vdd} 0 {tsmp + tdac} 100p 100p {tend - tdac + 100p} {tslot})
-BSB smpbns 0 v=v(vdds) - (v(vdds) - v(psb)) * (1 - v(bmask))
+VSB smpbns 0 pwl(0 {vdd} {edge1+tdac} {vdd} {edge1+tdac+100p} {vdd*b1}
++ {edge1+tend+100p+b2*(tslot-tend+0.1n)} {vdd*b1} {edge1+tend+100p+b2*(tslot-tend+0.1n)+100p} {vdd}
++ {edge2+tdac} {vdd} {edge2+tdac+100p} {vdd*b2} {edge2+tend+100p+b3*(tslot-tend+0.1n)} {vdd*b2}
++ {edge2+tend+100p+b3*(tslot-tend+0.1n)+100p} {vdd} {edge3+tdac} {vdd} {edge3+tdac+100p} {vdd*b3}
++ {edge3+tend+100p+b4*(tslot-tend+0.1n)} {vdd*b3} {edge3+tend+100p+b4*(tslot-tend+0.1n)+100p} {vdd}
++ {edge4+tdac} {vdd} {edge4+tdac+100p} {vdd*b4} {edge4+tend+100p+b5*(tslot-tend+0.1n)} {vdd*b4}
++ {edge4+tend+100p+b5*(tslot-tend+0.1n)+100p} {vdd} {edge5+tdac} {vdd} {edge5+tdac+100p} {vdd*b5}
++ {edge5+tend+100p+b6*(tslot-tend+0.1n)} {vdd*b5} {edge5+tend+100p+b6*(tslot-tend+0.1n)+100p} {vdd}
++ {edge6+tdac} {vdd} {edge6+tdac+100p} {vdd*b6} {edge6+tend+100p+b7*(tslot-tend+0.1n)} {vdd*b6}
++ {edge6+tend+100p+b7*(tslot-tend+0.1n)+100p} {vdd} {edge7+tdac} {vdd} {edge7+tdac+100p} {vdd*b7}
++ {edge7+tend+100p+b8*(tslot-tend+0.1n)} {vdd*b7} {edge7+tend+100p+b8*(tslot-tend+0.1n)+100p} {vdd}
++ {edge8+tdac} {vdd} {edge8+tdac+100p} {vdd*b8} {edge8+tend+100p+0*(tslot-tend+0.1n)} {vdd*b8}
++ {edge8+tend+100p+0*(tslot-tend+0.1n)+100p} {vdd})
 RSB smpbns smpbn 200
 
 * C1 samples as C3 does while C3 transfers, so OUT carries the converter's load in every slot; in
@@ -431,7 +457,7 @@ while k < slots
     meas tran tcap when v(trb)=$&vtopen fall=1 from=$&tprev
     meas tran tlink when v(txa)=$&vtopen fall=1 from=$&tnear
     meas tran tnext when v(txb)=$&vtopen rise=1 from=$&tnear
-    if tcap > tprev & tcap < te & tlink > tnear & tnext > tlink & tnext < tlast & cx > 0
+    if tcap > tprev & tcap < tlast & tlink > tnear & tnext > tlink & tnext < tlast & cx > 0
       meas tran vcp find vbp at=$&tcap
       meas tran vcn find vbn at=$&tcap
       meas tran vxp find vfp at=$&tlink
