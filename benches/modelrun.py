@@ -90,6 +90,9 @@ def run_deck(folder, name, text, minutes):
         raise RuntimeError(f"{name}: ngspice exited {code}")
     if re.search(r"^(Error|ERROR)|timestep too small", output, flags=re.M):
         raise RuntimeError(f"{name}: ngspice reported an error, see {name}.log")
+    # a failed operating point becomes a transient one and leaves the latches where it stopped
+    if re.search(r"^Note: Transient op started", output, flags=re.M):
+        raise RuntimeError(f"{name}: the operating point fell back on a transient one, see {name}.log")
     return output, cpu
 
 

@@ -1,0 +1,66 @@
+# Held level
+
+Every bench that compares a residue with its ideal needs the level that went into the transfer.
+The converter bench (benches/adc_tb.sp, which the dc, residue and agreement benches run), the core
+bench (benches/core.sp) and the model's agreement bench now read it the same way: the charge at X
+over C + CF, where C is the transferring capacitor and CF the feedback capacitor.
+
+## Derivation
+
+Once X floats, the charge on the X node is kept until the transfer ends. With vC and vF the
+voltages across C and CF (bottom plate or OUT minus top plate), vX the X level and Cx the X
+parasitics (comparator input, wires, off switches), all differential,
+
+    Q = -(C vC + CF vF) + Cx vX
+
+At the end of the transfer the bottom plate sits at the DAC level and X is back at vX', so
+
+    CF (OUT' - vX') = C vC + CF vF - Cx vX - C VDAC + (C + Cx) vX'
+    OUT' = (1 + C/CF) h - (C/CF) VDAC + (1 + (C + Cx)/CF) vX'
+    h = (C vC + CF vF - Cx vX) / (C + CF)
+
+The last term of OUT' is the same in every transfer of a kind, because X ends where the comparator
+trips, and the model carries it as the three offsets (first transfer, MDAC A, MDAC B). With C = CF
+the ideal is the familiar 2 h - D VREF. Each side is taken with its own kit capacitors as drawn in
+the run (`@c.xadc.xmda.xcp.c1[capacitance]` and so on), so a mismatch sample reads its own
+charge.
+
+Cx is measured in the transfer's own fine phase. There X, with C and CF on it, moves by
+CF/(C + CF + Cx) of OUT, so two readings 2 ns and 0.3 ns before E2 ends give
+Cx = CF dOUT/dX - C - CF. At tt this is 151 fF a side in every transfer of both agreement
+conversions (151.5 to 151.8 fF), 0.30 CF, against the 126 fF that the model's noise gain takes
+from the comparator's .noise deck and the wire loads.
+
+## Read instants
+
+| transfer | capacitors | read at |
+|---|---|---|
+| T1, after S | C1 and CF, both on X | the later of XRST and TRA opening; X is still at its reset level |
+| T2 to T9 | the sampling capacitor (C3 in even phases, C1 in odd ones) | its top-plate switch opening, while its top plate is still at VREFN |
+| T2 to T9 | CF and the X parasitics | the old X link opening, before the new one closes |
+
+A switch counts as open when its gate has fallen to 0.1 V above VREFN, and the new X link as closed
+when its gate has risen there. The bench reports no held level when the old link has not opened
+before the new one closes, when a switch does not move within 2 ns of the edge, or when the fine
+phase gives no Cx, so the runner fails. Each measure starts from an impossible value, because a
+failed measure keeps its old one.
+
+The result names are unchanged: `held{k}`, `vout{k}`, `vref{k}`, `fh{k}` and `fl{k}` for T1 to T9,
+and `cx{k}` in farad is new.
+
+## What it changed
+
+Before, the converter bench read the sampling capacitor's voltage alone (C1 for T1) and the core
+bench read OUT 0.2 ns after the edge, before any switch had opened. C1 and CF hold levels 0.3 to
+0.4 mV apart near full scale, odd in the input, so neither matched the charge that the transfer
+moves. In the first agreement run with the new definition (design run, commit daad552, tt) the
+first transfer of -0.481 V differs from the model by -0.03 LSB, against -0.52 LSB at slow before.
+
+The core bench had to follow the converter more closely before the MDAC B slots gave a usable
+constant. Three things each moved X between the end of one transfer and the next X link change,
+and with it the share of the X node's charge that the plain charge mean of C and CF misses: the
+boost plates stepping back at the slot start (up to 0.3 V at X, now stepped during the next
+preset as the switch driver does), C1's DAC switch opening while C1 was still on X (50 mV at X,
+now released 0.3 ns after C1's X link opens), and C1 left floating while C3 transferred (OUT then
+carried half its load, the ramp ran twice as fast and the fine phase ended 9 mV low, so C1 now
+samples OUT in MDAC B slots).
