@@ -131,9 +131,13 @@ if whole > 0
     let cx = -1
     meas tran tfineon when v(xadc.e2)=$&vhalf rise=1 from=$&edge
     meas tran tfine when v(xadc.e2)=$&vhalf fall=1 from=$&edge
+    * a fine phase that missed its crossing still shows Cx until OUT is read
+    if tfine < edge | tfine > late
+      let tfine = late
+    end
     let ta = tfine - 2n
     let tb = tfine - 0.3n
-    if tfineon > edge & tfineon < ta & tfine < late
+    if tfineon > edge & tfineon < ta
       meas tran xa find xdiff at=$&ta
       meas tran xb find xdiff at=$&tb
       meas tran oa find outdiff at=$&ta

@@ -421,9 +421,13 @@ while k < slots
   let cx = -1
   meas tran tfineon when v(e2)=$&vhalf rise=1 from=$&tfrom
   meas tran tfine when v(e2)=$&vhalf fall=1 from=$&tfrom
+  * a fine phase that missed its crossing still shows Cx until OUT is read
+  if tfine < tfrom | tfine > tstop_k
+    let tfine = tstop_k
+  end
   let ta = tfine - 2n
   let tb = tfine - 0.3n
-  if tfineon > tfrom & tfineon < ta & tfine < tstop_k
+  if tfineon > tfrom & tfineon < ta
     meas tran xa find xd at=$&ta
     meas tran xb find xd at=$&tb
     meas tran oa find outd at=$&ta

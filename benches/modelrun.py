@@ -88,12 +88,17 @@ def run_deck(folder, name, text, minutes):
     output = open(os.path.join(folder, f"{name}.log")).read()
     if code != 0:
         raise RuntimeError(f"{name}: ngspice exited {code}")
+    check_log(name, output)
+    return output, cpu
+
+
+def check_log(name, output):
+    """A deck's log must hold no error, no time step failure and no fallen-back operating point."""
     if re.search(r"^(Error|ERROR)|timestep too small", output, flags=re.M):
         raise RuntimeError(f"{name}: ngspice reported an error, see {name}.log")
     # a failed operating point becomes a transient one and leaves the latches where it stopped
     if re.search(r"^Note: Transient op started", output, flags=re.M):
         raise RuntimeError(f"{name}: the operating point fell back on a transient one, see {name}.log")
-    return output, cpu
 
 
 def core_parameters(folder, minutes):

@@ -21,6 +21,7 @@ other block schematic.
 | 3 | sub-ADC clocks fired 0.6 ns later (doc/notes/sampling-order.md), kept | 0.43 LSB | 0.524 LSB | 0.43 LSB |
 | 4 | as 3, with OUT links and input switches opened 0.25 ns after the top plates | 0.69 LSB | 0.34 LSB | |
 | 5 | as 4, with the sub-ADC clocks four slow inverters late | 0.68 LSB | 0.47 LSB | 0.45 LSB |
+| 6 | circuit of 3; one held level (doc/notes/held-level.md), each transfer's pin reference, LSB of 0.977 mV, first-transfer fit from both ends, MDAC B's constant from its own core-bench transfers | 0.5285 LSB | SLOW | FAST |
 
 Attempt 0 is kept as a record only: its inputs never left the inner half of the residue range,
 where the misses below do not show.
