@@ -336,9 +336,9 @@ RIN sinn inn 50
 
 .control
 set num_threads=1
-* 500 operating-point iterations: with the MDAC B controls the default 100 ran out, and ngspice
-* then falls back on a transient operating point
-option method=gear reltol=1e-4 rshunt=1e10 itl1=500
+* 2000 operating-point iterations: with the MDAC B controls the default 100 ran out (and 500 at
+* fast), and ngspice then falls back on a transient operating point
+option method=gear reltol=1e-4 rshunt=1e10 itl1=2000
 save outp outn xp xn vrefp vrefn e1 e2 det start xrst tra txa txb trb
 + xma.topp xma.topn xma.botp xma.botn xmb.topp xmb.topn xmb.botp xmb.botn
 tran 20p $&tstop

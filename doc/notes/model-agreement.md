@@ -29,6 +29,32 @@ where the misses below do not show.
 The best worst case is attempt 3, 0.524 LSB at slow, from the first transfer of -0.481 V
 (transistors -0.46199 V, model -0.46148 V). Attempts 4 and 5 mend slow and spoil tt.
 
+## Attempt 6: one held level
+
+Attempt 6 (design runs at commit a79af55 for tt and 2dc2400 for slow and fast, which differ only
+in how a fine phase that missed its crossing is read) changes no circuit. Both benches read the
+held level as the charge at X over C + CF (doc/notes/held-level.md), the model takes each
+transfer's own pin reference and the LSB of 2 VREF / 1024, its first-transfer offset and gain come
+from core-bench slots at both ends of the range with digits of both signs (-0.49 V with -1,
++0.49 V with +1), and its later-transfer constant from two MDAC B transfers in the core bench
+(residues of -0.46 and +0.46 V). The first transfer of -0.481 V, the worst case before, now
+differs by -0.03 LSB at tt and -0.14 LSB at slow.
+
+At tt the row still misses, at 0.5285 LSB, and every later transfer of both conversions sits on
+the same side (model below transistors by 0.19 to 0.53 LSB), so the later-transfer constant is
+wrong, not the held level. The core bench gives MDAC B -0.41 mV (-0.19 and -0.64 mV at the two
+ends), while the converter's later transfers need -0.23 to +0.10 mV. Reading X on the waveforms
+gives the cause. In the converter (waves.txt of both agreement points) X stays within 0.05 mV of
+the level at which the transfer ended until 0.3 ns after the next edge, past the instant at which
+the old X link opens, so the held level carries almost no X-parasitic term. In the core bench the
+old link's gate falls in 100 ps from an ideal source through 200 ohm, and its edge kicks X by
+-2.3 mV (the +0.46 V transfer) before the switch is off, while C1's DAC level still holds one side
+of the switch. The held level subtracts that move with the Cx of the fine phase (151 fF a side),
+and an X node whose capacitance at the link edge is lower than in the fine phase (the comparator
+runs without E2 there) leaves the difference in MDAC B's constant, about 0.2 mV of held level for
+a 100 fF error. The next step is to drive the core bench's X links with the switch driver's own
+edge (or measure Cx at the link edge), then rerun the three corners.
+
 ## What limits it
 
 In every attempt the largest difference is the first transfer of an input near full scale. The
