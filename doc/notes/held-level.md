@@ -53,8 +53,9 @@ and `cx{k}` in farad is new.
 Before, the converter bench read the sampling capacitor's voltage alone (C1 for T1) and the core
 bench read OUT 0.2 ns after the edge, before any switch had opened. C1 and CF hold levels 0.3 to
 0.4 mV apart near full scale, odd in the input, so neither matched the charge that the transfer
-moves. In the first agreement run with the new definition (design run, commit daad552, tt) the
-first transfer of -0.481 V differs from the model by -0.03 LSB, against -0.52 LSB at slow before.
+moves. With the new definition (agreement design runs, commits a79af55 and 2dc2400) the first
+transfer of -0.481 V differs from the model by -0.03 LSB at tt and -0.14 LSB at slow, where it was
+the worst case at -0.52 LSB. The row's figures are in doc/notes/model-agreement.md (attempt 6).
 
 The core bench had to follow the converter more closely before the MDAC B slots gave a usable
 constant. Three things each moved X between the end of one transfer and the next X link change,
@@ -64,3 +65,12 @@ preset as the switch driver does), C1's DAC switch opening while C1 was still on
 now released 0.3 ns after C1's X link opens), and C1 left floating while C3 transferred (OUT then
 carried half its load, the ramp ran twice as fast and the fine phase ended 9 mV low, so C1 now
 samples OUT in MDAC B slots).
+
+The core bench now has eight slots: a first transfer and an MDAC B transfer at each end of the
+range, then the four inner first transfers of before. Its first four serve the model (a first
+transfer of each digit sign spanning -0.48 to +0.48 V of residue, and MDAC B at -0.46 and
++0.46 V), and core_residue removes one constant from the first transfers and one from MDAC B's.
+At tt (`signoff sim signoff/core.toml core --corner tt`, extracted core) the row reads 0.226 mV with
+offsets of 0.121 mV (first transfers) and -0.414 mV (MDAC B), in 88 s of CPU. The model bench's
+block runs for one sample (cpu_blocks_s, tt, no mismatch) went from 38.6 s with three slots to
+51.4 s with four.

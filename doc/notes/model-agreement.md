@@ -21,7 +21,7 @@ other block schematic.
 | 3 | sub-ADC clocks fired 0.6 ns later (doc/notes/sampling-order.md), kept | 0.43 LSB | 0.524 LSB | 0.43 LSB |
 | 4 | as 3, with OUT links and input switches opened 0.25 ns after the top plates | 0.69 LSB | 0.34 LSB | |
 | 5 | as 4, with the sub-ADC clocks four slow inverters late | 0.68 LSB | 0.47 LSB | 0.45 LSB |
-| 6 | circuit of 3; one held level (doc/notes/held-level.md), each transfer's pin reference, LSB of 0.977 mV, first-transfer fit from both ends, MDAC B's constant from its own core-bench transfers | 0.5285 LSB | SLOW | FAST |
+| 6 | circuit of 3; one held level (doc/notes/held-level.md), each transfer's pin reference, LSB of 0.977 mV, first-transfer fit from both ends, MDAC B's constant from its own core-bench transfers | 0.5285 LSB | 0.2657 LSB | 0.8091 LSB |
 
 Attempt 0 is kept as a record only: its inputs never left the inner half of the residue range,
 where the misses below do not show.
@@ -31,8 +31,9 @@ The best worst case is attempt 3, 0.524 LSB at slow, from the first transfer of 
 
 ## Attempt 6: one held level
 
-Attempt 6 (design runs at commit a79af55 for tt and 2dc2400 for slow and fast, which differ only
-in how a fine phase that missed its crossing is read) changes no circuit. Both benches read the
+Attempt 6 (design runs at commit a79af55 for tt, 2dc2400 for slow and e4f6b26 for fast, which
+differ only in how a fine phase that missed its crossing is read and in the core bench's
+operating-point iteration limit) changes no circuit. Both benches read the
 held level as the charge at X over C + CF (doc/notes/held-level.md), the model takes each
 transfer's own pin reference and the LSB of 2 VREF / 1024, its first-transfer offset and gain come
 from core-bench slots at both ends of the range with digits of both signs (-0.49 V with -1,
@@ -40,10 +41,14 @@ from core-bench slots at both ends of the range with digits of both signs (-0.49
 (residues of -0.46 and +0.46 V). The first transfer of -0.481 V, the worst case before, now
 differs by -0.03 LSB at tt and -0.14 LSB at slow.
 
-At tt the row still misses, at 0.5285 LSB, and every later transfer of both conversions sits on
-the same side (model below transistors by 0.19 to 0.53 LSB), so the later-transfer constant is
-wrong, not the held level. The core bench gives MDAC B -0.41 mV (-0.19 and -0.64 mV at the two
-ends), while the converter's later transfers need -0.23 to +0.10 mV. Reading X on the waveforms
+At tt and fast the row still misses, at 0.5285 and 0.8091 LSB, and every later transfer of both
+conversions sits on the same side (model below transistors by 0.19 to 0.53 LSB at tt and 0.32 to
+0.81 LSB at fast), so the later-transfer constant is wrong, not the held level. The core bench
+gives MDAC B -0.41 mV at tt (-0.19 and -0.64 mV at the two ends) and 1.50 mV at fast, while the
+converter's later transfers need -0.23 to +0.10 mV at tt and about 2.1 mV at fast, close to the
+first transfer's own constant (0.03 and 2.01 mV). Releasing C1's DAC together with the X link
+in the core bench, as the switch driver does, was tried in one design run at tt and kicked X by
+8 mV, which is worse. Reading X on the waveforms
 gives the cause. In the converter (waves.txt of both agreement points) X stays within 0.05 mV of
 the level at which the transfer ended until 0.3 ns after the next edge, past the instant at which
 the old X link opens, so the held level carries almost no X-parasitic term. In the core bench the
