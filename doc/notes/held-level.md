@@ -70,7 +70,21 @@ The core bench now has eight slots: a first transfer and an MDAC B transfer at e
 range, then the four inner first transfers of before. Its first four serve the model (a first
 transfer of each digit sign spanning -0.48 to +0.48 V of residue, and MDAC B at -0.46 and
 +0.46 V), and core_residue removes one constant from the first transfers and one from MDAC B's.
-At tt (`signoff sim signoff/core.toml core --corner tt`, extracted core) the row reads 0.226 mV with
-offsets of 0.121 mV (first transfers) and -0.414 mV (MDAC B), in 88 s of CPU. The model bench's
-block runs for one sample (cpu_blocks_s, tt, no mismatch) went from 38.6 s with three slots to
-51.4 s with four.
+Design runs of `signoff sim signoff/core.toml core` at commit e4f6b26 (extracted core) give:
+
+| corner | core_residue | offset, first transfers | offset, MDAC B | CPU |
+|---|---|---|---|---|
+| tt | 0.226 mV | 0.121 mV | -0.414 mV | 88 s |
+| slow | 0.257 mV | 0.024 mV | -0.320 mV | 89 s |
+| fast | 0.344 mV | 2.101 mV | 1.498 mV | 91 s |
+
+The planted fault tests/faults/ramp-fine-dump-phase.patch, applied to a copy with its layout
+rebuilt, gives 57.6 mV at tt, so the row still catches it.
+The model bench's block runs for one sample (cpu_blocks_s, `signoff sim signoff/adc.toml model
+--corner tt --samples 0`) went from 38.6 s with three slots (commit 2f73226) to 47.0 s with four
+(commit e4f6b26); the added slot and the 12 ns that an MDAC B slot spends before its edge make up
+the difference.
+
+The MDAC B slots needed 2000 operating-point iterations (itl1) before ngspice found the core
+bench's operating point at every corner; with 500 the fast corner fell back on a transient one.
+The model runner now fails a deck whose log shows that fallback.

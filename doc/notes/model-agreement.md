@@ -46,9 +46,8 @@ conversions sits on the same side (model below transistors by 0.19 to 0.53 LSB a
 0.81 LSB at fast), so the later-transfer constant is wrong, not the held level. The core bench
 gives MDAC B -0.41 mV at tt (-0.19 and -0.64 mV at the two ends) and 1.50 mV at fast, while the
 converter's later transfers need -0.23 to +0.10 mV at tt and about 2.1 mV at fast, close to the
-first transfer's own constant (0.03 and 2.01 mV). Releasing C1's DAC together with the X link
-in the core bench, as the switch driver does, was tried in one design run at tt and kicked X by
-8 mV, which is worse. Reading X on the waveforms
+first transfer's own constant (0.03 and 2.01 mV). Releasing C1's DAC at the same edge as its X link
+in the core bench was tried in one design run at tt and kicked X by 8 mV, which is worse. Reading X on the waveforms
 gives the cause. In the converter (waves.txt of both agreement points) X stays within 0.05 mV of
 the level at which the transfer ended until 0.3 ns after the next edge, past the instant at which
 the old X link opens, so the held level carries almost no X-parasitic term. In the core bench the

@@ -14,12 +14,12 @@ A bootstrap capacitor is open at DC, so the deck holds each closed switch's capa
 a source across it (the level it charges to while the switch is open), which puts the gate one
 supply above terminal A as in operation.
 
-| figure at tt, no mismatch | own sizes (commit 2f73226) | cells (commit ba3e13a) |
+| figure at tt, no mismatch | own sizes (commit 2f73226) | cells (commit e4f6b26) |
 |---|---|---|
 | input sampling, C1 and CF | 96.5 uV rms | 95.75 uV rms |
 | C3 sampling OUT | 136.6 uV rms | 135.5 uV rms |
 | noise added to each residue | 282.5 uV rms | 282.0 uV rms |
-| model SNDR, -1 dBFS at 1.249 MHz | 59.34 dB | 59.30 dB |
+| model SNDR, -1 dBFS at 1.249 MHz | 59.34 dB | 59.31 dB |
 
 Both columns are design runs of `signoff sim signoff/adc.toml model --corner tt --samples 0`
 (model, parameters from the schematic blocks and the extracted core). The SNDR column also carries
