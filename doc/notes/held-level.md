@@ -79,7 +79,7 @@ Design runs of `signoff sim signoff/core.toml core` at commit e4f6b26 (extracted
 | fast | 0.344 mV | 2.101 mV | 1.498 mV | 91 s |
 
 The planted fault tests/faults/ramp-fine-dump-phase.patch, applied to a copy with its layout
-rebuilt, gives 57.6 mV at tt, so the row still catches it.
+rebuilt, gives 57.6 mV at tt with the core bench of commit 2dc2400, so the row still catches it.
 The model bench's block runs for one sample (cpu_blocks_s, `signoff sim signoff/adc.toml model
 --corner tt --samples 0`) went from 38.6 s with three slots (commit 2f73226) to 47.0 s with four
 (commit e4f6b26); the added slot and the 12 ns that an MDAC B slot spends before its edge make up
