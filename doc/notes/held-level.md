@@ -85,6 +85,10 @@ The model bench's block runs for one sample (cpu_blocks_s, `signoff sim signoff/
 (commit e4f6b26); the added slot and the 12 ns that an MDAC B slot spends before its edge make up
 the difference.
 
+Over the 30 mismatch samples at tt (`signoff sim signoff/adc.toml model --corner tt`, commit
+f5d892a, two samples side by side) the blocks took 52.1 s a sample on average, 26.4 CPU-minutes in
+all, and model_sndr read 59.135 to 59.498 dB, against 59.08 to 59.44 dB in run [F] of the README.
+
 The MDAC B slots needed 2000 operating-point iterations (itl1) before ngspice found the core
 bench's operating point at every corner; with 500 the fast corner fell back on a transient one.
 The model runner now fails a deck whose log shows that fallback.
