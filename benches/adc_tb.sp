@@ -85,10 +85,10 @@ if whole > 0
   * in every transfer of a kind, because X ends where the comparator trips. Each side is taken with
   * its own capacitors as drawn in this run, and Cx from the transfer's own fine phase, in which X
   * moves by CF/(C + CF + Cx) of OUT. After S, C1 and CF share X and are read when the later of XRST
-  * and TRA opens, with X still at its reset level. After a transfer, the sampling capacitor is read
-  * as its top-plate switch opens, when its top plate is still at VREFN, and CF and X as the old X
-  * link opens, before the new one closes. A switch counts as open when its gate is 0.1 V above
-  * VREFN.
+  * and TRA opens (XRST alone if TRA is off in S), with X still at its reset level. After a
+  * transfer, the sampling capacitor is read as its top-plate switch opens, when its top plate is
+  * still at VREFN, and CF and X as the old X link opens, before the new one closes. A switch
+  * counts as open when its gate is 0.1 V above VREFN.
   let c1p = @c.xadc.xmda.xcp.c1[capacitance]
   let c1n = @c.xadc.xmda.xcn.c1[capacitance]
   let c3p = @c.xadc.xmdb.xcp.c1[capacitance]
@@ -147,13 +147,19 @@ if whole > 0
       end
     end
     if k = 1
+      * TRA counts only when it clamps X in S
       let treset = -1
+      let trabefore = 1e3
       meas tran treset when v(xadc.xrst)=$&vtopen fall=1 from=$&tfrom
-      meas tran tcap when v(xadc.tra)=$&vtopen fall=1 from=$&tfrom
-      if treset > tcap
-        let tcap = treset
+      meas tran trabefore find v(xadc.tra) at=$&tfrom
+      let tcap = treset
+      if trabefore > vtopen & trabefore < 10
+        meas tran tcap when v(xadc.tra)=$&vtopen fall=1 from=$&tfrom
+        if treset > tcap
+          let tcap = treset
+        end
       end
-      if treset > tfrom & tcap > tfrom & tcap < tlast & cx > 0
+      if treset > tfrom & tcap > tfrom & tcap < tlast & cx > 0 & trabefore < 10
         meas tran vheld find heldS at=$&tcap
         meas tran xs find xdiff at=$&tcap
         if vheld < 10 & xs < 10
