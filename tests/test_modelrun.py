@@ -13,7 +13,7 @@ import modelrun  # noqa: E402
 
 CAPS = {"cfp": 0.5e-12, "cfn": 0.5e-12, "wire_x": 0.01e-12, "wire_top": 0.01e-12}
 COMPARATOR_LOG = "result gain 20\nresult onoise 2e-3\nresult cin 0.03e-12\n"
-SAMPLING_LOG = f"result input_half {50e-6 / math.sqrt(2)}\nresult transfer_half {150e-6 / math.sqrt(2)}\n"
+SAMPLING_LOG = "result input 50e-6\nresult transfer 150e-6\n"
 
 
 def test_noise_known_answer():
@@ -32,7 +32,7 @@ def test_noise_rejects_comparator_off_its_trip_point():
 
 
 def test_noise_rejects_missing_result():
-    with pytest.raises(ValueError, match="transfer_half"):
+    with pytest.raises(ValueError, match="transfer"):
         modelrun.noise_parameters(COMPARATOR_LOG, SAMPLING_LOG.split("\n")[0], CAPS, 1.0)
 
 
@@ -102,3 +102,24 @@ def test_block_decks_fail_with_any_deck(monkeypatch, tmp_path, failing):
     stand_in(monkeypatch, Decks(0.05, failing=failing), {0, 1})
     with pytest.raises(RuntimeError, match=failing):
         modelrun.block_parameters(str(tmp_path), 1)
+
+
+CLEAN = """Note: Starting dynamic gmin stepping
+Note: Dynamic gmin stepping completed
+Initial Transient Solution
+slot 0 mdac A digit -1 ideal -0.48 V error 0.1 mV
+"""
+
+
+def test_check_log_passes_a_clean_run():
+    modelrun.check_log("core", CLEAN)
+
+
+@pytest.mark.parametrize("line", [
+    "Note: Transient op started",
+    "Error: RHS \"cfp\" invalid",
+    "doAnalyses: TRAN:  Timestep too small; timestep too small",
+])
+def test_check_log_fails(line):
+    with pytest.raises(RuntimeError):
+        modelrun.check_log("core", CLEAN + line + "\n")
