@@ -63,7 +63,10 @@ XW3F W23 W23N VDD VDD sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.
 * Reset: no window opens while the clock rests, so a low RST_N holds every latch in its S state
 * through one PMOS on the node that is high in S (ODDQN, EVENQN, FHN, FL, BST), and holds CKB low
 * (CKA follows ODDQ). The sequencer holds PS high in reset, so a clock running in reset writes the
-* same states and never fights these devices.
+* same states and never fights these devices. Reset also closes C3's X link, so C3's top plates sit
+* at VREFN with X, as they do when C3 opens at the start of a normal S: left floating from power-up
+* they sank below ground once C3's DAC moved in the first S, and the off X link then leaked X's
+* charge into them (doc/notes/start-state.md).
 
 * phase register, written from T2 to T3: ODDQ in odd phases, EVENQ in even ones, neither in S
 XA1 ODDQ ODDQN VSS VSS sg13_lv_nmos w=0.3u l=0.25u as=0.102p ad=0.102p ps=1.28u pd=1.28u
@@ -134,7 +137,9 @@ XX3 XN1 W14 VSS VSS sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.
 XX4 TXA EVENQ XP1 VDD sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XX5 XP1 EVN VDD VDD sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XX6 XP1 W14 VDD VDD sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XX7 TXB EVENQN VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XX7 TXB EVENQN SX7 VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XXD SX7 RST_N VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ reset; XX7 only holds TXB low, the T1 path moves it
+XXE TXB RST_N VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ reset, C3's top plates on X, which XRST holds at VREFN
 XX8 TXB ODS XN2 VSS sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
 XX9 XN2 W14 VSS VSS sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
 XXA TXB EVENQN XP2 VDD sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u

@@ -28,7 +28,7 @@ same deck kept PS at 0 V through 130 ns, and the registers stayed unknown after 
 | `rtl/cyclic_seq.sv` | every register is cleared asynchronously by a low RST_N, PS high and PO low; release acts on the first falling edge after RST_N rises |
 | `rtl/cyclic_seq_cosim.sv` | simulation only: holds the sequencer's reset input high for the first picosecond, so a RST_N that is low at power-up arrives as an edge |
 | `rtl/seq.spice` | PS = PS_rtl or not RST_N, PO = PO_rtl and RST_N, in XSPICE gates, so both are defined from the operating point on |
-| `cells/swdrv.spice` | RST_N holds the phase register, digit freeze, M and boost latches in their S state and CKB low |
+| `cells/swdrv.spice` | RST_N holds the phase register, digit freeze, M and boost latches in their S state and CKB low, and closes C3's X link |
 
 No synchroniser is used on the release. RST_N is specified as a synchronous input, timed by the
 host against the rising edge like FH and FL, and the registers act on the falling edge half a
@@ -112,5 +112,23 @@ at -0.481 V depending on the length of the old start-up; the ideal code of this 
 and with the offset of about 0.46 LSB at tt it lands within 0.1 LSB of the edge between 19 and
 20, so small shifts flip it.
 
-Not run for this change: the dc, residue, agreement and model benches, the power split and the
-crossings' conversions.
+## C3's top plates at power-up
+
+The first agreement and dc runs with this start state (design runs at tt on the merged tree,
+commit 4f8c608) found the first transfer of +-0.481 V off by 1.8 LSB, odd in the input, and the dc
+bench's residue at 1.948 mV with a code error of 1.044 LSB. The held level was right (0.480985 V)
+and X ended where it should, but the charge on X had changed by 0.9 fC between the sampling instant
+and the end of T1. In reset C3 is idle: its top-plate switch and X link are off, so its top plates
+floated from the operating point (0.082 V), and its DAC held the bottom plates at VCOM. In the
+first S sub-ADC B decides on the input and C3's DAC steps to that digit, which pulled one top plate
+to -0.16 to -0.26 V. The off X link TXB (gate at 0 V) then saw 0.16 to 0.26 V of gate to source and
+leaked X's charge into C3 through S and T1. In a normal S, C3 opens at VREFN and its DAC step leaves
+its top plates above about 0.1 V, so this happens only after reset.
+
+Reset now also closes C3's X link (two devices on TXB: a series NMOS that lets RST_N block the
+EVENQN pull-down, which only holds TXB low, and a 1 um PMOS pull-up). C3's top plates then sit on X,
+which XRST holds at VREFN, and open there at the release, as in a normal S. With it the first
+transfer of +-0.481 V agrees with the model within 0.12 LSB at tt (design runs of the agreement
+bench at tt, slow and fast on the fixed tree). Nine devices in all were added to the driver's 173.
+
+Not run for this change: the power split and the crossings' conversions.
