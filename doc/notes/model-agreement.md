@@ -22,6 +22,7 @@ other block schematic.
 | 4 | as 3, with OUT links and input switches opened 0.25 ns after the top plates | 0.69 LSB | 0.34 LSB | |
 | 5 | as 4, with the sub-ADC clocks four slow inverters late | 0.68 LSB | 0.47 LSB | 0.45 LSB |
 | 6 | circuit of 3; one held level (doc/notes/held-level.md), each transfer's pin reference, LSB of 0.977 mV, first-transfer fit from both ends, MDAC B's constant from its own core-bench transfers | 0.5285 LSB | 0.2657 LSB | 0.8091 LSB |
+| 7 | as 6, with the defined start state (reset from power-up, S at the first edge, C3's top plates held at VREFN in reset; doc/notes/start-state.md) | 0.529 LSB | 0.328 LSB | 0.795 LSB |
 
 Attempt 0 is kept as a record only: its inputs never left the inner half of the residue range,
 where the misses below do not show.
@@ -58,6 +59,18 @@ and an X node whose capacitance at the link edge is lower than in the fine phase
 runs without E2 there) leaves the difference in MDAC B's constant, about 0.2 mV of held level for
 a 100 fF error. The next step is to drive the core bench's X links with the switch driver's own
 edge (or measure Cx at the link edge), then rerun the three corners.
+
+## Attempt 7: the defined start state
+
+Attempt 7 (agreement design runs at tt, slow and fast on commit 26ca05b, extracted core, other
+blocks schematic) adds the converter's defined start state to attempt 6. A first run without the
+hold of C3's top plates in reset gave 1.89, 0.46 and 1.39 LSB, from the first transfer of +-0.481 V
+(the leak described in doc/notes/start-state.md). With the hold, the first transfers differ by
++0.12 and -0.08 LSB at tt and +0.23 and -0.23 LSB at fast, and the row reads 0.529, 0.328 and
+0.795 LSB. The later transfers sit low as in attempt 6 and set every worst case: the cause is the
+core bench's MDAC B constant read across its ideal X-link edge, unchanged by the start state. The
+row stays open until the core bench drives its sampling and X-link switches through the
+converter's own release logic, which is part of the sampling-order repair.
 
 ## What limits it
 
