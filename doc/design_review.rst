@@ -5,7 +5,9 @@ The plan was reviewed before design work by reading it against the specification
 concrete cases by hand. A second review of the plan added case S1, and the review of the first
 landing added cases F1 to F8 (found by running the landed converter) and L7 to L10 (found by
 reading the plan and the work orders). Cases M1 to M3 were found by the model, agreement and
-logic benches. Each row gives the failing case, its severity, what the
+logic benches. Cases D1 to D6 come from the review of the converter with its core drawn, which
+read the benches that measure each row, and case D7 from the first runs after D1's repair. Each
+row gives the failing case, its severity, what the
 design does about it, and the test or run that covers it. A row whose run has not been made yet
 says so.
 
@@ -224,3 +226,62 @@ layout and every other block is schematic.
      - The model follows PS alone, which the sequencer holds through reset
        (doc/notes/model-reset-release.md).
      - ``logic`` bench, mid-conversion reset cases.
+   * - D1
+     - The whole-converter runs started from an undefined state: the sequencer's outputs were
+       unknown at the operating point, the switch driver's latches sat wherever Newton left them,
+       a spurious even transfer ran at the first edge, and T1 began from whatever it left.
+     - serious
+     - The sequencer's reset asserts asynchronously (PS high, PO low), rtl/seq.spice holds PS and
+       PO from RST_N at the operating point, and the switch driver takes RST_N and holds its phase
+       register, digit freeze, M and boost latches and CKB at a rail. The bench holds RST_N low
+       from power-up and S starts at the first edge (doc/notes/start-state.md).
+     - Every converter run prints its latch levels half a nanosecond before S, and
+       benches/startstate.py fails a run with a level between the rails or an operating point that
+       fell back to a transient one (tests/test_startstate.py); ``logic`` and ``flow`` benches on
+       the changed sequencer, run [H].
+   * - D2
+     - The start-up bench loaded the bias with one 1 um NMOS and one 4 um PMOS; with the comparator
+       and ramp attached the slow start-up took 1.72 us against 2 us.
+     - serious
+     - The bench drives the comparator, ramp and ramp control as ``adc`` connects them, and the
+       bias start-up now injects into the node above the core resistor: 1.32 us at slow with the
+       bias currents unchanged within 0.01 %, at the cost of a start-up overshoot
+       (doc/notes/bias-startup.md).
+     - ``startup`` row at every corner, run [H]; the crossings in doc/crossings.md.
+   * - D3
+     - The agreement and core benches read two different held levels (C1's voltage alone, and OUT
+       before the switches opened), the fit used slots of one digit sign, one mean reference
+       stood for every transfer's, and MDAC B's constant was derived from MDAC A's.
+     - serious
+     - One definition in every bench: the charge at X over C + CF, read as the last switch on the
+       sampled node opens (doc/notes/held-level.md); each transfer's pin reference, the LSB of
+       0.977 mV, core-bench slots of both signs and MDAC B transfers of its own.
+     - ``agreement`` and ``dc`` benches, ``core`` bench and their tests; model_agreement stays open
+       at tt and fast, from the core bench's MDAC B constant read across its ideal X-link edge
+       (doc/notes/model-agreement.md, attempts 6 and 7, signoff/pending).
+   * - D4
+     - The model's sampling-noise deck built the network from its own copy of the device sizes.
+     - moderate
+     - benches/model_sampling.sp instantiates mdac_core, mdac and bootsw from the sign-off netlist
+       (doc/notes/model-noise-decks.md).
+     - ``model`` bench, run [H].
+   * - D5
+     - The model's sub-ADC offset parameters were never set.
+     - moderate
+     - They are zero by design and the model bench says so: the redundancy absorbs any sub-ADC
+       error within +-VREF/4, and the agreement bench feeds the transistors' own frozen digits,
+       so simulating the latches in each of the 60 model samples is not worth its run time.
+     - ``model`` bench log; the datasheet's model section.
+   * - D6
+     - The datasheet named the run folders by their machine paths.
+     - minor
+     - doc/plots.py names the run and its commit.
+     - Reading doc/datasheet.md.
+   * - D7
+     - With the defined start, C3's top plates floated from power-up and sank below ground when
+       C3's DAC moved in the first S, and the off X link leaked X's charge into them: the first
+       transfer of +-0.481 V was off by 1.8 LSB and the dc bench's residue read 1.95 mV.
+     - serious
+     - Reset also closes C3's X link, so its top plates sit at VREFN with X until the release, as they are
+       when C3 opens at the start of a normal S (doc/notes/start-state.md).
+     - ``dc`` bench's residue row and ``agreement`` bench at every corner, run [H].

@@ -25,6 +25,20 @@ The mend is still open: a faster recovery of the comparator from the wrong-way s
 low supply, or a ramp start that leaves more time at that corner, checked with the core bench at
 every crossing. The case is listed in signoff/pending.
 
+### With the eight-slot core bench
+
+`make crossings` at commit a3ee2eb (defined start state, one held-level definition, the core bench
+with eight slots, extracted core) gives core_residue of 0.21 to 0.32 mV at three crossings and
+0.987 mV at ss, 105 C, 1.14 V. There the wrong-way slot (slot 4) now ends 4.77 mV from its ideal,
+in line with the inner slots (4.24 to 4.77 mV), and the first transfers at the ends of the range
+set the miss: 5.90 mV at -0.49 V with digit -1 (slot 0) against 3.92 mV at +0.49 V with digit +1
+(slot 2), X ending 1.77 and 2.77 mV off. The whole converter at the same corner meets the residue
+row (0.310 mV from -0.13 and +0.127 V). The cause of the end slots' spread was not run down. The
+review of the drawn converter traces the slow part at this corner to X settling through the boost
+switches before a fixed-delay ramp start, and the repair (boost switches sized to settle X, START
+armed by the comparator with a late fallback) is not made yet, so the case stays in
+signoff/pending.
+
 ## Residue at ss, -40 C with low passives
 
 With a second conversion from +0.127 V in the crossing runs (`make crossings`, commit d5a270a),
