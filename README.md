@@ -41,86 +41,76 @@ doc/plots.py from the same run, with the main curves.
 
 | row | limit | tt | slow | fast | status |
 |---|---|---|---|---|---|
-| dc_error_typ: code error after offset removal, eight DC inputs | 1 LSB at tt | 0.52 LSB (offset 0.46 LSB) [F] | | | met |
-| dc_error: the same at every corner | 2 LSB | 0.52 LSB [F] | 0.376 LSB (offset 0.316 LSB) [F] | 0.404 LSB (offset 1.904 LSB) [F] | met |
-| power, with reference charge at 1.2 V | 0.8 mW at tt | 0.594 mW [F] | (0.429 mW) [F] | (0.897 mW) [F] | met |
-| transfer_spare: time left in T1 after the fine phase, input +VREF/4 + 2 mV | at least 4 ns | 21.33 ns [F] | 19.80 ns [F] | 22.63 ns [F] | met |
-| residue: every transfer of seven conversions against 2 Vin - D VREF, three offsets removed | 0.5 mV | 0.3445 mV [F] | 0.429 mV [F] | 0.274 mV [F] | met |
-| sadc_offset: sub-ADC latch offset sigma, 30 mismatch samples | 10 mV | 7.14 mV [F] | | | met |
-| startup: bias within 2% after a 1 us supply ramp | 2 us | 1.20 us [F] | 1.31 us [F] | 1.11 us [F] | met |
-| model_sndr: model, -1 dBFS at 1.249 MHz, 4096 coherent samples, 30 mismatch samples | at least 55 dB | 59.08 to 59.44 dB [F] | | | met |
-| model_sndr_stretch (stretch) | at least 58 dB | 59.08 dB worst [F] | | | met |
-| model_agreement: model residue against the transistors', one transfer at a time | 0.5 LSB | 0.430 LSB [F] | 0.524 LSB [F] | 0.433 LSB [F] | missed at slow, pending |
-| logic_bench: self-checking bench around the model and the sequencer | 0 failures | 0 [F] | | | met |
-| logic_reset: unknown outputs after reset in Icarus | 0 | 0 [F] | | | met |
-| flow_violations: sequencer through the kit's OpenROAD flow | 0 | 0 [F] | | | met |
-| flow_setup, flow_hold: worst slack, slow and fast corners, 5% derate | at least 0 ns | 15.19 ns, 0.131 ns [F] | | | met |
-| x_floor (own row): lowest X level in T1 | at least 0.05 V | 0.115 V [F] | 0.130 V [F] | 0.121 V [F] | met |
-| transfer_spare_long (own row): spare of the longest coarse ramp, input -VREF/4 - 2 mV | at least 4 ns | 16.17 ns [F] | 12.66 ns [F] | 19.56 ns [F] | met |
-| core_residue (signoff/core.toml): drawn core alone, six transfers | 0.5 mV | 0.142 mV [F] | 0.146 mV [F] | 0.353 mV [F] | met |
-| fast_clock_stretch: dc error at 30 MHz (stretch, `make stretch`) | 1 LSB at tt | 0.52 LSB (offset 0.46 LSB), 0.602 mW, `make stretch` at 93fe451 | | | met, outside CI |
+| dc_error_typ: code error after offset removal, ten DC inputs | 1 LSB at tt | 0.304 LSB (offset 0.244 LSB) [H] | | | met |
+| dc_error: the same at every corner | 2 LSB | 0.304 LSB [H] | 0.304 LSB (offset 0.244 LSB) [H] | 0.392 LSB (offset 1.844 LSB) [H] | met |
+| power, with reference charge at 1.2 V | 0.8 mW at tt | 0.595 mW [H] | (0.432 mW) [H] | (0.898 mW) [H] | met |
+| transfer_spare: time left in T1 after the fine phase, input +VREF/4 + 2 mV | at least 4 ns | 21.31 ns [H] | 19.70 ns [H] | 22.63 ns [H] | met |
+| residue: every transfer of the dc bench's ten conversions against 2 Vin - D VREF, three offsets removed | 0.5 mV | 0.2245 mV [H] | 0.3185 mV [H] | 0.4695 mV [H] | met |
+| sadc_offset: sub-ADC latch offset sigma, 30 mismatch samples | 10 mV | 7.14 mV [H] | | | met |
+| startup: bias within 2% after a 1 us supply ramp, every cell that the bias feeds attached | 2 us | 1.03 us [H] | 1.32 us [H] | 1.22 us [H] | met |
+| model_sndr: model, -1 dBFS at 1.249 MHz, 4096 coherent samples, 30 mismatch samples | at least 55 dB | 59.14 to 59.51 dB [H] | | | met |
+| model_sndr_stretch (stretch) | at least 58 dB | 59.14 dB worst [H] | | | met |
+| model_agreement: model residue against the transistors', one transfer at a time | 0.5 LSB | 0.529 LSB [H] | 0.328 LSB [H] | 0.795 LSB [H] | missed at tt and fast, pending |
+| logic_bench: self-checking bench around the model and the sequencer | 0 failures | 0 [H] | | | met |
+| logic_reset: unknown outputs after reset in Icarus | 0 | 0 [H] | | | met |
+| flow_violations: sequencer through the kit's OpenROAD flow | 0 | 0 [H] | | | met |
+| flow_setup, flow_hold: worst slack, slow and fast corners, 5% derate | at least 0 ns | 15.03 ns, 0.130 ns [H] | | | met |
+| x_floor (own row): lowest X level in T1 | at least 0.05 V | 0.115 V [H] | 0.118 V [H] | 0.121 V [H] | met |
+| transfer_spare_long (own row): spare of the longest coarse ramp, input -VREF/4 - 2 mV | at least 4 ns | 16.19 ns [H] | 12.34 ns [H] | 19.56 ns [H] | met |
+| core_residue (signoff/core.toml): drawn core alone, eight transfers | 0.5 mV | 0.223 mV [H] | 0.257 mV [H] | 0.344 mV [H] | met |
+| fast_clock_stretch: dc error at 30 MHz (stretch, `make stretch`) | 1 LSB at tt | 0.52 LSB (offset 0.46 LSB), 0.602 mW, `make stretch` at 93fe451, before the defined start state | | | met, outside CI, not rerun |
 
-Run [F]: `.ci/run` in a clean clone of commit 015f896, in a folder with capitals (/tmp/CiRunF.Qz),
-with an empty HOME and ../shared beside it, on a machine with eight cores. It ran `make all`, the
-RTL and d_cosim tests, `make test` (238 passed) and `make signoff`, and ended with exit status 0:
-signoff/adc.toml ended SIGNOFF OPEN with model_agreement as its only open row (listed in
-signoff/pending), and signoff/core.toml SIGNOFF PASS. Every planted fault was caught: in
-signoff/adc.toml the MDAC capacitor slip by model_sndr (41.7 to 42.4 dB) and the sequencer's
-phase-count slip by logic_bench (770 failures); in signoff/core.toml the layout's dump gate by LVS
-and the ramp's fine-dump phase by core_residue (up to 70 mV). The residue offsets (first transfer,
-MDAC A, MDAC B) are 0.11, 0.20 and 0.14 mV at tt, 0.04, 0.06 and 0.02 mV at slow, and 2.09, 1.09
-and 1.11 mV at fast. Power at slow and fast is printed for reference only; the sequencer's own
-power, which the flow reports (55.6 uW at slow, 84.2 uW at fast, layout), is not in the power row.
-The model's noise terms at tt (all `.noise` estimates, because ngspice has no periodic noise
-analysis): comparator 106 to 115 uV rms through a noise gain of 2.24 to 2.26, input sampling
-96.5 uV, the next capacitor's kT/C 137 uV, so 276 to 291 uV added to each residue.
+Run [H]: `.ci/run` in a clean clone of commit a3ee2eb, in a folder with capitals
+(/tmp/CiRunH.NsWz), with an empty HOME and ../shared beside it, held to two of the machine's eight
+cores (`taskset -c 0,1`; other work ran on the remaining cores). It ran `make all`, the RTL and
+d_cosim tests, `make test` (288 passed) and `make signoff`, and ended with exit status 0 in
+97 minutes and 177 CPU-minutes: signoff/adc.toml ended SIGNOFF OPEN with
+model_agreement as its only open row (listed in signoff/pending), and signoff/core.toml SIGNOFF
+PASS. Every planted fault was caught: in signoff/adc.toml the MDAC capacitor slip by model_sndr (42.0 to 42.6 dB) and the sequencer's phase-count slip by logic_bench (770 failures); in signoff/core.toml the layout's dump gate by LVS and the ramp's fine-dump phase by core_residue (29 to 72 mV). The residue offsets (first transfer, MDAC A, MDAC B) are 0.04, -0.04 and -0.08 mV
+at tt, 0.05, -0.22 and -0.21 mV at slow, and 2.01, 2.05 and 1.98 mV at fast. Power at slow and fast
+is printed for reference only; the sequencer's own power, which the flow reports (93.2 uW at fast,
+layout), is not in the power row. The model's noise terms at tt (all `.noise` estimates, because
+ngspice has no periodic noise analysis): comparator 106 to 115 uV rms through a noise gain of 2.24 to 2.26, input sampling 95.7 uV, the next capacitor's kT/C 136 uV, so 276 to 291 uV added to each residue. The model bench prints that its sub-ADC latch offsets are zero, because the redundancy absorbs them and the agreement bench feeds the transistors' own frozen digits.
 
-After [F] only documents changed, and doc/plots.py (the datasheet's script, which the sign-off
-does not use) learned to read the model bench's per-sample figures, with four new tests: `make
-test` at commit f693ace then passed 242. The sign-off was not rerun for it.
+Against run [F] (commit 015f896), the converter now starts from reset at power-up with S at the
+first clock edge (doc/notes/start-state.md), every bench reads one held level, the charge at X over
+C + CF (doc/notes/held-level.md), the residue row reads the dc bench's ten conversions a corner in
+place of the residue bench's seven, the start-up bench carries every cell that the bias feeds,
+and the core bench has eight slots with MDAC B transfers of its own. The residue row fell to
+0.2245 and 0.3185 mV at tt and slow and rose to 0.4695 mV at fast (0.3445, 0.429 and 0.274 mV in
+[F]). model_agreement now misses at tt and fast rather than at slow: its first transfers agree
+within 0.24 LSB, and every later transfer sits low because the core bench's MDAC B constant is read
+across the bench's ideal X-link edge (doc/notes/model-agreement.md, attempts 6 and 7). It stays in
+signoff/pending until the core bench drives its switches through the converter's own release
+logic.
 
-Against run [E] (commit 7106ccb) only the residue row moved, because its bench gained two
-conversions from -0.481 and +0.481 V that cover the outer half of the residue range
-(doc/notes/residue-full-range.md): 0.345, 0.309 and 0.233 mV at tt, slow and fast became 0.3445,
-0.429 and 0.274 mV. Every other figure is the same to its last printed digit.
-
-model_agreement misses at slow by 0.024 LSB. Its five recorded attempts are in
-doc/notes/model-agreement.md: the first transfer of an input near full scale carries an error
-odd in the input, which the core bench (the source of the model's first-transfer gain) does not
-show, and the sampling order that removes it at tt spoils slow and the other way round.
-
-Outside CI, on the model (`make model-records`, commit 015f896, tt, no mismatch, parameters from
-one model bench run): a 65536-conversion ramp gives DNL -0.17 to +0.20 LSB and INL -0.17 to
-+0.17 LSB with no missing code, and SNDR is 59.32 to 59.38 dB from 62 kHz to 1.249 MHz. Nominal
-model runs at slow and fast (design runs at commit 7106ccb, `signoff sim ... model --samples 0`)
-gave 60.0 and 58.6 dB.
+After [H] only documents and the text of signoff/pending's own rows changed.
 
 The crossed corners (fast and slow, hot at 1.14 V, and MOS against passives) run outside CI with
-`make crossings` (doc/crossings.md, last at commit 93fe451, which has the circuits of [F]; extracted
-core, rest schematic). Every whole-converter row holds there (residue 0.082 to 0.452 mV from two
-conversions a corner, the case at ss, -40 C with low passives that missed at 0.541 mV before the
-sub-ADC clock change now 0.412 mV). One row misses and is listed in signoff/pending
-(doc/notes/crossing-misses.md): the core bench at ss, 105 C, 1.14 V (2.64 mV, its wrong-way slot). The core bench over 30 fixed-seed mismatch samples at tt
-(`make core-mismatch`, extracted core, doc/core-mismatch.md) holds core_residue in every sample,
-0.13 to 0.45 mV.
+`make crossings` (doc/crossings.md, last at commit a3ee2eb, the circuits of [H]; extracted core,
+rest schematic). Every whole-converter row holds there (residue 0.054 to 0.310 mV from two
+conversions a corner, start-up 1.18 to 1.29 us with the real loads). One row misses and is listed
+in signoff/pending (doc/notes/crossing-misses.md): the core bench at ss, 105 C, 1.14 V (0.987 mV,
+from the first transfers at the two ends of the range). `make core-mismatch` last ran at commit
+93fe451 with the six-slot core bench (doc/core-mismatch.md) and was not rerun.
 
 ### Run time
 
-CPU time of the single-threaded ngspice runs of run [F] (the runners report it per bench). The
-machine ran every bench side by side, so these are above what a quiet core gives by 10 to 15 %
-(the residue bench alone took 1274 s at tt on a lightly loaded machine against 1442 s here).
+CPU time of the single-threaded ngspice runs of run [H] (the runners report it per bench), held to
+two cores with other work on the remaining six.
 
 | bench | runs a corner | CPU, tt | slow | fast |
 |---|---|---|---|---|
-| transfer | 4 single transfers | 204 s | 189 s | 201 s |
-| residue | 7 conversions | 1442 s | 1394 s | 1469 s |
-| dc | 8 conversions | 1640 s | 1613 s | 1637 s |
-| agreement | core bench and 2 conversions | 361 s | 341 s | 376 s |
-| model | 30 samples at tt, each the core bench's first three slots and two .noise decks | 1318 s in all | | |
+| transfer | 4 single transfers | 130 s | 131 s | 119 s |
+| dc | 10 conversions | 1702 s | 1681 s | 1538 s |
+| agreement | core bench and 2 conversions that end after T9 | 359 s | 370 s | 388 s |
+| model | 30 samples at tt, each the core bench's first four slots and two .noise decks | 1515 s in all (45 to 59 s a sample) | | |
 | sadc | 30 samples at tt | about 13 s a sample | | |
-| flow | one ORFS run, no corner | 86 s | | |
+| flow | one ORFS run, no corner | about 90 s | | |
 
-The model bench runs a second time for the MDAC capacitor fault, about as long again.
+The model bench runs a second time for the MDAC capacitor fault, about as long again, on one core
+of two. `make signoff` starts signoff/core.toml once adc's fault stage has begun, so the core
+configuration runs beside that fault.
 
 | full run | commit | cores | wall | CPU-minutes |
 |---|---|---|---|---|
@@ -133,22 +123,18 @@ The model bench runs a second time for the MDAC capacitor fault, about as long a
 | [F] | 015f896 | 8 | 36 min | 239 |
 | [F2] | 015f896 | 2 (`taskset -c 6,7`) | 130 min | 232 |
 | [G] | dd0ec56 | 2 (`taskset -c 4,5`) | 124 min | 221 |
+| [H] | a3ee2eb | 2 (`taskset -c 0,1`) | 97 min | 177 |
 
-Run [F] is 35 CPU-minutes above [E]: the residue bench's two new conversions account for about 21
-(two conversions of about 205 s at three corners). The other 14 were not run down; two design runs
-(the model's long records and the switch driver's bench) shared the machine during [F]. The whole
-sign-off is above the 180 CPU-minutes it aims at; the largest shares are the dc bench's 24
-conversions (82 CPU-minutes), the residue bench's 21 (72) and the model bench's 30 samples, run
-twice with its planted fault (about 44).
-
-A CI machine may have only two cores, so [F2] and [G] ran `.ci/run` in clean clones held to two
-of the machine's cores (every other condition as in [F]; other work ran on the remaining cores).
-[F2] took 130 minutes, above the 120 that a CI run may take: the adc rows 102 min, its faults
-21 min, the core configuration 6 min. In [F2] each whole-converter bench still started four
-ngspice runs, because Python counts the machine's eight cores; from commit dd0ec56 a bench takes
-no more runs than the cores it may use, and [G] measures that. [G] took 124 minutes and 221 CPU-minutes, still above the limit, and gave every figure of [F] unchanged, with the same verdicts (adc SIGNOFF OPEN with model_agreement its only open row, core SIGNOFF PASS, all four faults caught) and `make test` 242 passed. The two-core time is
-listed in signoff/pending (ci_two_cores); wider step caps and another linear solver gave no speed
-(doc/notes/run-speed.md).
+Run [H] took 97 minutes on two cores (5841 s of wall time, 10618 CPU-seconds of user and system
+time of `.ci/run` and all it started, from /usr/bin/time), within the 100 minutes it aims at and the
+120 a CI run may take. The adc rows took 71 minutes (4248 s), its two faults 26 minutes (1541 s,
+the model fault's 30 samples one after another on one core) and the core configuration ran beside
+them. Against [G] the sign-off saves the residue bench's 21 conversions, the idle phase before S in
+every run, the agreement conversions' code readout and the core configuration's own 6 minutes at the
+end, while the dc bench's conversions went from 24 to 30 a run and the model's core bench from three
+slots to four. An eight-core run was not made for this commit; doc/notes/run-count.md estimates it
+at about 27 minutes. The two-core figure is the one that matters, because a later machine may have
+only two cores.
 
 Rows still unmet, and parts not built yet, are listed in `signoff/pending`, which CI prints.
 

@@ -91,4 +91,9 @@ time, then each of two faults one run at a time).
 That gives 90 to 94 minutes on two cores, against 124 in [G] and the target of 100, with little
 margin. On eight cores the rows are bound by about 140 CPU-minutes over eight cores and by the dc
 bench's three rounds of four conversions a corner, and the model fault runs four samples at a time,
-so about 27 minutes. Neither figure has been measured yet.
+so about 27 minutes.
+
+Run [H] of the README (commit a3ee2eb, `.ci/run` in a clean clone held to two cores) measured the
+two-core figure: 97 minutes and 177 CPU-minutes in all, with the adc rows taking 71 minutes and its
+fault stage 26 (the model fault's samples averaged 50 s, longer than the 41 s assumed above,
+because the core bench gained a fourth slot). The eight-core figure was not measured.
