@@ -84,7 +84,7 @@ across the bench's ideal X-link edge (doc/notes/model-agreement.md, attempts 6 a
 signoff/pending until the core bench drives its switches through the converter's own release
 logic.
 
-After [H] only documents and the text of signoff/pending's own rows changed.
+After [H] only documents, the text of signoff/pending's own rows and one sentence that doc/plots.py (the datasheet's generator, which the sign-off does not use) writes changed; `make test` was rerun on them.
 
 The crossed corners (fast and slow, hot at 1.14 V, and MOS against passives) run outside CI with
 `make crossings` (doc/crossings.md, last at commit a3ee2eb, the circuits of [H]; extracted core,
