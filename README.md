@@ -136,7 +136,10 @@ slots to four. An eight-core run was not made for this commit; doc/notes/run-cou
 at about 27 minutes. The two-core figure is the one that matters, because a later machine may have
 only two cores.
 
-Rows still unmet, and parts not built yet, are listed in `signoff/pending`, which CI prints.
+Rows still unmet, and parts not built yet, are listed in `signoff/pending`, which CI prints. Besides
+model_agreement and the core bench's crossing miss, it lists two hazards that the review of the
+drawn converter found and no row covers yet: the bootstrapped switch's oxide stress (about 1.7 V
+at tt against the thin-oxide limit of 1.65 V) and a sampling order that rests on matched delays.
 
 ## Use
 
