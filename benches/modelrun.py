@@ -80,7 +80,12 @@ def core_text():
 def run_deck(folder, name, text, minutes):
     os.makedirs(folder, exist_ok=True)
     kit = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.tech", "ngspice", ".spiceinit")
-    shutil.copy(kit, os.path.join(folder, ".spiceinit"))
+    # The block decks of one sample share this folder and start together: a plain copy let one
+    # ngspice read the file while another run rewrote it and load no MOS model, so the copy
+    # replaces the file in one rename.
+    partial = os.path.join(folder, f".spiceinit.{name}")
+    shutil.copy(kit, partial)
+    os.replace(partial, os.path.join(folder, ".spiceinit"))
     open(os.path.join(folder, f"{name}.sp"), "w").write(text)
     with open(os.path.join(folder, f"{name}.log"), "w") as log:
         process = subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log,
