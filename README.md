@@ -84,7 +84,7 @@ across the bench's ideal X-link edge (doc/notes/model-agreement.md, attempts 6 a
 signoff/pending until the core bench drives its switches through the converter's own release
 logic.
 
-After [H] only documents, the text of signoff/pending's own rows and one sentence that doc/plots.py (the datasheet's generator, which the sign-off does not use) writes changed; `make test` was rerun on them.
+After [H] only documents, the text of signoff/pending's own rows and one sentence that doc/plots.py (the datasheet's generator, which the sign-off does not use) writes changed, and after run [I] the model runner's copy of `.spiceinit` (commit c17daa8); `make test` was rerun on them.
 
 The crossed corners (fast and slow, hot at 1.14 V, and MOS against passives) run outside CI with
 `make crossings` (doc/crossings.md, last at commit a3ee2eb, the circuits of [H]; extracted core,
@@ -124,6 +124,7 @@ configuration runs beside that fault.
 | [F2] | 015f896 | 2 (`taskset -c 6,7`) | 130 min | 232 |
 | [G] | dd0ec56 | 2 (`taskset -c 4,5`) | 124 min | 221 |
 | [H] | a3ee2eb | 2 (`taskset -c 0,1`) | 97 min | 177 |
+| [I] | 153615d | 8 | 24 min | 164, failed: 3 model samples (doc/notes/model-spiceinit-race.md) |
 
 Run [H] took 97 minutes on two cores (5841 s of wall time, 10618 CPU-seconds of user and system
 time of `.ci/run` and all it started, from /usr/bin/time), within the 100 minutes it aims at and the
@@ -135,6 +136,14 @@ end, while the dc bench's conversions went from 24 to 30 a run and the model's c
 slots to four. An eight-core run was not made for this commit; doc/notes/run-count.md estimates it
 at about 27 minutes. The two-core figure is the one that matters, because a later machine may have
 only two cores.
+
+Run [I] repeated `.ci/run` on all eight cores at commit 153615d, which differs from a3ee2eb only
+in documents. It took 24 minutes (1410 s) and 164 CPU-minutes and failed: three of the model
+bench's 30 samples read a `.spiceinit` that a sibling deck was rewriting, so model_sndr had no
+value there and the MDAC capacitor fault could not be judged. Every other row gave the figures of
+[H], and core ended SIGNOFF PASS. The runner was mended at commit c17daa8
+(doc/notes/model-spiceinit-race.md), and the model bench over its 30 samples on eight cores then
+gave 59.14 to 59.51 dB, as in [H]. The whole run was not repeated after the mend.
 
 Rows still unmet, and parts not built yet, are listed in `signoff/pending`, which CI prints. Besides
 model_agreement and the core bench's crossing miss, it lists two hazards that the review of the
