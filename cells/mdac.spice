@@ -10,7 +10,7 @@ XTXP TOPP TX XP VSS sg13_lv_nmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.
 XTXN TOPN TX XN VSS sg13_lv_nmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u
 
 * top plates to VREFN while sampling
-XTRP TOPP TR VREFN VSS sg13_lv_nmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u $ 170 ohm, settles within the preset; opens first, sets the sampling instant
+XTRP TOPP TR VREFN VSS sg13_lv_nmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u $ 170 ohm, settles within the preset; sets the sampling instant in transfers, off in S
 XTRN TOPN TR VREFN VSS sg13_lv_nmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u
 
 * bottom plates to OUT while sampling; the bootstrap sits on the plate side, because its turn-off

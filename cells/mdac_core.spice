@@ -10,7 +10,7 @@ XINP INP OUTP SMPN VDD VSS bootsw
 XINN INN OUTN SMPN VDD VSS bootsw
 
 * X reset to VREFN in S
-XXRP XP XRST VREFN VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ sampling instant of CF and C1
+XXRP XP XRST VREFN VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ alone on X in S, so it sets the sampling instant of CF and C1
 XXRN XN XRST VREFN VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * preset: OUTP to VREFN, OUTN to VREFP

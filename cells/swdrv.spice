@@ -33,7 +33,7 @@ XL7 T7N VSS cap_cmim w=5u l=5u
 * windows T1 to T4 and T3 to T4
 XW1A W14 T1N VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XW1B W14 T4 VSS VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XW1C W14 T1N WP1 VDD sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ eight gate loads, sets the sampling instant
+XW1C W14 T1N WP1 VDD sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ eight gate loads
 XW1D WP1 T4 VDD VDD sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XW2A W34 T3N VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XW2B W34 T4 VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
@@ -89,45 +89,27 @@ XB6 SB1 EVN VSS VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68
 XB7 EVENQ W23 SB2 VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XB8 SB2 ODS VSS VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
-* sub-ADC clocks: A fires at T2 of odd phases and resets at T2 of the next, B the other way round.
-* Two slow inverters hold each clock until the sampling switches are off, so the latches' kickback
-* reaches no capacitor that is still sampling (doc/notes/sampling-order.md).
-XK1A CKAD1 ODDQN VSS VSS sg13_lv_nmos w=0.3u l=0.4u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ delay
-XK1B CKAD1 ODDQN VDD VDD sg13_lv_pmos w=0.6u l=0.4u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-XK1C CKAD2 CKAD1 VSS VSS sg13_lv_nmos w=0.3u l=0.4u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XK1D CKAD2 CKAD1 VDD VDD sg13_lv_pmos w=0.6u l=0.4u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-XK1N CKA CKAD2 VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XK1P CKA CKAD2 VDD VDD sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XK2A CKBD1 ODDQ VSS VSS sg13_lv_nmos w=0.3u l=0.4u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ delay
-XK2B CKBD1 ODDQ VDD VDD sg13_lv_pmos w=0.6u l=0.4u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-XK2C CKBD2 CKBD1 SK2 VSS sg13_lv_nmos w=0.3u l=0.4u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XK2E SK2 RST_N VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ reset, a tenth of XK2C's resistance so B's delay stays
-XK2D CKBD2 CKBD1 VDD VDD sg13_lv_pmos w=0.6u l=0.4u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-XK2F CKBD2 RST_N VDD VDD sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ reset, fights nothing since XK2E is off
-XK2N CKB CKBD2 VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XK2P CKB CKBD2 VDD VDD sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-
-* Sampling windows, T4 to the next T1: C1 in S and even phases (TRA), C3 in odd ones (TRB), and
-* the X reset in S, then the input switches. Each sampling window is also the DAC window of the
-* other capacitor; C3's DAC also moves in S, while C3 is idle. The three NORs share their
-* pull-up from W14: TRA and TRB are never high together, and XRST is TRA without EVENQ.
+* Sampling windows, T4 to the next T1: C1 in even phases (TRA), C3 in odd ones (TRB), and the X
+* reset in S. C1's top plates already join X in S, so TRA stays low there and the X reset alone
+* sets the instant. Each sampling window is also the DAC window of the other capacitor, so C3's
+* DAC rests in S. The three NORs share their pull-up from W14, and TRA and XRST split after ODDQ
+* on EVENQ.
 XR1 TRA ODDQ VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XR2 TRA W14 VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XRC TRA EVENQN VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XR3 TRB ODDQN VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XR4 TRB W14 VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XR5 RP1 W14 VDD VDD sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XR6 TRA ODDQ RP1 VDD sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ two 6 um switches and the decode
+XR6 RP2 ODDQ RP1 VDD sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ two 6 um switches and the decode
+XRD TRA EVENQN RP2 VDD sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XR7 TRB ODDQN RP1 VDD sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XR8 SMPAN TRA VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XR9 SMPAN TRA VDD VDD sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XRA SMPBN TRB VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XRB SMPBN TRB VDD VDD sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XS1 XRST ODDQ VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XS2 XRST EVENQ VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XS3 XRST W14 VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ sampling instant of CF and C1
-XS4 XRST EVENQ TRA VDD sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XS5 INSN XRST VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XS6 INSN XRST VDD VDD sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XS3 XRST W14 VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ ends the window; the switch it drives sets the instant in S
+XS4 XRST EVENQ RP2 VDD sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+* input switches, OUT links and sub-ADC clocks, released from the gates of XRST, TRA and TRB
+XREL XRST TRA TRB ODDQ ODDQN RST_N INSN SMPAN SMPBN CKA CKB VDD VSS release
 
 * X links: C1 from T2 of S and odd phases, C3 from T2 of even phases, each to the next T1. The
 * phase register changes at T2, so the old link is opened from T1 by the sequencer's level.

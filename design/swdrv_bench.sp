@@ -1,6 +1,7 @@
 * swdrv_bench: switch driver alone over six phases (T8 T9 S T1 T2 T3), loaded by the MDACs it drives
 .include corner.inc
 .include ../cells/swdrv.spice
+.include ../cells/release.spice
 .include ../cells/bootsw.spice
 .include ../cells/mdac.spice
 .include ../cells/mdac_core.spice
