@@ -62,6 +62,7 @@ RCM cm vcm 10
 .include $ROOT/cells/sadc.spice
 .include $ROOT/cells/ladder.spice
 .include $ROOT/cells/bias.spice
+.include $ROOT/cells/release.spice
 
 * core under test
 XBIAS vbp vbn vbpc vbnc vdd 0 bias
@@ -77,7 +78,7 @@ XMB xp xn outp outn vrefp vcm vrefn txb trb smpbn dpb dpnb dmb dmnb dznb vdd 0 m
 * sub-ADC load, A decides at the start of each transfer, B rests in reset
 XLAD vrefp vrefn thp thn 0 ladder
 XSA outp outn thp thn cka hia loa vdd 0 sadc
-XSB outp outn thp thn 0 hib lob vdd 0 sadc
+XSB outp outn thp thn ckb hib lob vdd 0 sadc
 CHA hia 0 10f
 CLA loa 0 10f
 CHB hib 0 10f
@@ -85,22 +86,20 @@ CLB lob 0 10f
 
 * Switch controls with 100 ps edges through 200 ohm. Each first-transfer slot samples from its
 * start s + 0.3 ns until its edge at s + tsmp, and every switch starts open so the bootstrap
-* capacitors charge. The slot patterns below are gated by the MDAC B mask, which changes only in
-* the last 100 ps of a slot, when every gated pattern rests.
+* capacitors charge. The X reset and the top-plate switches are ideal sources, and the converter's
+* release cell opens the input switches, OUT links and sub-ADC A clock from their gates. The slot
+* patterns below are gated by the MDAC B mask, which changes only in the last 100 ps of a slot,
+* when every gated pattern rests.
 VMB bmask 0 pwl(0 {b1} {s2-100p} {b1} {s2} {b2} {s3-100p} {b2} {s3} {b3} {s4-100p} {b3} {s4} {b4}
 + {s5-100p} {b4} {s5} {b5} {s6-100p} {b5} {s6} {b6} {s7-100p} {b6} {s7} {b7} {s8-100p} {b7} {s8}
 + {b8})
 VXR pxr 0 pulse(0 {vdd} 0.3n 100p 100p {tsmp - 0.2n} {tslot})
 BXR xrsts 0 v=v(pxr) * (1 - v(bmask))
 RXR xrsts xrst 200
-VIS pis 0 pulse({vdd} 0 0.3n 100p 100p {tsmp - 0.1n} {tslot})
-BIS insns 0 v=v(vdds) - (v(vdds) - v(pis)) * (1 - v(bmask))
-RIS insns insn 200
-VSA psa 0 pulse({vdd} 0 0.3n 100p 100p {tsmp - 0.1n} {tslot})
-RSA smpans smpan 200
-* sub-ADC A fires 0.5 ns after each first-transfer edge and resets at the slot's end, or, before
-* an MDAC B slot, 0.5 ns after its edge, as the converter's idle sub-ADC resets once the new X link
-* has closed
+* Sub-ADC A's phase level, which stands for the converter's ODDQ: high 0.5 ns after each
+* first-transfer edge until the slot's end, or, before an MDAC B slot, until 0.5 ns after its
+* edge, as the converter's idle sub-ADC resets once the new X link has closed. The release cell
+* fires A once C1's OUT links have opened; B rests in reset.
 VCK ckas 0 pwl(0 0 {edge1+0.5n+0.2n*b1} 0 {edge1+0.6n+0.2n*b1} {vdd*(1-b1)}
 + {edge1+tend+0.1n+b2*(tslot-tend+0.4n)} {vdd*(1-b1)} {edge1+tend+0.2n+b2*(tslot-tend+0.4n)} 0
 + {edge2+0.5n+0.2n*b2} 0 {edge2+0.6n+0.2n*b2} {vdd*(1-b2)} {edge2+tend+0.1n+b3*(tslot-tend+0.4n)}
@@ -115,12 +114,12 @@ VCK ckas 0 pwl(0 0 {edge1+0.5n+0.2n*b1} 0 {edge1+0.6n+0.2n*b1} {vdd*(1-b1)}
 + {edge7+tend+0.1n+b8*(tslot-tend+0.4n)} {vdd*(1-b7)} {edge7+tend+0.2n+b8*(tslot-tend+0.4n)} 0
 + {edge8+0.5n+0.2n*b8} 0 {edge8+0.6n+0.2n*b8} {vdd*(1-b8)} {edge8+tend+0.1n+0*(tslot-tend+0.4n)}
 + {vdd*(1-b8)} {edge8+tend+0.2n+0*(tslot-tend+0.4n)} 0)
-RCK ckas cka 200
+RCK ckas oddq 200
+XREL xrst tra trb oddq 0 vdd insn smpan smpbn cka ckb vdd 0 release
 VPTR ptr 0 pulse(0 {vdd} {tsmp + tdac} 100p 100p {tend - tdac} {tslot})
-VPSB psb 0 pulse({vdd} 0 {tsmp + tdac} 100p 100p {tend - tdac + 100p} {tslot})
 
 * C3 samples OUT while C1 transfers. Before an MDAC B slot its top plate opens at that slot's edge
-* with C1's X link, and its OUT link 0.2 ns later, as in the converter.
+* with C1's X link, and the release cell opens its OUT link.
 VTR trbs 0 pwl(0 0 {edge1+tdac} 0 {edge1+tdac+100p} {vdd*(1-b1)} {edge1+tend+b2*(tslot-tend)}
 + {vdd*(1-b1)} {edge1+tend+b2*(tslot-tend)+100p} 0 {edge2+tdac} 0 {edge2+tdac+100p} {vdd*(1-b2)}
 + {edge2+tend+b3*(tslot-tend)} {vdd*(1-b2)} {edge2+tend+b3*(tslot-tend)+100p} 0 {edge3+tdac} 0
@@ -134,26 +133,12 @@ VTR trbs 0 pwl(0 0 {edge1+tdac} 0 {edge1+tdac+100p} {vdd*(1-b1)} {edge1+tend+b2*
 + {edge7+tend+b8*(tslot-tend)+100p} 0 {edge8+tdac} 0 {edge8+tdac+100p} {vdd*(1-b8)}
 + {edge8+tend+0*(tslot-tend)} {vdd*(1-b8)} {edge8+tend+0*(tslot-tend)+100p} 0)
 RTR trbs trb 200
-VSB smpbns 0 pwl(0 {vdd} {edge1+tdac} {vdd} {edge1+tdac+100p} {vdd*b1}
-+ {edge1+tend+100p+b2*(tslot-tend+0.1n)} {vdd*b1} {edge1+tend+100p+b2*(tslot-tend+0.1n)+100p} {vdd}
-+ {edge2+tdac} {vdd} {edge2+tdac+100p} {vdd*b2} {edge2+tend+100p+b3*(tslot-tend+0.1n)} {vdd*b2}
-+ {edge2+tend+100p+b3*(tslot-tend+0.1n)+100p} {vdd} {edge3+tdac} {vdd} {edge3+tdac+100p} {vdd*b3}
-+ {edge3+tend+100p+b4*(tslot-tend+0.1n)} {vdd*b3} {edge3+tend+100p+b4*(tslot-tend+0.1n)+100p} {vdd}
-+ {edge4+tdac} {vdd} {edge4+tdac+100p} {vdd*b4} {edge4+tend+100p+b5*(tslot-tend+0.1n)} {vdd*b4}
-+ {edge4+tend+100p+b5*(tslot-tend+0.1n)+100p} {vdd} {edge5+tdac} {vdd} {edge5+tdac+100p} {vdd*b5}
-+ {edge5+tend+100p+b6*(tslot-tend+0.1n)} {vdd*b5} {edge5+tend+100p+b6*(tslot-tend+0.1n)+100p} {vdd}
-+ {edge6+tdac} {vdd} {edge6+tdac+100p} {vdd*b6} {edge6+tend+100p+b7*(tslot-tend+0.1n)} {vdd*b6}
-+ {edge6+tend+100p+b7*(tslot-tend+0.1n)+100p} {vdd} {edge7+tdac} {vdd} {edge7+tdac+100p} {vdd*b7}
-+ {edge7+tend+100p+b8*(tslot-tend+0.1n)} {vdd*b7} {edge7+tend+100p+b8*(tslot-tend+0.1n)+100p} {vdd}
-+ {edge8+tdac} {vdd} {edge8+tdac+100p} {vdd*b8} {edge8+tend+100p+0*(tslot-tend+0.1n)} {vdd*b8}
-+ {edge8+tend+100p+0*(tslot-tend+0.1n)+100p} {vdd})
-RSB smpbns smpbn 200
 
-* C1 samples as C3 does while C3 transfers, so OUT carries the converter's load in every slot; in
-* S its top-plate switch clamps X with the X reset, as in the converter
-BTA tras 0 v=v(pxr) * (1 - v(bmask)) + v(ptr) * v(bmask)
+* C1 samples as C3 does while C3 transfers, so OUT carries the converter's load in every slot. Its
+* top-plate switch stays off in the first-transfer slots' sampling, where its top plates already
+* join X, as in the converter.
+BTA tras 0 v=v(ptr) * v(bmask)
 RTA tras tra 200
-BSA smpans 0 v=v(vdds) - (v(vdds) - v(psa)) * (1 - v(bmask)) - (v(vdds) - v(psb)) * v(bmask)
 VPR pres 0 pulse(0 {vdd} {tsmp + tpre} 100p 100p {tbst - tpre - 100p} {tslot})
 RPR pres pre 200
 VPN prens 0 pulse({vdd} 0 {tsmp + tpre} 100p 100p {tbst - tpre - 100p} {tslot})
@@ -367,9 +352,10 @@ let kinds[7] = b8
 
 * Held level as in benches/adc_tb.sp: the charge at X over C + CF, each side with its own kit
 * capacitors as drawn in this run, less the charge of the X parasitics. C1 and CF are read as the
-* later of the X reset and C1's top-plate switch opens; for MDAC B, C3 as its top-plate switch
-* opens and CF and X as C1's X link opens, before C3's closes. The X parasitics Cx come from the
-* slot's own fine phase, where X, with C and CF on it, moves by CF/(C + CF + Cx) of OUT.
+* X reset opens (or the later of it and C1's top-plate switch, were that on); for MDAC B, C3 as
+* its top-plate switch opens and CF and X as C1's X link opens, before C3's closes. The X
+* parasitics Cx come from the slot's own fine phase, where X, with C and CF on it, moves by
+* CF/(C + CF + Cx) of OUT.
 let c1p = @c.xma.xcp.c1[capacitance]
 let c1n = @c.xma.xcn.c1[capacitance]
 let c3p = @c.xmb.xcp.c1[capacitance]
@@ -441,13 +427,19 @@ while k < slots
     end
   end
   if kind = 0
+    * TRA counts only if it is on at the edge; it stays off in the first-transfer slots' sampling
     let treset = -1
+    let trabefore = 1e3
     meas tran treset when v(xrst)=$&vtopen fall=1 from=$&tnear
-    meas tran tcap when v(tra)=$&vtopen fall=1 from=$&tnear
-    if treset > tcap
-      let tcap = treset
+    meas tran trabefore find v(tra) at=$&tnear
+    let tcap = treset
+    if trabefore > vtopen & trabefore < 10
+      meas tran tcap when v(tra)=$&vtopen fall=1 from=$&tnear
+      if treset > tcap
+        let tcap = treset
+      end
     end
-    if treset > tnear & tcap > tnear & tcap < tlast & cx > 0
+    if treset > tnear & tcap > tnear & tcap < tlast & cx > 0 & trabefore < 10
       meas tran vs find heldS at=$&tcap
       meas tran xs find xd at=$&tcap
       if vs < 10 & xs < 10
