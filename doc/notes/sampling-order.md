@@ -1,60 +1,106 @@
-# Sub-ADC clock against the sampling instant
+# Sampling order
 
-## Failure
+One switch sets each sampling instant: the X reset (XRST) in S, and the top-plate switch of the
+sampling capacitor in transfers (TRA for C1 at the end of an even phase, TRB for C3 at the end of
+an odd one). The input switches, the OUT links and the sub-ADC clocks are released from that
+switch's own gate through the release cell (cells/release.spice), which the switch driver and the
+core bench both instantiate.
 
-The agreement bench's first cut converted +0.481 V and -0.481 V, whose first transfers end near
-+0.46 V and -0.46 V, a part of the residue range that the residue bench (first inputs within
-0.127 V of zero) never reaches. At tt the first transfer of -0.481 V ended 0.30 mV below
-2 Vin - D VREF and that of +0.481 V 0.42 mV above, while the core bench's slots at +-0.49 V
-stayed within 0.16 mV, so the model missed the transistors by 0.68 LSB there (design runs,
-extracted core, other blocks schematic).
+## Hazard
 
-## Cause
+The driver used to open every sampling switch from one window net (W14) through separate gates
+and take the sub-ADC clocks from the phase register through two slow inverters. From the rising
+edge at tt and slow the X reset opened at 0.40 and 0.47 ns, C1's top plate at 0.42 and 0.49 ns,
+the input switch at 0.57 and 0.71 ns, the OUT link at 0.62 and 0.78 ns and the sub-ADC clock at
+1.11 and 1.26 ns. That order rested on unequal loads and inverter delays, which move with the
+corner. In S two switches also clamped the sampled node: C1's X link stays closed from T9 through
+S into T1, so X and C1's top plates are one node, held to VREFN by the X reset (2 um) and by C1's
+top-plate switch (6 um, with about 25 um of gate on its net against the X reset's 10 um), and the
+node floated only when the later of them opened, 20 ps after the X reset at tt.
 
-One conversion at tt from each input with the sampling nodes written out (design run): as the
-top-plate switch of C1 and the X reset turned off, the differential X moved by 0.9 mV and C1 and
-CF ended up holding levels 0.3 to 0.4 mV apart, of opposite sign for the two inputs. The switch
-driver took the sub-ADC clocks (CKA, CKB) from the same phase register edge as the sampling
-windows (TRA, XRST), so each latch fired while C1 and CF were still being sampled, and its
-kickback, which depends on how far the input is from the thresholds, reached OUT and, through
-CF, X. The core bench fires its latch 0.2 ns after its sampling switches have opened, which is
-why it did not show the error.
+## Construction
 
-Driving the core bench's X link as the converter does (open while sampling, closing 0.5 ns
-after the edge) and opening its OUT link together with the X reset moved no slot by more than
-0.02 mV, so the core bench cannot show the error with its own switch timing.
+Every sampling switch is an NMOS with its source at VREFN (0.35 V). The release cell reads its
+gate net with an NMOS whose source is at ground, under a weak PMOS (0.3/0.25 um against 2/0.13 um),
+so the reading gate trips near the NMOS threshold. That is about VREFN below the level at which
+the switch itself stops conducting. DC sweeps of one reading gate against a 2 um switch with 10 mV
+across it (design/release_trip.sp run by hand with the corner header of design/kit.py, schematic):
 
-## Fix
+| corner | reading gate trips at | switch conducts 1 nA at | switch conducts 100 nA at |
+|---|---|---|---|
+| tt | 0.46 V | 0.60 V | 0.77 V |
+| slow | 0.50 V | 0.75 V | 0.87 V |
+| fast | 0.40 V | 0.44 V | 0.65 V |
 
-Each sub-ADC clock now passes two slow inverters (0.3/0.6 um, 0.4 um long) in the switch driver,
-which fire the latch about 0.6 ns later at tt (CKA at 1.1 ns after the rising edge, the top-plate
-switch off at 0.5 ns). The digit is still frozen after the latch has resolved: transfer_spare,
-x_floor and the residue row hold at tt, slow and fast (design run below).
+Nothing downstream can move while the switch still conducts, and a mismatch of a few millivolts
+does not change that. The logic after the reading gates is:
 
-| corner | first transfer, +0.481 V | first transfer, -0.481 V | residue row | agreement |
-|---|---|---|---|---|
-| tt, before | +0.42 mV | -0.30 mV | 0.223 mV (run [D]) | 0.68 LSB |
-| tt, after | +0.19 mV | -0.05 mV | 0.345 mV | 0.43 LSB |
-| slow, before | +0.46 mV | -0.23 mV | 0.364 mV (run [D]) | 0.52 LSB |
-| slow, after | +0.31 mV | -0.39 mV | 0.309 mV | 0.52 LSB |
-| fast, before | +2.29 mV | +2.19 mV | 0.298 mV (run [D]) | 0.46 LSB |
-| fast, after | +1.95 mV | +2.10 mV | 0.233 mV | 0.43 LSB |
+| output | opens (rises) when | gates |
+|---|---|---|
+| INSN | the X reset has been released | reading gate on XRST, two inverters |
+| SMPAN | C1's top plates and the input switches have been released | reading gate on TRA, NAND with INSN, inverter |
+| SMPBN | C3's top plates have been released | reading gate on TRB, two inverters |
+| CKA | ODDQ is high and SMPAN has risen | NAND, inverter |
+| CKB | ODDQN and RST_N are high and SMPBN has risen | NAND3, inverter |
 
-The first-transfer errors are against 2 Vin - D VREF with no offset removed (the first
-transfer's constant is near 0.1 to 0.2 mV at tt and slow and 2.1 mV at fast).
+In transfers INSN stays high, so SMPAN follows TRA alone. CKA and CKB still reset with the phase
+register at T2 of the next phase, and RST_N holds CKB low in reset as before. The cell has 34 MOS,
+and the driver lost the old INSN, SMPAN and SMPBN inverters and the 14 devices of the old clock
+chains and gained two on TRA.
 
-## Not kept
+## C1's top plate in S
 
-At slow the first transfer's odd error stays near 0.35 mV with the later clock. Two more
-variants were run at tt, slow and fast with the same benches:
+TRA is now a NOR of W14, ODDQ and EVENQN, so it is high only in even phases and C1's top-plate
+switch stays off in S, where C1's top plates already sit on X through C1's X link. The X reset
+alone sets the instant in S. TRA is also C3's DAC window, so C3's DAC no longer moves in S, where
+C3 is idle, and in reset C3's bottom plates float while its top plates stay on X through the
+closed X link, held at VREFN by the X reset. Before, C3's DAC stepped to the digit that closes the
+previous conversion in every S, which nothing used. TRA and XRST share the pull-up of W14 and
+ODDQ and split on EVENQ.
 
-| variant | tt agreement | slow agreement | fast agreement | residue row tt / slow / fast |
-|---|---|---|---|---|
-| OUT links and input switches also 0.25 ns behind the top plates | 0.69 LSB (first transfers +0.32, -0.31 mV) | 0.34 LSB (+0.21, +0.09 mV) | not run | not run |
-| the same, and the sub-ADC clocks four slow inverters late | 0.68 LSB | 0.47 LSB | 0.45 LSB | 0.225 / 0.370 / 0.227 mV |
+## Edge-order bench
 
-Releasing OUT later mends slow and spoils tt, so the first transfer's error depends on how the
-release of OUT, the top-plate and X-reset turn-off and the latch kickback fall against each other,
-and that order moves between the corners. Neither variant was kept: the design keeps the later
-sub-ADC clock alone, which gives the best worst case of the three (0.52 LSB at slow) and the
-cleaner first transfer at tt. The agreement row stays open (doc/notes/model-agreement.md).
+The bench (`signoff sim signoff/adc.toml edges`, benches/orderrun.py with benches/order.sp)
+runs the switch driver with both MDACs, the shared core devices, the ladder and both sub-ADCs,
+from reset at power-up through S, T1, T2 and T3, with OUT and X held loosely (5 kohm to VCOM and
+20 kohm to VREFN), and measures three rising edges: S to T1, T1 to T2 (odd to even, C3 samples)
+and T2 to T3 (even to odd, C1 samples). It takes about 70 to 90 s of CPU a corner. The
+definitions, in benches/ordermeas.py, are:
+
+- A sampling switch is open once its gate has fallen to the lower of its drain and source (VGS at
+  0). The instant is the latest opening over the sampling switches on the sampled node that were
+  on at the edge (X reset and C1's top plates in S, so a top-plate switch left on in S would count).
+- A released switch (input switch, OUT link, each bootstrapped) starts to open when its gate first
+  falls 50 mV below its level at the edge, and a sub-ADC clock starts when it rises 50 mV.
+- Each gap takes the latest side of the earlier event and the earliest side of the later one.
+
+A missing edge or node, a sampling switch that was off at the edge or a clock that was already
+high fails the run. The row sampling_order (figure edges.gap_min_ps) needs every gap above 0 ps.
+
+## Measured gaps
+
+Design runs of the edges bench at commit c051fb8 (tt, slow, fast) and 927cc1e (the crossed
+corners of design/crossings.toml, same circuit), every block schematic. Gaps in ps:
+
+| corner | S: input | S: OUT link | S: clock | odd: OUT link | odd: clock | even: OUT link | even: clock | smallest |
+|---|---|---|---|---|---|---|---|---|
+| tt | 291.5 | 93.2 | 374.8 | 292.0 | 368.7 | 303.4 | 365.1 | 93.2 |
+| slow | 378.6 | 126.9 | 356.4 | 387.4 | 364.9 | 403.6 | 354.1 | 126.9 |
+| fast | 231.8 | 72.7 | 380.5 | 230.7 | 362.7 | 240.1 | 360.0 | 72.7 |
+| ff_hot_low | 278.9 | 87.1 | 432.3 | 281.3 | 417.2 | 293.4 | 413.6 | 87.1 |
+| ss_hot_low | 412.4 | 130.1 | 485.3 | 416.8 | 480.5 | 432.2 | 473.9 | 130.1 |
+| ss_cold_rc_low | 378.6 | 126.5 | 352.4 | 385.4 | 361.2 | 403.6 | 350.1 | 126.5 |
+
+From the rising edge at tt the X reset opens at 0.45 ns, the input switches start to open at
+0.75 ns, C1's OUT links at 0.84 ns and sub-ADC A's clock at 1.22 ns (slow: 0.55, 0.93, 1.06 and
+1.42 ns). The clocks wait for the phase register rather than for the OUT links, so their gap is
+the largest one.
+
+## Earlier history
+
+The first agreement bench found the first transfer near full scale off by up to 0.42 mV at tt,
+odd in the input: the sub-ADC clocks fired while C1 and CF were still being sampled, and the
+latches' kickback reached OUT and, through CF, X. Two slow inverters on each clock fired the
+latches about 0.6 ns later and brought the agreement row from 0.68 to 0.43 LSB at tt. Releasing
+OUT 0.25 ns later as well mended slow and spoiled tt, which showed the order moving between the
+corners (attempts 3 to 5 of doc/notes/model-agreement.md). The release cell replaces those delays.
