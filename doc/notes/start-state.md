@@ -44,13 +44,15 @@ what the reset holds and never fights it (PS is high, so EVN is low and no write
 | digit freeze FH | 0 | PMOS on FHN |
 | M, FL | 0, 1 (digit 0) | PMOS on FL |
 | boost BST | 1 (step-up level of digit 0) | PMOS on BST |
-| sub-ADC clock CKB | 0 (precharge) | the last slow inverter but one made a NAND with RST_N |
+| sub-ADC clock CKB | 0 (precharge) | RST_N is an input of CKB's NAND in the release cell (cells/release.spice) |
 | sub-ADC clock CKA | 0 | follows ODDQ |
 
 Each PMOS is 1/0.13 um against the 0.3/0.25 um pull-down of the latch inverter it overrides.
-Seven devices were added to the driver's 173. In reset TRA and XRST are high, so C1 and X track
-the input and VREFN as in S, and C3's DAC sits at VCOM. CKB rises when RST_N is released, so
-sub-ADC B decides on the input about 10 ns before S, which is the decision it makes in every S
+Seven devices were added to the driver's 173. In reset XRST is high, so C1 and X track the input
+and VREFN as in S. TRA was high in reset too, with C3's DAC at VCOM, until the sampling release
+(doc/notes/sampling-order.md) kept TRA low in S and reset: C1's top plates now reach VREFN through
+their X link and the X reset, and C3's DAC is off, so C3's bottom plates float under top plates
+held at VREFN. CKB rises when RST_N is released, so sub-ADC B decides on the input about 10 ns before S, which is the decision it makes in every S
 (the digit that closes the previous conversion, discarded after a reset).
 
 ## Bench and runner
