@@ -23,6 +23,7 @@ other block schematic.
 | 5 | as 4, with the sub-ADC clocks four slow inverters late | 0.68 LSB | 0.47 LSB | 0.45 LSB |
 | 6 | circuit of 3; one held level (doc/notes/held-level.md), each transfer's pin reference, LSB of 0.977 mV, first-transfer fit from both ends, MDAC B's constant from its own core-bench transfers | 0.5285 LSB | 0.2657 LSB | 0.8091 LSB |
 | 7 | as 6, with the defined start state (reset from power-up, S at the first edge, C3's top plates held at VREFN in reset; doc/notes/start-state.md) | 0.529 LSB | 0.328 LSB | 0.795 LSB |
+| 8 | as 7, with the sampling release (doc/notes/sampling-order.md) in the converter and in the core bench, and C1's top-plate switch off in S | 0.5405 LSB | 0.2768 LSB | 0.8044 LSB |
 
 Attempt 0 is kept as a record only: its inputs never left the inner half of the residue range,
 where the misses below do not show.
@@ -71,6 +72,38 @@ hold of C3's top plates in reset gave 1.89, 0.46 and 1.39 LSB, from the first tr
 core bench's MDAC B constant read across its ideal X-link edge, unchanged by the start state. The
 row stays open until the core bench drives its sampling and X-link switches through the
 converter's own release logic, which is part of the sampling-order repair.
+
+## Attempt 8: the sampling release
+
+Attempt 8 (agreement design runs at tt, slow and fast on commit bda9b5b, extracted core, other
+blocks schematic) adds the release cell of doc/notes/sampling-order.md. The converter opens its
+input switches, OUT links and sub-ADC clocks from the sampling switches' gates and keeps C1's
+top-plate switch off in S. The core bench drives its input switches, OUT links and sub-ADC A clock
+through the same cell from its ideal X reset and top-plate sources, and keeps C1's top-plate
+switch off in its first-transfer slots. The row reads 0.5405, 0.2768 and 0.8044 LSB.
+
+| corner | T1 of +0.481 V | T1 of -0.481 V | later transfers | core bench MDAC B constant (attempt 7) |
+|---|---|---|---|---|
+| tt | +0.220 LSB | -0.055 LSB | -0.129 to -0.541 LSB | -0.397 mV (-0.414 mV) |
+| slow | +0.076 LSB | +0.122 LSB | -0.277 to +0.241 LSB | -0.216 mV (-0.320 mV) |
+| fast | +0.243 LSB | -0.116 LSB | -0.337 to -0.804 LSB | 1.506 mV (1.498 mV) |
+
+The first transfers stay within 0.25 LSB at every corner, and the later transfers at tt and fast
+still sit low together, so the MDAC B constant is still wrong. Its cause was measured on the core
+bench's waveforms (a design run of the core bench's deck at commit 927cc1e with its first four
+slots at tt, X written out): X moves by under 0.07 mV in the 20 ns before an MDAC B edge, and as C1's X link and C3's top-plate
+switch open together it steps by -3.9 mV differential in the +0.46 V slot (+1.5 mV in the
+-0.46 V slot) while its common mode falls by 50 mV. The held level is read as the X link's gate
+passes VREFN + 0.1 V, in the middle of that step. The release cell does not drive either edge,
+because the top-plate switch stays an ideal source and the X links are not part of the sampling
+order, so attempt 8 leaves the step as it was.
+
+One variant was run on the same deck: both X links driven by a copy of the switch driver's final
+X-link stage (two 1.5 um NMOS in series, two 2 um PMOS in series) from an inverted ideal level.
+MDAC B's constant moved from -0.397 to -0.379 mV and the +0.46 V slot from -0.62 to -0.71 mV, so
+the edge shape alone does not explain the step. The next step is to write X out in the converter
+across the same odd-to-even edge and find which of the edges that the core bench leaves out (C1's
+DAC release on TRB, the idle sub-ADC's reset, C3's OUT link) holds X there.
 
 ## What limits it
 
