@@ -98,12 +98,20 @@ passes VREFN + 0.1 V, in the middle of that step. The release cell does not driv
 because the top-plate switch stays an ideal source and the X links are not part of the sampling
 order, so attempt 8 leaves the step as it was.
 
+The converter's X steps too. The transfer bench's waveforms at tt (commit bda9b5b, which end
+0.5 ns after the T1 to T2 edge) show X within 0.02 mV of its level until 0.3 ns after that edge
+and then 2.6 mV lower at 0.5 ns and still falling for +0.495 V (0.5 to 1.2 mV lower for +-0.127 V
+and +0.123 V). Attempt 6 read X only up to 0.3 ns after the edge, before the converter's switches
+move, which is why it found no step there. Both benches therefore read the held level inside a
+step, at an instant that depends on how the X link's gate falls against the step, and the MDAC B
+constant carries the difference.
+
 One variant was run on the same deck: both X links driven by a copy of the switch driver's final
 X-link stage (two 1.5 um NMOS in series, two 2 um PMOS in series) from an inverted ideal level.
 MDAC B's constant moved from -0.397 to -0.379 mV and the +0.46 V slot from -0.62 to -0.71 mV, so
-the edge shape alone does not explain the step. The next step is to write X out in the converter
-across the same odd-to-even edge and find which of the edges that the core bench leaves out (C1's
-DAC release on TRB, the idle sub-ADC's reset, C3's OUT link) holds X there.
+the edge shape alone does not set the constant. The next step is a read instant outside the
+step in both benches, for instance CF and X read once the old X link's gate has fallen to X
+itself (VGS at 0), when the X node holds its charge until the new link closes.
 
 ## What limits it
 
