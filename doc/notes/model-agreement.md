@@ -100,7 +100,7 @@ order, so attempt 8 leaves the step as it was.
 
 The converter's X steps too. The transfer bench's waveforms at tt (commit bda9b5b, which end
 0.5 ns after the T1 to T2 edge) show X within 0.02 mV of its level until 0.3 ns after that edge
-and then 2.6 mV lower at 0.5 ns and still falling for +0.495 V (0.5 to 1.2 mV lower for +-0.127 V
+and then 2.5 mV lower at 0.5 ns and still falling for +0.495 V (0.6 to 1.2 mV lower for +-0.127 V
 and +0.123 V). Attempt 6 read X only up to 0.3 ns after the edge, before the converter's switches
 move, which is why it found no step there. Both benches therefore read the held level inside a
 step, at an instant that depends on how the X link's gate falls against the step, and the MDAC B
