@@ -136,19 +136,18 @@ def edge(w, name, start, stop, direction, vdd):
 
 
 def expected(kind, digit):
-    """Logic level of each output once a phase has settled (and through its low half). C3's DAC
-    window may be open in S (it shares C1's sampling window), and the boost level in S is free."""
+    """Logic level of each output once a phase has settled (and through its low half). C1's
+    top-plate switch stays off in S, where its OUT links sample with the input switches, and the
+    boost level in S is free."""
     odd, s, even = kind == "odd", kind == "s", kind == "even"
-    trb, tra = odd, s or even
+    trb, tra = odd, even
     levels = {
         "cka": odd, "ckb": not odd, "xrst": s, "insn": not s, "txa": odd or s, "txb": even,
-        "tra": tra, "smpan": not tra, "trb": trb, "smpbn": not trb,
+        "tra": tra, "smpan": not (tra or s), "trb": trb, "smpbn": not trb,
         "pre": False, "pren": True, "start": not s,
         "fh": digit == 1, "fl": digit >= 0,
     }
     for mdac, window in (("a", trb), ("b", tra)):
-        if s and mdac == "b":
-            continue
         levels[f"dp{mdac}"] = window and digit == 1
         levels[f"dp{mdac}n"] = not levels[f"dp{mdac}"]
         levels[f"dm{mdac}"] = window and digit == -1
