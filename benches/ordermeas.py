@@ -1,18 +1,12 @@
-"""Sampling order at a rising clock edge, from waveforms written by benches/order.sp.
-
-The instant is the last sampling switch on the sampled node to open. A sampling switch (an NMOS
-with its source at VREFN) counts as open once its gate has fallen to the lower of its two terminals,
-VGS at 0. Every switch released after it (input switches, OUT links, each a bootstrapped NMOS) starts
-to open when its gate first falls START_V below the level it had at the edge, and a sub-ADC clock
-starts when it first rises START_V above its level at the edge. The gaps take the latest side of
-the earlier event and the earliest side of the later one, so a positive gap is a real order.
-"""
+"""Sampling order at a rising clock edge, from the waveforms that benches/order.sp writes."""
 
 import numpy as np
 
-# an instant switch counts as open at this gate to source voltage
+# A sampling switch (NMOS, source at VREFN) counts as open once its gate has fallen to the lower
+# of its two terminals, and the instant is the latest opening on the sampled node.
 OFF_VGS = 0.0
-# a released switch or a clock has started to move once it has left its level by this much
+# A released switch (bootstrapped gate) or a sub-ADC clock has started to move once it has left
+# its level at the edge by this much.
 START_V = 0.05
 # a sampling switch counts as on before the edge above this gate to source voltage
 ON_VGS = 0.3
@@ -103,10 +97,11 @@ def clock(waves, edge, name, vdd):
 
 
 def edge_gaps(waves, edge, switches, chain, vdd):
-    """Gaps in seconds between the instant and each released event in order, and the event times.
+    """Gaps in seconds between consecutive events, and each event's earliest time from the edge.
 
-    chain is a list of (label, gates) for released switches and (label, clock name) for the last,
-    a sub-ADC clock.
+    chain lists (label, gates) for released switches and (label, clock name) for the sub-ADC clock.
+    A gap runs from the latest side of the earlier event to the earliest side of the later one, so
+    a positive gap is a real order.
     """
     opened = instant(waves, edge, switches)
     events = [("instant", (opened, opened))]
