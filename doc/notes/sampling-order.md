@@ -96,6 +96,26 @@ From the rising edge at tt the X reset opens at 0.45 ns, the input switches star
 1.42 ns). The clocks wait for the phase register rather than for the OUT links, so their gap is
 the largest one.
 
+## Effect on the other rows
+
+Design runs at commit bda9b5b (the core bench at 927cc1e), extracted core, other blocks schematic,
+against run [H] of the README:
+
+| row | corner | before [H] | with the release |
+|---|---|---|---|
+| transfer_spare | tt / slow | 21.31 / 19.70 ns | 21.30 / 19.42 ns |
+| transfer_spare_long | tt / slow | 16.19 / 12.34 ns | 16.18 / 12.37 ns |
+| x_floor | tt / slow | 0.115 / 0.118 V | 0.119 / 0.108 V |
+| core_residue | tt | 0.223 mV | 0.220 mV |
+| residue (dc bench) | tt | 0.2245 mV | 0.2223 mV |
+| dc_error | tt | 0.304 LSB | 0.304 LSB |
+| power | tt | 0.595 mW | 0.597 mW |
+| model_agreement | tt / slow / fast | 0.529 / 0.328 / 0.795 LSB | 0.5405 / 0.2768 / 0.8044 LSB |
+
+The agreement row stays open for the reason given in attempt 8 of doc/notes/model-agreement.md.
+Not run for this change: the transfer, dc and agreement benches at the crossed corners, the dc
+bench at slow and fast, the model bench and the power split.
+
 ## Earlier history
 
 The first agreement bench found the first transfer near full scale off by up to 0.42 mV at tt,
