@@ -79,8 +79,8 @@ high fails the run. The row sampling_order (figure edges.gap_min_ps) needs every
 
 ## Measured gaps
 
-Design runs of the edges bench at commit c051fb8 (tt, slow, fast) and 927cc1e (the crossed
-corners of design/crossings.toml, same circuit), every block schematic. Gaps in ps:
+Design runs of the edges bench at commit 927cc1e (tt, slow and fast with signoff/adc.toml, the
+crossed corners with design/crossings.toml), every block schematic. Gaps in ps:
 
 | corner | S: input | S: OUT link | S: clock | odd: OUT link | odd: clock | even: OUT link | even: clock | smallest |
 |---|---|---|---|---|---|---|---|---|
