@@ -94,7 +94,10 @@ crossed corners with design/crossings.toml), every block schematic. Gaps in ps:
 From the rising edge at tt the X reset opens at 0.45 ns, the input switches start to open at
 0.75 ns, C1's OUT links at 0.84 ns and sub-ADC A's clock at 1.22 ns (slow: 0.55, 0.93, 1.06 and
 1.42 ns). The clocks wait for the phase register rather than for the OUT links, so their gap is
-the largest one.
+the largest one. The switch driver check (`python3 design/swdrv_check.py --corners tt,slow` at
+commit 2514ed7, driver alone with its loads, schematic) finds every output at its level in every
+phase and the sub-ADC clocks crossing VDD/2 at 1.23 to 1.26 ns (tt) and 1.43 to 1.46 ns (slow),
+about 0.15 ns later than before, with the DAC step still 2 ns after them.
 
 ## Effect on the other rows
 
