@@ -101,7 +101,8 @@ about 0.15 ns later than before, with the DAC step still 2 ns after them.
 
 ## Effect on the other rows
 
-Design runs at commit bda9b5b (the core bench at 927cc1e), extracted core, other blocks schematic,
+Design runs at commit bda9b5b (the core bench at 927cc1e and, for slow and fast, 23b804d), extracted
+core, other blocks schematic,
 against run [H] of the README:
 
 | row | corner | before [H] | with the release |
@@ -109,7 +110,7 @@ against run [H] of the README:
 | transfer_spare | tt / slow | 21.31 / 19.70 ns | 21.30 / 19.42 ns |
 | transfer_spare_long | tt / slow | 16.19 / 12.34 ns | 16.18 / 12.37 ns |
 | x_floor | tt / slow | 0.115 / 0.118 V | 0.119 / 0.108 V |
-| core_residue | tt | 0.223 mV | 0.220 mV |
+| core_residue | tt / slow / fast | 0.223 / 0.257 / 0.344 mV | 0.220 / 0.264 / 0.324 mV |
 | residue (dc bench) | tt | 0.2245 mV | 0.2223 mV |
 | dc_error | tt | 0.304 LSB | 0.304 LSB |
 | power | tt | 0.595 mW | 0.597 mW |
