@@ -80,7 +80,8 @@ high fails the run. The row sampling_order (figure edges.gap_min_ps) needs every
 ## Measured gaps
 
 Design runs of the edges bench at commit 927cc1e (tt, slow and fast with signoff/adc.toml, the
-crossed corners with design/crossings.toml), every block schematic. Gaps in ps:
+crossed corners with design/crossings.toml, ff_hot_rc_high at d8900ce on the same circuit), every
+block schematic. Gaps in ps:
 
 | corner | S: input | S: OUT link | S: clock | odd: OUT link | odd: clock | even: OUT link | even: clock | smallest |
 |---|---|---|---|---|---|---|---|---|
@@ -90,6 +91,7 @@ crossed corners with design/crossings.toml), every block schematic. Gaps in ps:
 | ff_hot_low | 278.9 | 87.1 | 432.3 | 281.3 | 417.2 | 293.4 | 413.6 | 87.1 |
 | ss_hot_low | 412.4 | 130.1 | 485.3 | 416.8 | 480.5 | 432.2 | 473.9 | 130.1 |
 | ss_cold_rc_low | 378.6 | 126.5 | 352.4 | 385.4 | 361.2 | 403.6 | 350.1 | 126.5 |
+| ff_hot_rc_high | 231.8 | 72.9 | 382.9 | 231.0 | 366.2 | 240.5 | 362.5 | 72.9 |
 
 From the rising edge at tt the X reset opens at 0.45 ns, the input switches start to open at
 0.75 ns, C1's OUT links at 0.84 ns and sub-ADC A's clock at 1.22 ns (slow: 0.55, 0.93, 1.06 and
@@ -101,9 +103,8 @@ about 0.15 ns later than before, with the DAC step still 2 ns after them.
 
 ## Effect on the other rows
 
-Design runs at commit bda9b5b (the core bench at 927cc1e and, for slow and fast, 23b804d), extracted
-core, other blocks schematic,
-against run [H] of the README:
+Design runs at commit bda9b5b (the core bench at 927cc1e and, for slow and fast, at 23b804d),
+extracted core, other blocks schematic, against run [H] of the README:
 
 | row | corner | before [H] | with the release |
 |---|---|---|---|
