@@ -1,20 +1,19 @@
 * core: one transfer at a time through the comparator, ramp control and ramp sources, residue against its ideal
 
-* Eight slots of one 44 ns period. In a first-transfer slot OUT, C1 and CF follow the input while
+* Nine slots of one 44 ns period. In a first-transfer slot OUT, C1 and CF follow the input while
 * X is reset, then C1's bottom plate steps to the digit's DAC level, OUT is preset and boosted, and
 * the coarse and fine ramps run until X is back at its sampled level; C3 samples OUT meanwhile. In
 * an MDAC B slot no input is sampled: C1 leaves X, C3 joins it and transfers the residue that it
 * and CF hold, as in the converter's even transfers. The model bench runs the first four (slots=4),
 * which cover both digit signs at the ends of the range for the first transfer and for MDAC B.
 .param tslot=44n tsmp=12n
-* The ramp starts 2 ns after the boost, as the switch driver starts it at the slow corner. X and OUT
-* are still settling from the preset and the boost before that, and an earlier start moved the -1
-* residue there.
-.param tdac=2.5n tpre=3.0n tbst=4.3n tstart=6.3n tend={tslot - tsmp - 0.4n}
+* The ramp start comes from cells/rampstart.spice, armed from the boost edge as in the switch driver.
+.param tdac=2.5n tpre=3.0n tbst=4.3n tend={tslot - tsmp - 0.4n}
 
 * inputs, digits and kinds (b = 1 for MDAC B): both ends with their MDAC B transfers, the
 * wrong-way DAC step (+VREF/4 + 2 mV, +1), the longest coarse ramp (-VREF/4 - 2 mV, -1), zero, and
-* a residue just above the digit-0 preset
+* a residue just above the digit-0 preset. The last slot gives +0.05 V the digit +1, so its residue
+* (-0.40 V) lies below the +1 preset (-0.35 V), and the start's fallback must step the boost down.
 .param vin1=-0.49 d1=-1 b1=0
 .param vin2=-0.49 d2=-1 b2=1
 .param vin3=0.49 d3=1 b3=0
@@ -23,12 +22,15 @@
 .param vin6=-0.127 d6=-1 b6=0
 .param vin7=0 d7=0 b7=0
 .param vin8=-0.123 d8=0 b8=0
+.param vin9=0.05 d9=1 b9=0
 
-.param slots=8
+.param slots=9
 .param s1=0 s2={tslot} s3={2*tslot} s4={3*tslot} s5={4*tslot} s6={5*tslot} s7={6*tslot} s8={7*tslot}
+.param s9={8*tslot}
 .param tstop={slots*tslot}
 .param edge1={s1 + tsmp} edge2={s2 + tsmp} edge3={s3 + tsmp} edge4={s4 + tsmp}
 .param edge5={s5 + tsmp} edge6={s6 + tsmp} edge7={s7 + tsmp} edge8={s8 + tsmp}
+.param edge9={s9 + tsmp}
 
 * control levels of each slot's digit: DAC to VREFP (lp), VREFN (lm), VCOM (lz); boost up (lb)
 .param lp1={vdd*max(d1, 0)} lm1={vdd*max(-d1, 0)} lz1={vdd*(1 - abs(d1))} lb1={vdd*min(d1 + 1, 1)}
@@ -39,11 +41,12 @@
 .param lp6={vdd*max(d6, 0)} lm6={vdd*max(-d6, 0)} lz6={vdd*(1 - abs(d6))} lb6={vdd*min(d6 + 1, 1)}
 .param lp7={vdd*max(d7, 0)} lm7={vdd*max(-d7, 0)} lz7={vdd*(1 - abs(d7))} lb7={vdd*min(d7 + 1, 1)}
 .param lp8={vdd*max(d8, 0)} lm8={vdd*max(-d8, 0)} lz8={vdd*(1 - abs(d8))} lb8={vdd*min(d8 + 1, 1)}
+.param lp9={vdd*max(d9, 0)} lm9={vdd*max(-d9, 0)} lz9={vdd*(1 - abs(d9))} lb9={vdd*min(d9 + 1, 1)}
 
-.csparam tslot={tslot} tsmp={tsmp} tend={tend} tstart={tstart} tstop={tstop} vhalf={vdd/2}
+.csparam tslot={tslot} tsmp={tsmp} tend={tend} tbst={tbst} tstop={tstop} vhalf={vdd/2}
 .csparam slots={slots} vtopen={vcom - vref/2 + 0.1}
-.csparam d1={d1} d2={d2} d3={d3} d4={d4} d5={d5} d6={d6} d7={d7} d8={d8}
-.csparam b1={b1} b2={b2} b3={b3} b4={b4} b5={b5} b6={b6} b7={b7} b8={b8}
+.csparam d1={d1} d2={d2} d3={d3} d4={d4} d5={d5} d6={d6} d7={d7} d8={d8} d9={d9}
+.csparam b1={b1} b2={b2} b3={b3} b4={b4} b5={b5} b6={b6} b7={b7} b8={b8} b9={b9}
 
 * supply and references, the references as a buffered off-chip source through 10 ohm
 VDDS vdds 0 {vdd}
@@ -62,6 +65,7 @@ RCM cm vcm 10
 .include $ROOT/cells/sadc.spice
 .include $ROOT/cells/ladder.spice
 .include $ROOT/cells/bias.spice
+.include $ROOT/cells/rampstart.spice
 
 * core under test
 XBIAS vbp vbn vbpc vbnc vdd 0 bias
@@ -89,7 +93,7 @@ CLB lob 0 10f
 * the last 100 ps of a slot, when every gated pattern rests.
 VMB bmask 0 pwl(0 {b1} {s2-100p} {b1} {s2} {b2} {s3-100p} {b2} {s3} {b3} {s4-100p} {b3} {s4} {b4}
 + {s5-100p} {b4} {s5} {b5} {s6-100p} {b5} {s6} {b6} {s7-100p} {b6} {s7} {b7} {s8-100p} {b7} {s8}
-+ {b8})
++ {b8} {s9-100p} {b8} {s9} {b9})
 VXR pxr 0 pulse(0 {vdd} 0.3n 100p 100p {tsmp - 0.2n} {tslot})
 BXR xrsts 0 v=v(pxr) * (1 - v(bmask))
 RXR xrsts xrst 200
@@ -113,8 +117,10 @@ VCK ckas 0 pwl(0 0 {edge1+0.5n+0.2n*b1} 0 {edge1+0.6n+0.2n*b1} {vdd*(1-b1)}
 + {vdd*(1-b6)} {edge6+tend+0.1n+b7*(tslot-tend+0.4n)} {vdd*(1-b6)}
 + {edge6+tend+0.2n+b7*(tslot-tend+0.4n)} 0 {edge7+0.5n+0.2n*b7} 0 {edge7+0.6n+0.2n*b7} {vdd*(1-b7)}
 + {edge7+tend+0.1n+b8*(tslot-tend+0.4n)} {vdd*(1-b7)} {edge7+tend+0.2n+b8*(tslot-tend+0.4n)} 0
-+ {edge8+0.5n+0.2n*b8} 0 {edge8+0.6n+0.2n*b8} {vdd*(1-b8)} {edge8+tend+0.1n+0*(tslot-tend+0.4n)}
-+ {vdd*(1-b8)} {edge8+tend+0.2n+0*(tslot-tend+0.4n)} 0)
++ {edge8+0.5n+0.2n*b8} 0 {edge8+0.6n+0.2n*b8} {vdd*(1-b8)} {edge8+tend+0.1n+b9*(tslot-tend+0.4n)}
++ {vdd*(1-b8)} {edge8+tend+0.2n+b9*(tslot-tend+0.4n)} 0 {edge9+0.5n+0.2n*b9} 0 {edge9+0.6n+0.2n*b9}
++ {vdd*(1-b9)} {edge9+tend+0.1n+0*(tslot-tend+0.4n)} {vdd*(1-b9)}
++ {edge9+tend+0.2n+0*(tslot-tend+0.4n)} 0)
 RCK ckas cka 200
 VPTR ptr 0 pulse(0 {vdd} {tsmp + tdac} 100p 100p {tend - tdac} {tslot})
 VPSB psb 0 pulse({vdd} 0 {tsmp + tdac} 100p 100p {tend - tdac + 100p} {tslot})
@@ -132,7 +138,9 @@ VTR trbs 0 pwl(0 0 {edge1+tdac} 0 {edge1+tdac+100p} {vdd*(1-b1)} {edge1+tend+b2*
 + {edge6+tend+b7*(tslot-tend)} {vdd*(1-b6)} {edge6+tend+b7*(tslot-tend)+100p} 0 {edge7+tdac} 0
 + {edge7+tdac+100p} {vdd*(1-b7)} {edge7+tend+b8*(tslot-tend)} {vdd*(1-b7)}
 + {edge7+tend+b8*(tslot-tend)+100p} 0 {edge8+tdac} 0 {edge8+tdac+100p} {vdd*(1-b8)}
-+ {edge8+tend+0*(tslot-tend)} {vdd*(1-b8)} {edge8+tend+0*(tslot-tend)+100p} 0)
++ {edge8+tend+b9*(tslot-tend)} {vdd*(1-b8)} {edge8+tend+b9*(tslot-tend)+100p} 0 {edge9+tdac} 0
++ {edge9+tdac+100p} {vdd*(1-b9)} {edge9+tend+0*(tslot-tend)} {vdd*(1-b9)}
++ {edge9+tend+0*(tslot-tend)+100p} 0)
 RTR trbs trb 200
 VSB smpbns 0 pwl(0 {vdd} {edge1+tdac} {vdd} {edge1+tdac+100p} {vdd*b1}
 + {edge1+tend+100p+b2*(tslot-tend+0.1n)} {vdd*b1} {edge1+tend+100p+b2*(tslot-tend+0.1n)+100p} {vdd}
@@ -145,8 +153,9 @@ VSB smpbns 0 pwl(0 {vdd} {edge1+tdac} {vdd} {edge1+tdac+100p} {vdd*b1}
 + {edge6+tdac} {vdd} {edge6+tdac+100p} {vdd*b6} {edge6+tend+100p+b7*(tslot-tend+0.1n)} {vdd*b6}
 + {edge6+tend+100p+b7*(tslot-tend+0.1n)+100p} {vdd} {edge7+tdac} {vdd} {edge7+tdac+100p} {vdd*b7}
 + {edge7+tend+100p+b8*(tslot-tend+0.1n)} {vdd*b7} {edge7+tend+100p+b8*(tslot-tend+0.1n)+100p} {vdd}
-+ {edge8+tdac} {vdd} {edge8+tdac+100p} {vdd*b8} {edge8+tend+100p+0*(tslot-tend+0.1n)} {vdd*b8}
-+ {edge8+tend+100p+0*(tslot-tend+0.1n)+100p} {vdd})
++ {edge8+tdac} {vdd} {edge8+tdac+100p} {vdd*b8} {edge8+tend+100p+b9*(tslot-tend+0.1n)} {vdd*b8}
++ {edge8+tend+100p+b9*(tslot-tend+0.1n)+100p} {vdd} {edge9+tdac} {vdd} {edge9+tdac+100p} {vdd*b9}
++ {edge9+tend+100p+0*(tslot-tend+0.1n)} {vdd*b9} {edge9+tend+100p+0*(tslot-tend+0.1n)+100p} {vdd})
 RSB smpbns smpbn 200
 
 * C1 samples as C3 does while C3 transfers, so OUT carries the converter's load in every slot; in
@@ -158,8 +167,19 @@ VPR pres 0 pulse(0 {vdd} {tsmp + tpre} 100p 100p {tbst - tpre - 100p} {tslot})
 RPR pres pre 200
 VPN prens 0 pulse({vdd} 0 {tsmp + tpre} 100p 100p {tbst - tpre - 100p} {tslot})
 RPN prens pren 200
-VST starts 0 pulse(0 {vdd} {tsmp + tstart} 100p 100p {tend - tstart - 100p} {tslot})
-RST starts start 200
+
+* Ramp start as in the switch driver: BOOST stands for T6 (the end of the preset until about
+* 18 ns later, after the falling edge), CLK rises as the transfer ends and falls 1 ns after the
+* next edge, and RST_N is low from power-up
+VBO boosts 0 pulse(0 {vdd} {tsmp + tbst} 100p 100p 18n {tslot})
+RBO boosts boost 200
+VCL clks 0 pulse(0 {vdd} {tsmp + tend} 100p 100p {tslot - tend + 0.9n} {tslot})
+RCL clks clk 200
+VRS rsts 0 pwl(0 0 0.1n 0 0.2n {vdd})
+RRS rsts rst_n 200
+XSTA boost xrst clk pre det rst_n start down downn vdd 0 rampstart
+CDN down 0 3f
+CDNN downn 0 3f
 
 * X links: C1's is on except from an MDAC B slot's edge to its end; C3's closes 0.3 ns after that
 * edge, once C1's has opened, and opens as the transfer ends
@@ -185,7 +205,9 @@ VDPA dpas 0 pwl(0 0 {edge1+tdac} 0 {edge1+tdac+100p} {lp1*(1-b1)} {edge1+tend+b2
 + {edge6+tend+b7*(tslot-tend+0.3n)} {lp6*(1-b6)} {edge6+tend+b7*(tslot-tend+0.3n)+100p} 0
 + {edge7+tdac} 0 {edge7+tdac+100p} {lp7*(1-b7)} {edge7+tend+b8*(tslot-tend+0.3n)} {lp7*(1-b7)}
 + {edge7+tend+b8*(tslot-tend+0.3n)+100p} 0 {edge8+tdac} 0 {edge8+tdac+100p} {lp8*(1-b8)}
-+ {edge8+tend+0*(tslot-tend+0.3n)} {lp8*(1-b8)} {edge8+tend+0*(tslot-tend+0.3n)+100p} 0)
++ {edge8+tend+b9*(tslot-tend+0.3n)} {lp8*(1-b8)} {edge8+tend+b9*(tslot-tend+0.3n)+100p} 0
++ {edge9+tdac} 0 {edge9+tdac+100p} {lp9*(1-b9)} {edge9+tend+0*(tslot-tend+0.3n)} {lp9*(1-b9)}
++ {edge9+tend+0*(tslot-tend+0.3n)+100p} 0)
 RDPA dpas dpa 200
 VDPNA dpnas 0 pwl(0 {vdd} {edge1+tdac} {vdd} {edge1+tdac+100p} {vdd-lp1*(1-b1)}
 + {edge1+tend+b2*(tslot-tend+0.3n)} {vdd-lp1*(1-b1)} {edge1+tend+b2*(tslot-tend+0.3n)+100p} {vdd}
@@ -199,8 +221,10 @@ VDPNA dpnas 0 pwl(0 {vdd} {edge1+tdac} {vdd} {edge1+tdac+100p} {vdd-lp1*(1-b1)}
 + {vdd-lp6*(1-b6)} {edge6+tend+b7*(tslot-tend+0.3n)} {vdd-lp6*(1-b6)}
 + {edge6+tend+b7*(tslot-tend+0.3n)+100p} {vdd} {edge7+tdac} {vdd} {edge7+tdac+100p} {vdd-lp7*(1-b7)}
 + {edge7+tend+b8*(tslot-tend+0.3n)} {vdd-lp7*(1-b7)} {edge7+tend+b8*(tslot-tend+0.3n)+100p} {vdd}
-+ {edge8+tdac} {vdd} {edge8+tdac+100p} {vdd-lp8*(1-b8)} {edge8+tend+0*(tslot-tend+0.3n)}
-+ {vdd-lp8*(1-b8)} {edge8+tend+0*(tslot-tend+0.3n)+100p} {vdd})
++ {edge8+tdac} {vdd} {edge8+tdac+100p} {vdd-lp8*(1-b8)} {edge8+tend+b9*(tslot-tend+0.3n)}
++ {vdd-lp8*(1-b8)} {edge8+tend+b9*(tslot-tend+0.3n)+100p} {vdd} {edge9+tdac} {vdd} {edge9+tdac+100p}
++ {vdd-lp9*(1-b9)} {edge9+tend+0*(tslot-tend+0.3n)} {vdd-lp9*(1-b9)}
++ {edge9+tend+0*(tslot-tend+0.3n)+100p} {vdd})
 RDPNA dpnas dpna 200
 VDMA dmas 0 pwl(0 0 {edge1+tdac} 0 {edge1+tdac+100p} {lm1*(1-b1)} {edge1+tend+b2*(tslot-tend+0.3n)}
 + {lm1*(1-b1)} {edge1+tend+b2*(tslot-tend+0.3n)+100p} 0 {edge2+tdac} 0 {edge2+tdac+100p}
@@ -213,7 +237,9 @@ VDMA dmas 0 pwl(0 0 {edge1+tdac} 0 {edge1+tdac+100p} {lm1*(1-b1)} {edge1+tend+b2
 + {edge6+tend+b7*(tslot-tend+0.3n)} {lm6*(1-b6)} {edge6+tend+b7*(tslot-tend+0.3n)+100p} 0
 + {edge7+tdac} 0 {edge7+tdac+100p} {lm7*(1-b7)} {edge7+tend+b8*(tslot-tend+0.3n)} {lm7*(1-b7)}
 + {edge7+tend+b8*(tslot-tend+0.3n)+100p} 0 {edge8+tdac} 0 {edge8+tdac+100p} {lm8*(1-b8)}
-+ {edge8+tend+0*(tslot-tend+0.3n)} {lm8*(1-b8)} {edge8+tend+0*(tslot-tend+0.3n)+100p} 0)
++ {edge8+tend+b9*(tslot-tend+0.3n)} {lm8*(1-b8)} {edge8+tend+b9*(tslot-tend+0.3n)+100p} 0
++ {edge9+tdac} 0 {edge9+tdac+100p} {lm9*(1-b9)} {edge9+tend+0*(tslot-tend+0.3n)} {lm9*(1-b9)}
++ {edge9+tend+0*(tslot-tend+0.3n)+100p} 0)
 RDMA dmas dma 200
 VDMNA dmnas 0 pwl(0 {vdd} {edge1+tdac} {vdd} {edge1+tdac+100p} {vdd-lm1*(1-b1)}
 + {edge1+tend+b2*(tslot-tend+0.3n)} {vdd-lm1*(1-b1)} {edge1+tend+b2*(tslot-tend+0.3n)+100p} {vdd}
@@ -227,8 +253,10 @@ VDMNA dmnas 0 pwl(0 {vdd} {edge1+tdac} {vdd} {edge1+tdac+100p} {vdd-lm1*(1-b1)}
 + {vdd-lm6*(1-b6)} {edge6+tend+b7*(tslot-tend+0.3n)} {vdd-lm6*(1-b6)}
 + {edge6+tend+b7*(tslot-tend+0.3n)+100p} {vdd} {edge7+tdac} {vdd} {edge7+tdac+100p} {vdd-lm7*(1-b7)}
 + {edge7+tend+b8*(tslot-tend+0.3n)} {vdd-lm7*(1-b7)} {edge7+tend+b8*(tslot-tend+0.3n)+100p} {vdd}
-+ {edge8+tdac} {vdd} {edge8+tdac+100p} {vdd-lm8*(1-b8)} {edge8+tend+0*(tslot-tend+0.3n)}
-+ {vdd-lm8*(1-b8)} {edge8+tend+0*(tslot-tend+0.3n)+100p} {vdd})
++ {edge8+tdac} {vdd} {edge8+tdac+100p} {vdd-lm8*(1-b8)} {edge8+tend+b9*(tslot-tend+0.3n)}
++ {vdd-lm8*(1-b8)} {edge8+tend+b9*(tslot-tend+0.3n)+100p} {vdd} {edge9+tdac} {vdd} {edge9+tdac+100p}
++ {vdd-lm9*(1-b9)} {edge9+tend+0*(tslot-tend+0.3n)} {vdd-lm9*(1-b9)}
++ {edge9+tend+0*(tslot-tend+0.3n)+100p} {vdd})
 RDMNA dmnas dmna 200
 VDZNA dznas 0 pwl(0 {vdd} {edge1+tdac} {vdd} {edge1+tdac+100p} {vdd-lz1*(1-b1)}
 + {edge1+tend+b2*(tslot-tend+0.3n)} {vdd-lz1*(1-b1)} {edge1+tend+b2*(tslot-tend+0.3n)+100p} {vdd}
@@ -242,8 +270,10 @@ VDZNA dznas 0 pwl(0 {vdd} {edge1+tdac} {vdd} {edge1+tdac+100p} {vdd-lz1*(1-b1)}
 + {vdd-lz6*(1-b6)} {edge6+tend+b7*(tslot-tend+0.3n)} {vdd-lz6*(1-b6)}
 + {edge6+tend+b7*(tslot-tend+0.3n)+100p} {vdd} {edge7+tdac} {vdd} {edge7+tdac+100p} {vdd-lz7*(1-b7)}
 + {edge7+tend+b8*(tslot-tend+0.3n)} {vdd-lz7*(1-b7)} {edge7+tend+b8*(tslot-tend+0.3n)+100p} {vdd}
-+ {edge8+tdac} {vdd} {edge8+tdac+100p} {vdd-lz8*(1-b8)} {edge8+tend+0*(tslot-tend+0.3n)}
-+ {vdd-lz8*(1-b8)} {edge8+tend+0*(tslot-tend+0.3n)+100p} {vdd})
++ {edge8+tdac} {vdd} {edge8+tdac+100p} {vdd-lz8*(1-b8)} {edge8+tend+b9*(tslot-tend+0.3n)}
++ {vdd-lz8*(1-b8)} {edge8+tend+b9*(tslot-tend+0.3n)+100p} {vdd} {edge9+tdac} {vdd} {edge9+tdac+100p}
++ {vdd-lz9*(1-b9)} {edge9+tend+0*(tslot-tend+0.3n)} {vdd-lz9*(1-b9)}
++ {edge9+tend+0*(tslot-tend+0.3n)+100p} {vdd})
 RDZNA dznas dzna 200
 
 VDPB dpbs 0 pwl(0 0 {edge1+tdac} 0 {edge1+tdac+100p} {lp1*b1} {edge1+tend} {lp1*b1}
@@ -254,7 +284,8 @@ VDPB dpbs 0 pwl(0 0 {edge1+tdac} 0 {edge1+tdac+100p} {lp1*b1} {edge1+tend} {lp1*
 + {edge5+tend+100p} 0 {edge6+tdac} 0 {edge6+tdac+100p} {lp6*b6} {edge6+tend} {lp6*b6}
 + {edge6+tend+100p} 0 {edge7+tdac} 0 {edge7+tdac+100p} {lp7*b7} {edge7+tend} {lp7*b7}
 + {edge7+tend+100p} 0 {edge8+tdac} 0 {edge8+tdac+100p} {lp8*b8} {edge8+tend} {lp8*b8}
-+ {edge8+tend+100p} 0)
++ {edge8+tend+100p} 0 {edge9+tdac} 0 {edge9+tdac+100p} {lp9*b9} {edge9+tend} {lp9*b9}
++ {edge9+tend+100p} 0)
 RDPB dpbs dpb 200
 VDPNB dpnbs 0 pwl(0 {vdd} {edge1+tdac} {vdd} {edge1+tdac+100p} {vdd-lp1*b1} {edge1+tend}
 + {vdd-lp1*b1} {edge1+tend+100p} {vdd} {edge2+tdac} {vdd} {edge2+tdac+100p} {vdd-lp2*b2}
@@ -265,7 +296,8 @@ VDPNB dpnbs 0 pwl(0 {vdd} {edge1+tdac} {vdd} {edge1+tdac+100p} {vdd-lp1*b1} {edg
 + {edge6+tdac} {vdd} {edge6+tdac+100p} {vdd-lp6*b6} {edge6+tend} {vdd-lp6*b6} {edge6+tend+100p}
 + {vdd} {edge7+tdac} {vdd} {edge7+tdac+100p} {vdd-lp7*b7} {edge7+tend} {vdd-lp7*b7}
 + {edge7+tend+100p} {vdd} {edge8+tdac} {vdd} {edge8+tdac+100p} {vdd-lp8*b8} {edge8+tend}
-+ {vdd-lp8*b8} {edge8+tend+100p} {vdd})
++ {vdd-lp8*b8} {edge8+tend+100p} {vdd} {edge9+tdac} {vdd} {edge9+tdac+100p} {vdd-lp9*b9}
++ {edge9+tend} {vdd-lp9*b9} {edge9+tend+100p} {vdd})
 RDPNB dpnbs dpnb 200
 VDMB dmbs 0 pwl(0 0 {edge1+tdac} 0 {edge1+tdac+100p} {lm1*b1} {edge1+tend} {lm1*b1}
 + {edge1+tend+100p} 0 {edge2+tdac} 0 {edge2+tdac+100p} {lm2*b2} {edge2+tend} {lm2*b2}
@@ -275,7 +307,8 @@ VDMB dmbs 0 pwl(0 0 {edge1+tdac} 0 {edge1+tdac+100p} {lm1*b1} {edge1+tend} {lm1*
 + {edge5+tend+100p} 0 {edge6+tdac} 0 {edge6+tdac+100p} {lm6*b6} {edge6+tend} {lm6*b6}
 + {edge6+tend+100p} 0 {edge7+tdac} 0 {edge7+tdac+100p} {lm7*b7} {edge7+tend} {lm7*b7}
 + {edge7+tend+100p} 0 {edge8+tdac} 0 {edge8+tdac+100p} {lm8*b8} {edge8+tend} {lm8*b8}
-+ {edge8+tend+100p} 0)
++ {edge8+tend+100p} 0 {edge9+tdac} 0 {edge9+tdac+100p} {lm9*b9} {edge9+tend} {lm9*b9}
++ {edge9+tend+100p} 0)
 RDMB dmbs dmb 200
 VDMNB dmnbs 0 pwl(0 {vdd} {edge1+tdac} {vdd} {edge1+tdac+100p} {vdd-lm1*b1} {edge1+tend}
 + {vdd-lm1*b1} {edge1+tend+100p} {vdd} {edge2+tdac} {vdd} {edge2+tdac+100p} {vdd-lm2*b2}
@@ -286,7 +319,8 @@ VDMNB dmnbs 0 pwl(0 {vdd} {edge1+tdac} {vdd} {edge1+tdac+100p} {vdd-lm1*b1} {edg
 + {edge6+tdac} {vdd} {edge6+tdac+100p} {vdd-lm6*b6} {edge6+tend} {vdd-lm6*b6} {edge6+tend+100p}
 + {vdd} {edge7+tdac} {vdd} {edge7+tdac+100p} {vdd-lm7*b7} {edge7+tend} {vdd-lm7*b7}
 + {edge7+tend+100p} {vdd} {edge8+tdac} {vdd} {edge8+tdac+100p} {vdd-lm8*b8} {edge8+tend}
-+ {vdd-lm8*b8} {edge8+tend+100p} {vdd})
++ {vdd-lm8*b8} {edge8+tend+100p} {vdd} {edge9+tdac} {vdd} {edge9+tdac+100p} {vdd-lm9*b9}
++ {edge9+tend} {vdd-lm9*b9} {edge9+tend+100p} {vdd})
 RDMNB dmnbs dmnb 200
 VDZNB dznbs 0 pwl(0 {vdd} {edge1+tdac} {vdd} {edge1+tdac+100p} {vdd-lz1*b1} {edge1+tend}
 + {vdd-lz1*b1} {edge1+tend+100p} {vdd} {edge2+tdac} {vdd} {edge2+tdac+100p} {vdd-lz2*b2}
@@ -297,41 +331,50 @@ VDZNB dznbs 0 pwl(0 {vdd} {edge1+tdac} {vdd} {edge1+tdac+100p} {vdd-lz1*b1} {edg
 + {edge6+tdac} {vdd} {edge6+tdac+100p} {vdd-lz6*b6} {edge6+tend} {vdd-lz6*b6} {edge6+tend+100p}
 + {vdd} {edge7+tdac} {vdd} {edge7+tdac+100p} {vdd-lz7*b7} {edge7+tend} {vdd-lz7*b7}
 + {edge7+tend+100p} {vdd} {edge8+tdac} {vdd} {edge8+tdac+100p} {vdd-lz8*b8} {edge8+tend}
-+ {vdd-lz8*b8} {edge8+tend+100p} {vdd})
++ {vdd-lz8*b8} {edge8+tend+100p} {vdd} {edge9+tdac} {vdd} {edge9+tdac+100p} {vdd-lz9*b9}
++ {edge9+tend} {vdd-lz9*b9} {edge9+tend+100p} {vdd})
 RDZNB dznbs dznb 200
 
 * Boost: each level holds until the next slot's preset, which writes the next one, as in the
-* switch driver. A step while OUT floats would move X before C3 transfers.
-VBSTN bstns 0 pwl(0 {lb1} {edge1+tbst} {lb1} {edge1+tbst+100p} {vdd-lb1} {edge2+tpre+0.2n} {vdd-lb1}
+* switch driver. A step while OUT floats would move X before C3 transfers. DOWN from the ramp start
+* puts the -1 level in place of the digit's, as it does in the switch driver's boost latch, and
+* holds it until the next preset.
+VBSTN bstnp 0 pwl(0 {lb1} {edge1+tbst} {lb1} {edge1+tbst+100p} {vdd-lb1} {edge2+tpre+0.2n} {vdd-lb1}
 + {edge2+tpre+0.3n} {lb2} {edge2+tbst} {lb2} {edge2+tbst+100p} {vdd-lb2} {edge3+tpre+0.2n} {vdd-lb2}
 + {edge3+tpre+0.3n} {lb3} {edge3+tbst} {lb3} {edge3+tbst+100p} {vdd-lb3} {edge4+tpre+0.2n} {vdd-lb3}
 + {edge4+tpre+0.3n} {lb4} {edge4+tbst} {lb4} {edge4+tbst+100p} {vdd-lb4} {edge5+tpre+0.2n} {vdd-lb4}
 + {edge5+tpre+0.3n} {lb5} {edge5+tbst} {lb5} {edge5+tbst+100p} {vdd-lb5} {edge6+tpre+0.2n} {vdd-lb5}
 + {edge6+tpre+0.3n} {lb6} {edge6+tbst} {lb6} {edge6+tbst+100p} {vdd-lb6} {edge7+tpre+0.2n} {vdd-lb6}
 + {edge7+tpre+0.3n} {lb7} {edge7+tbst} {lb7} {edge7+tbst+100p} {vdd-lb7} {edge8+tpre+0.2n} {vdd-lb7}
-+ {edge8+tpre+0.3n} {lb8} {edge8+tbst} {lb8} {edge8+tbst+100p} {vdd-lb8})
++ {edge8+tpre+0.3n} {lb8} {edge8+tbst} {lb8} {edge8+tbst+100p} {vdd-lb8} {edge9+tpre+0.2n} {vdd-lb8}
++ {edge9+tpre+0.3n} {lb9} {edge9+tbst} {lb9} {edge9+tbst+100p} {vdd-lb9})
+BBSTN bstns 0 v=v(bstnp) + (v(vdds) - v(bstnp)) * v(down) / v(vdds)
 RBSTN bstns bstn 200
 
-VBST bsts 0 pwl(0 {vdd-lb1} {edge1+tbst} {vdd-lb1} {edge1+tbst+100p} {lb1} {edge2+tpre+0.2n} {lb1}
+VBST bstp 0 pwl(0 {vdd-lb1} {edge1+tbst} {vdd-lb1} {edge1+tbst+100p} {lb1} {edge2+tpre+0.2n} {lb1}
 + {edge2+tpre+0.3n} {vdd-lb2} {edge2+tbst} {vdd-lb2} {edge2+tbst+100p} {lb2} {edge3+tpre+0.2n} {lb2}
 + {edge3+tpre+0.3n} {vdd-lb3} {edge3+tbst} {vdd-lb3} {edge3+tbst+100p} {lb3} {edge4+tpre+0.2n} {lb3}
 + {edge4+tpre+0.3n} {vdd-lb4} {edge4+tbst} {vdd-lb4} {edge4+tbst+100p} {lb4} {edge5+tpre+0.2n} {lb4}
 + {edge5+tpre+0.3n} {vdd-lb5} {edge5+tbst} {vdd-lb5} {edge5+tbst+100p} {lb5} {edge6+tpre+0.2n} {lb5}
 + {edge6+tpre+0.3n} {vdd-lb6} {edge6+tbst} {vdd-lb6} {edge6+tbst+100p} {lb6} {edge7+tpre+0.2n} {lb6}
 + {edge7+tpre+0.3n} {vdd-lb7} {edge7+tbst} {vdd-lb7} {edge7+tbst+100p} {lb7} {edge8+tpre+0.2n} {lb7}
-+ {edge8+tpre+0.3n} {vdd-lb8} {edge8+tbst} {vdd-lb8} {edge8+tbst+100p} {lb8})
++ {edge8+tpre+0.3n} {vdd-lb8} {edge8+tbst} {vdd-lb8} {edge8+tbst+100p} {lb8} {edge9+tpre+0.2n} {lb8}
++ {edge9+tpre+0.3n} {vdd-lb9} {edge9+tbst} {vdd-lb9} {edge9+tbst+100p} {lb9})
+BBST bsts 0 v=v(bstp) * (1 - v(down) / v(vdds))
 RBST bsts bst 200
 
 VIP sinp 0 pwl(0 {vcom+vin1/2} {s2} {vcom+vin1/2} {s2+100p} {vcom+vin2/2} {s3} {vcom+vin2/2}
 + {s3+100p} {vcom+vin3/2} {s4} {vcom+vin3/2} {s4+100p} {vcom+vin4/2} {s5} {vcom+vin4/2} {s5+100p}
 + {vcom+vin5/2} {s6} {vcom+vin5/2} {s6+100p} {vcom+vin6/2} {s7} {vcom+vin6/2} {s7+100p}
-+ {vcom+vin7/2} {s8} {vcom+vin7/2} {s8+100p} {vcom+vin8/2})
++ {vcom+vin7/2} {s8} {vcom+vin7/2} {s8+100p} {vcom+vin8/2} {s9} {vcom+vin8/2} {s9+100p}
++ {vcom+vin9/2})
 RIP sinp inp 50
 
 VIN sinn 0 pwl(0 {vcom-vin1/2} {s2} {vcom-vin1/2} {s2+100p} {vcom-vin2/2} {s3} {vcom-vin2/2}
 + {s3+100p} {vcom-vin3/2} {s4} {vcom-vin3/2} {s4+100p} {vcom-vin4/2} {s5} {vcom-vin4/2} {s5+100p}
 + {vcom-vin5/2} {s6} {vcom-vin5/2} {s6+100p} {vcom-vin6/2} {s7} {vcom-vin6/2} {s7+100p}
-+ {vcom-vin7/2} {s8} {vcom-vin7/2} {s8+100p} {vcom-vin8/2})
++ {vcom-vin7/2} {s8} {vcom-vin7/2} {s8+100p} {vcom-vin8/2} {s9} {vcom-vin8/2} {s9+100p}
++ {vcom-vin9/2})
 RIN sinn inn 50
 
 .control
@@ -339,14 +382,14 @@ set num_threads=1
 * 2000 operating-point iterations: with the MDAC B controls the default 100 ran out (and 500 at
 * fast), and ngspice then falls back on a transient operating point
 option method=gear reltol=1e-4 rshunt=1e10 itl1=2000
-save outp outn xp xn vrefp vrefn e1 e2 det start xrst tra txa txb trb
+save outp outn xp xn vrefp vrefn e1 e2 det start down xrst tra txa txb trb
 + xma.topp xma.topn xma.botp xma.botn xmb.topp xmb.topn xmb.botp xmb.botn
 tran 20p $&tstop
 
 let outd = v(outp) - v(outn)
 let xd = v(xp) - v(xn)
 let vrd = v(vrefp) - v(vrefn)
-let digits = vector(8)
+let digits = vector(9)
 let digits[0] = d1
 let digits[1] = d2
 let digits[2] = d3
@@ -355,7 +398,8 @@ let digits[4] = d5
 let digits[5] = d6
 let digits[6] = d7
 let digits[7] = d8
-let kinds = vector(8)
+let digits[8] = d9
+let kinds = vector(9)
 let kinds[0] = b1
 let kinds[1] = b2
 let kinds[2] = b3
@@ -364,6 +408,7 @@ let kinds[4] = b5
 let kinds[5] = b6
 let kinds[6] = b7
 let kinds[7] = b8
+let kinds[8] = b9
 
 * Held level as in benches/adc_tb.sp: the charge at X over C + CF, each side with its own kit
 * capacitors as drawn in this run, less the charge of the X parasitics. C1 and CF are read as the
@@ -396,7 +441,7 @@ let k = 0
 while k < slots
   let te = k * tslot + tsmp
   let tstop_k = te + tend - 0.1n
-  let tfrom = te + tstart
+  let tfrom = te + tbst
   let tnear = te - 1n
   let tlast = te + 2n
   let digit = digits[k]
@@ -474,6 +519,21 @@ while k < slots
         let vs = vs - cx * xs / ((c3p + c3n) / 2 + cfm)
       end
     end
+  end
+  let tramp = -1
+  let stepped = -1
+  meas tran tramp when v(start)=$&vhalf rise=1 from=$&tfrom
+  meas tran stepped max v(down) from=$&tfrom to=$&tstop_k
+  if tramp > tfrom & tramp < tstop_k & stepped > -0.5
+    let start_ns = 1e9 * (tramp - te - tbst)
+    if stepped > vhalf
+      echo "slot $&k ramp start $&start_ns ns after the boost, boost stepped down"
+    else
+      echo "slot $&k ramp start $&start_ns ns after the boost"
+    end
+  else
+    echo "core: no ramp start in slot $&k"
+    let failed = 1
   end
   meas tran vo find outd at=$&tstop_k
   meas tran xo find xd at=$&tstop_k

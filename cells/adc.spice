@@ -19,7 +19,7 @@ XSDB OUTP OUTN THP THN CKB HIB LOB VDD VSS sadc
 
 * phase edges, digit freeze and switch drive
 XDRV CLK RST_N PO PS HIA LOA HIB LOB CKA CKB FH FL XRST INSN TXA TXB TRA SMPAN TRB SMPBN
-+ DPA DPAN DMA DMAN DZAN DPB DPBN DMB DMBN DZBN PRE PREN BST BSTN START VDD VSS swdrv
++ DPA DPAN DMA DMAN DZAN DPB DPBN DMB DMBN DZBN PRE PREN BST BSTN START DET VDD VSS swdrv
 
 * sequencer and code correction
 XSEQ CLK RST_N FH FL PO PS CODE9 CODE8 CODE7 CODE6 CODE5 CODE4 CODE3 CODE2 CODE1 CODE0 VALID seq

@@ -1,6 +1,6 @@
 * Switch driver: phase edges from the rising CLK edge, digit freeze, DAC decode
 .subckt swdrv CLK RST_N PO PS HIA LOA HIB LOB CKA CKB FH FL XRST INSN TXA TXB TRA SMPAN TRB SMPBN
-+ DPA DPAN DMA DMAN DZAN DPB DPBN DMB DMBN DZBN PRE PREN BST BSTN START VDD VSS
++ DPA DPAN DMA DMAN DZAN DPB DPBN DMB DMBN DZBN PRE PREN BST BSTN START DET VDD VSS
 
 * Edge chain of single inverters, so its taps alternate in polarity (T1N, T2, T3N, ...). Every
 * window below is a gate of two taps, which is zero on the falling CLK edge because the chain
@@ -22,13 +22,9 @@ XD4P T4 T3N VDD VDD sg13_lv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XD5N T5N T4 VSS VSS sg13_lv_nmos w=0.3u l=2u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ preset about 1.4 ns after the DAC step
 XD5P T5N T4 VDD VDD sg13_lv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XL5 T5N VSS cap_cmim w=2u l=2u
-* T6 preset ends, boost follows
+* T6 preset ends, boost follows, ramp start armed after it (cells/rampstart.spice)
 XD6N T6 T5N VSS VSS sg13_lv_nmos w=0.3u l=2u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ 3 ns preset, which OUT needs cold
 XD6P T6 T5N VDD VDD sg13_lv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-* T7 ramp start, once the comparator has recovered from the boost
-XD7N T7N T6 VSS VSS sg13_lv_nmos w=0.3u l=2u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ ramp 1.8 ns after the boost at tt
-XD7P T7N T6 VDD VDD sg13_lv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XL7 T7N VSS cap_cmim w=5u l=5u
 
 * windows T1 to T4 and T3 to T4
 XW1A W14 T1N VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
@@ -234,17 +230,15 @@ XI7 BST PRE SI2 VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68
 XI8 SI2 FL VSS VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XI9 BSTN T6 SI3 VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XIA SI3 PREN SI4 VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XIB SI4 FL VSS VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XIB SI4 FL SI7 VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XIC SI7 DOWNN VSS VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ the step-down releases the up level
 XIG BST T6 SI5 VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XIH SI5 PREN SI6 VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XII SI6 M VSS VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XIJ SI6 DOWN VSS VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ and writes the -1 level
 
-* Ramp start from T7 to the next rising edge, in transfers. The clock term covers the edge to T7
-* and XRST the rest of S, so START needs no phase term of its own.
-XJ1 START XRST VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XJ2 START CLK SJ1 VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ the clock edge stops the ramp
-XJ3 SJ1 T7N VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XJ4 START XRST JP1 VDD sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XJ5 JP1 CLK VDD VDD sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XJ6 JP1 T7N VDD VDD sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* Ramp start: armed after T6 in transfers, fired by DET low, cleared from the next rising edge.
+* If DET still reads X above its crossing at the fallback edge, DOWN steps the boost down to the
+* -1 level first, because E2 run from above starts under its shifted threshold.
+XJ T6 XRST CLK PRE DET RST_N START DOWN DOWNN VDD VSS rampstart
 .ends swdrv

@@ -1,6 +1,7 @@
 * swdrv_bench: switch driver alone over six phases (T8 T9 S T1 T2 T3), loaded by the MDACs it drives
 .include corner.inc
 .include ../cells/swdrv.spice
+.include ../cells/rampstart.spice
 .include ../cells/bootsw.spice
 .include ../cells/mdac.spice
 .include ../cells/mdac_core.spice
@@ -59,7 +60,11 @@ CHB hib 0 2f
 CLB lob 0 2f
 
 XDRV clk rst_n po ps hia loa hib lob cka ckb fh fl xrst insn txa txb tra smpan trb smpbn
-+ dpa dpan dma dman dzan dpb dpbn dmb dmbn dzbn pre pren bst bstn start vdd 0 swdrv
++ dpa dpan dma dman dzan dpb dpbn dmb dmbn dzbn pre pren bst bstn start det vdd 0 swdrv
+
+* comparator output low, as for a residue above its preset, through the detector's resistance
+VDET sdet 0 0
+RDET sdet det 2k
 
 * switch loads: the MDACs and the shared core, with OUT and X held loosely
 XCORE inp inn xp xn outp outn vrefp vrefn insn xrst pre pren bst bstn vdd 0 mdac_core
