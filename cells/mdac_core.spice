@@ -20,8 +20,8 @@ XPRN OUTN PREN VREFP VDD sg13_lv_pmos w=24u l=0.13u ng=4 as=6.36p ad=4.56p ps=38
 * boost capacitors: bottom plates step by VREF after the preset when the digit is 0 or +1
 XCBP OUTP BBP cap_cmim w=10.33u l=10.33u $ 0.16 pF, 0.18 of the OUT load without it
 XCBN OUTN BBN cap_cmim w=10.33u l=10.33u
-XBPP BBP BSTN VREFP VDD sg13_lv_pmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u $ about 1.5 kohm at ss, 105 C, 1.14 V with 0.85 V of drive, so CB's plate settles before the ramp starts
-XBPN BBP BSTN VREFN VSS sg13_lv_nmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u $ as fast as XBPP at VREFN; the fine current through CB drops less across it
+XBPP BBP BSTN VREFP VDD sg13_lv_pmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u $ three times the first 2 um: at ss, 105 C, 1.14 V X is within 0.4 mV of its level 2 ns after the boost
+XBPN BBP BSTN VREFN VSS sg13_lv_nmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u $ three times the first 1 um, as XBPP
 XBNP BBN BST VREFP VDD sg13_lv_pmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u $ as XBPP
 XBNN BBN BST VREFN VSS sg13_lv_nmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u $ as XBPN
 
