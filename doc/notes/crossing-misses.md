@@ -63,3 +63,25 @@ at ss, 105 C, 1.14 V is 0.452 mV, the largest of the four crossings (doc/crossin
 
 The core bench does not contain the switch driver, so its miss at ss, 105 C, 1.14 V is unchanged:
 2.64 mV, as before. That case stays in signoff/pending.
+
+## After the ramp-start repair
+
+The core bench now starts its ramp from cells/rampstart.spice, armed after the boost and fired
+only by DET reading X below its crossing, with the boost switches three times wider and a ninth
+slot whose residue lies below its preset (doc/notes/core-ramp-start.md). At ss, 105 C, 1.14 V
+(signoff sim with design/core_crossings.toml, commit ae66009, extracted core) core_residue is
+1.000 mV, against 0.987 mV at commit cf99413 with the fixed start, so the case stays in
+signoff/pending. X is within 0.05 mV of its final level at START there (3.8 ns after the boost),
+and every slot starts normally except the ninth, which steps its boost down as it should.
+
+The miss is therefore not X settling at the ramp start. The first-transfer errors fall along the
+residue, from 4.12 mV at -0.48 V (slot 0, digit -1) through 2.67 mV at 0 V to 2.12 mV at +0.48 V
+(slot 2, digit +1), and the MDAC B slots follow (3.13 and 1.87 mV). Moving the start from 2 ns to
+3.8 ns after the boost lowered every slot by about 0.8 mV, and the wider switches by about 1 mV
+more, but the spread between the ends stayed at 2.0 mV in each of the three runs. The fine phase
+is longer where the error is larger (7.2 ns in slot 0 against 5.1 ns in slot 2). The same bench at
+ss, 105 C with a 1.2 V supply (a design run with that corner added to a copy of
+design/core_crossings.toml) gives 0.554 mV, the ends at 2.90 and 1.83 mV, so about half of the
+spread goes with the supply. That points at headroom in the ramp or the comparator at the ends of
+the output range when hot at low supply. Both are drawn cells and were not changed here, and the
+cause was not run down further.
