@@ -218,7 +218,8 @@ XH8 PREN PRE VDD VDD sg13_lv_pmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.6
 * Boost: the capacitors' bottom plates rest at the opposite level during the preset and step by
 * VREF once it has ended, up for digits 0 and +1 (preset -VREF/2 - 100 mV), down for -1 (preset
 * -VREF - 150 mV). Written from PRE, then from the end of the preset to the falling edge, so the
-* level holds while the next digit is frozen.
+* level holds while the next digit is frozen. DOWN from the ramp start replaces the up level by
+* the -1 level when DET still reads X above its crossing at the fallback edge.
 XI1 BST BSTN VSS VSS sg13_lv_nmos w=0.3u l=0.25u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XI2 BST BSTN VDD VDD sg13_lv_pmos w=1u l=0.25u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ the latch drives the boost switches
 XI3 BSTN BST VSS VSS sg13_lv_nmos w=0.3u l=0.25u as=0.102p ad=0.102p ps=1.28u pd=1.28u

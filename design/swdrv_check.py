@@ -43,7 +43,7 @@ LATCHES = {
     "minus": ("xdrv.m", "fl", ["w23", "w34"]),
     "boost": ("bst", "bstn", ["pre", "capture"]),
 }
-CHAIN = ["xdrv.t1n", "xdrv.t2", "xdrv.t3n", "xdrv.t4", "xdrv.t5n", "xdrv.t6", "xdrv.t7n", "xdrv.w23", "xdrv.w34"]
+CHAIN = ["xdrv.t1n", "xdrv.t2", "xdrv.t3n", "xdrv.t4", "xdrv.t5n", "xdrv.t6", "xdrv.xj.armn", "xdrv.w23", "xdrv.w34"]
 
 
 def corner_header(name):
