@@ -127,9 +127,13 @@ commit cf99413 at slow and at ss, 105 C, 1.14 V, where the bench started the ram
 boost. Slot 8 (the ninth, +0.05 V with the digit +1, residue -0.40 V under the -0.35 V preset) steps down
 at every corner and ends in line with the others (-1.17 mV at tt against -0.84 to -1.20 mV for the
 other first transfers, -1.06 mV at slow, 0.84 mV at fast). At the slow corner the wrong-way slot
-(slot 4) now takes the same path. Its DET was still high at FALL, about 4.3 ns after the boost, so it stepped
-down, and it ends at -1.03 mV against -1.07 to -1.41 mV for the other first transfers, where the
-fixed start had taken the E2-from-above path. The miss at ss, 105 C, 1.14 V is not changed by the
+(slot 4) now takes the same path, and for a real reason. The bench's preset lasts 1.3 ns (PRE from
+3.0 to 4.3 ns after the edge), where the switch driver's lasts about 3 ns, and at -40 C it pulls
+OUT only to -0.33 V, so the boost lifts OUT to -0.19 V, above the residue of -0.246 V, and X sits
+24.5 mV above its crossing (design run of the bench's deck with its waveforms written, slow,
+commit ae66009). DET is then still high at FALL, the boost steps down, and the slot ends at
+-1.03 mV against -1.07 to -1.41 mV for the other first transfers. The fixed start had taken the
+E2-from-above path there (coarse phase 0.003 ns). The miss at ss, 105 C, 1.14 V is not changed by the
 start or the switches (doc/notes/crossing-misses.md).
 
 Transfer bench (signoff sim, extracted core, other blocks schematic):
@@ -139,3 +143,19 @@ Transfer bench (signoff sim, extracted core, other blocks schematic):
 | transfer_spare | 21.31 ns | 20.31 ns | 19.70 ns | 18.47 ns |
 | transfer_spare_long | 16.19 ns | 15.17 ns | 12.34 ns | 10.81 ns |
 | x_floor | 0.115 V | 0.114 V | 0.118 V | 0.117 V |
+
+In the switch driver alone (design/swdrv_check.py at tt and slow, schematic) every latch reaches
+its rails and the order DAC step, preset, boost, start holds in every phase. The boost latch now
+drives three times the gate area, and its rising side (the 1 um by 0.25 um PMOS of XI2 and XI4)
+follows the end of the preset 0.33 ns later than before at tt (0.97 against 0.64 ns). START comes
+1.93 to 2.45 ns after the boost at tt and 2.05 to 2.61 ns at slow, 0.5 ns later after the clock
+edge than with T7 at tt.
+
+The dc bench at tt (signoff sim at commit f43fe9f, the circuits of ae66009, extracted core) meets
+its rows: residue 0.2404 mV (0.2245 mV in run [H]), dc_error 0.56 LSB (0.304 LSB), power 0.603 mW
+(0.595 mW). The residue's three constants moved to -1.10, -1.21 and -1.22 mV (first transfer, MDAC
+A, MDAC B; 0.04, -0.04 and -0.08 mV in run [H]), and the code offset to -0.5 LSB. The core bench
+shows the same shift: its first-transfer constant at tt is -0.49 mV with the new start and the
+narrow switches and -1.02 mV with the wide ones. The comparator's E2 threshold shift was trimmed
+for the old constant (doc/notes/cmp-shift-trim.md) and was not retrimmed here, because the
+comparator is drawn.
