@@ -2,7 +2,7 @@
 .subckt rampstart BOOST XRST CLK PRE DET RST_N START DOWN DOWNN VDD VSS
 
 * Arming delay from the boost edge (T6), once X and the comparator have settled from the boost
-XD1N ARMN BOOST VSS VSS sg13_lv_nmos w=0.3u l=2u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ 1.8 ns after the boost at tt, as T7 was
+XD1N ARMN BOOST VSS VSS sg13_lv_nmos w=0.3u l=2u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ about 2 ns after T6 at tt, as T7 was
 XD1P ARMN BOOST VDD VDD sg13_lv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XL1 ARMN VSS cap_cmim w=5u l=5u
 
@@ -16,13 +16,13 @@ XA4 AP1 XRST VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.6
 * sets an order of accuracy: FALL only steps the boost down when DET still reads X above its
 * crossing, and LATE starts a ramp whose comparator has not read low by then. LATE is left well
 * after FALL, so that DET can follow the step down first even at the slow corner.
-XF1N FALLN ARM VSS VSS sg13_lv_nmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ FALL about 1 ns after ARM at tt
+XF1N FALLN ARM VSS VSS sg13_lv_nmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ FALL about 1.5 ns after ARM at tt
 XF1P FALLN ARM VDD VDD sg13_lv_pmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XLF1 FALLN VSS cap_cmim w=1.5u l=1.5u
 XF2N FALL FALLN VSS VSS sg13_lv_nmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XF2P FALL FALLN VDD VDD sg13_lv_pmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XLF2 FALL VSS cap_cmim w=1.5u l=1.5u
-XG1N LATEN FALL VSS VSS sg13_lv_nmos w=0.3u l=2u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ LATE about 3 ns after FALL at tt
+XG1N LATEN FALL VSS VSS sg13_lv_nmos w=0.3u l=2u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ LATE about 2.7 ns after FALL at tt
 XG1P LATEN FALL VDD VDD sg13_lv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XLG1 LATEN VSS cap_cmim w=1.5u l=1.5u
 XG2N LATE LATEN VSS VSS sg13_lv_nmos w=0.3u l=2u as=0.102p ad=0.102p ps=1.28u pd=1.28u
