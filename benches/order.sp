@@ -9,6 +9,7 @@
 .include $ROOT/cells/sadc.spice
 .include $ROOT/cells/ladder.spice
 .include $ROOT/cells/release.spice
+.include $ROOT/cells/rampstart.spice
 .include $ROOT/cells/swdrv.spice
 
 * supply and references as in the converter bench
@@ -45,7 +46,7 @@ RPO spo po 50
 
 * switch driver and everything it drives
 XDRV clk rst_n po ps hia loa hib lob cka ckb fh fl xrst insn txa txb tra smpan trb smpbn
-+ dpa dpan dma dman dzan dpb dpbn dmb dmbn dzbn pre pren bst bstn start vdd 0 swdrv
++ dpa dpan dma dman dzan dpb dpbn dmb dmbn dzbn pre pren bst bstn start det vdd 0 swdrv
 XCORE inp inn xp xn outp outn vrefp vrefn insn xrst pre pren bst bstn vdd 0 mdac_core
 XMDA xp xn outp outn vrefp vcm vrefn txa tra smpan dpa dpan dma dman dzan vdd 0 mdac
 XMDB xp xn outp outn vrefp vcm vrefn txb trb smpbn dpb dpbn dmb dmbn dzbn vdd 0 mdac
@@ -59,7 +60,9 @@ RON outn vcm 5k
 RXP xp vrefn 20k
 RXN xn vrefn 20k
 
-* the ramp control's START input
+* the comparator's output, low as for a residue above its preset, and the ramp control's START input
+VDET sdet 0 0
+RDET sdet det 1k
 XSTN start_l start 0 0 sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XSTP start_l start vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
