@@ -57,16 +57,28 @@ def with_models(path):
 
 # The core bench's first four slots: a first transfer and an MDAC B transfer at each end of the
 # range, with digits of both signs, which give the first transfer's offset and gain and MDAC B's
-# constant at under half the CPU of all eight
-CORE_SLOTS = 4
+# constant at under half the CPU of all eight. Each MDAC B slot needs only the first transfer before
+# it, so the two ends run as two decks of two slots side by side, which halves a sample's time on
+# two cores: the second deck takes slots 3 and 4 as its slots 1 and 2.
+CORE_HALVES = {"core_low": (1, 2), "core_high": (3, 4)}
 
 
-def core_text():
-    """The core bench, which also prints the capacitance of each kit capacitor as drawn in this sample."""
+def core_text(slots=(1, 2)):
+    """Two slots of the core bench, which also prints the capacitance of each kit capacitor as drawn
+    in this sample."""
     text = with_models(os.path.join(ROOT, "benches", "core.sp"))
-    text, found = re.subn(r"^\.param slots=\d+$", f".param slots={CORE_SLOTS}", text, count=1, flags=re.M)
+    text, found = re.subn(r"^\.param slots=\d+$", f".param slots={len(slots)}", text, count=1, flags=re.M)
     if not found:
         raise RuntimeError("benches/core.sp has no '.param slots=' line")
+    for place, slot in enumerate(slots, start=1):
+        m = re.search(rf"^\.param vin{slot}=(\S+) d{slot}=(\S+) b{slot}=(\S+)$", text, flags=re.M)
+        if not m:
+            raise RuntimeError(f"benches/core.sp has no '.param vin{slot}= d{slot}= b{slot}=' line")
+        line = f".param vin{place}={m.group(1)} d{place}={m.group(2)} b{place}={m.group(3)}"
+        text, found = re.subn(rf"^\.param vin{place}=\S+ d{place}=\S+ b{place}=\S+$", line, text, count=1,
+                              flags=re.M)
+        if not found:
+            raise RuntimeError(f"benches/core.sp has no '.param vin{place}=' line")
     prints = []
     for name, instance in CAPACITORS.items():
         prints.append(f"let cap_{name} = @c.{instance}.c1[capacitance]")
@@ -106,14 +118,29 @@ def check_log(name, output):
     startstate.check_operating_point(output, name)
 
 
+def same_capacitors(readings):
+    """The capacitors of one sample, which every deck of the sample must read alike."""
+    first = readings[0]
+    for other in readings[1:]:
+        for name, value in first.items():
+            if abs(other[name] - value) > 1e-6 * abs(value):
+                raise RuntimeError(f"the core decks of one sample read {name} as {value} and {other[name]}")
+    return first
+
+
 def core_parameters(folder, minutes):
-    """Capacitor ratios, offsets and gain error from the core bench."""
-    log, cpu = run_deck(folder, "core", core_text(), minutes)
-    caps = modelmeas.results(log, [f"cap_{name}" for name in CAPACITORS])
+    """Capacitor ratios, offsets and gain error from the core bench's two decks."""
+    with concurrent.futures.ThreadPoolExecutor(max_workers=decks_at_once(len(CORE_HALVES))) as pool:
+        futures = {name: pool.submit(run_deck, folder, name, core_text(slots), minutes)
+                   for name, slots in CORE_HALVES.items()}
+        logs = {name: future.result() for name, future in futures.items()}
+    caps = same_capacitors([modelmeas.results(log, [f"cap_{name}" for name in CAPACITORS]) for log, _ in logs.values()])
     caps = {name[4:]: value for name, value in caps.items()}
+    cpu = sum(seconds for _, seconds in logs.values())
+    slots = [slot for name, slots in CORE_HALVES.items() for slot in modelmeas.core_slots(logs[name][0], len(slots))]
     ratio_a = modelmeas.capacitor_ratio(caps["c1p"], caps["c1n"], caps["cfp"], caps["cfn"])
     ratio_b = modelmeas.capacitor_ratio(caps["c3p"], caps["c3n"], caps["cfp"], caps["cfn"])
-    fit = modelmeas.core_fit(modelmeas.core_slots(log, CORE_SLOTS), ratio_a, ratio_b)
+    fit = modelmeas.core_fit(slots, ratio_a, ratio_b)
     parameters = {
         "RATIO_A": ratio_a,
         "RATIO_B": ratio_b,

@@ -1,6 +1,7 @@
 """Scheduling and noise arithmetic of the model bench's block decks."""
 
 import math
+import re
 import os
 import sys
 import threading
@@ -123,3 +124,35 @@ def test_check_log_passes_a_clean_run():
 def test_check_log_fails(line):
     with pytest.raises(RuntimeError):
         modelrun.check_log("core", CLEAN + line + "\n")
+
+
+def core_deck(monkeypatch, text):
+    path = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "benches", "core.sp")
+    monkeypatch.setattr(modelrun, "with_models", lambda deck: text if text is not None else open(path).read())
+
+
+def test_core_deck_of_the_high_end_takes_slots_three_and_four_as_its_first(monkeypatch):
+    core_deck(monkeypatch, None)
+    text = modelrun.core_text((3, 4))
+    assert re.search(r"^\.param slots=2$", text, re.M)
+    assert re.search(r"^\.param vin1=0\.49 d1=1 b1=0$", text, re.M)
+    assert re.search(r"^\.param vin2=0\.49 d2=1 b2=1$", text, re.M)
+    low = modelrun.core_text((1, 2))
+    assert re.search(r"^\.param vin1=-0\.49 d1=-1 b1=0$", low, re.M)
+    assert re.search(r"^\.param vin2=-0\.49 d2=-1 b2=1$", low, re.M)
+    assert "result cap_c1p" in text
+
+
+def test_core_deck_without_a_slot_line_fails(monkeypatch):
+    core_deck(monkeypatch, "* core\n.param slots=9\n.param vin1=-0.49 d1=-1 b1=0\n.control\n.endc\n")
+    with pytest.raises(RuntimeError, match="vin3"):
+        modelrun.core_text((3, 4))
+
+
+def test_core_decks_of_one_sample_must_read_the_same_capacitors():
+    same = {"cap_c1p": 5.0e-13, "cap_cfp": 5.1e-13}
+    assert modelrun.same_capacitors([same, dict(same)]) == same
+    with pytest.raises(RuntimeError, match="cap_cfp"):
+        modelrun.same_capacitors([same, {"cap_c1p": 5.0e-13, "cap_cfp": 5.2e-13}])
+    with pytest.raises(RuntimeError, match="cap_cfp"):
+        modelrun.same_capacitors([{"cap_c1p": 5.0e-13, "cap_cfp": 5.2e-13}, same])
