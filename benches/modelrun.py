@@ -5,6 +5,9 @@ transfer at a time (agreement)."""
 
 import argparse
 import concurrent.futures
+import fcntl
+import hashlib
+import json
 import os
 import re
 import shutil
@@ -23,6 +26,12 @@ RTL = [os.path.join(ROOT, "rtl", name) for name in ("cyclic_adc_model.sv", "cycl
 CAPACITORS = {
     "c1p": "xma.xcp", "c1n": "xma.xcn", "c3p": "xmb.xcp", "c3n": "xmb.xcn",
     "cfp": "xmc.xcfp", "cfn": "xmc.xcfn", "wire_x": "xmc.xwxp", "wire_top": "xma.xwxp",
+}
+
+# the same capacitors in the sampling-noise deck (benches/model_sampling.sp), which every sample runs
+SAMPLING_CAPACITORS = {
+    "c1p": "xma.xcp", "c1n": "xma.xcn", "c3p": "xmb.xcp", "c3n": "xmb.xcn",
+    "cfp": "xcore.xcfp", "cfn": "xcore.xcfn", "wire_x": "xcore.xwxp", "wire_top": "xma.xwxp",
 }
 
 # a -1 dBFS sine near Nyquist, coherent over the record
@@ -79,13 +88,18 @@ def core_text(slots=(1, 2)):
                               flags=re.M)
         if not found:
             raise RuntimeError(f"benches/core.sp has no '.param vin{place}=' line")
+    return with_capacitors(text, CAPACITORS)
+
+
+def with_capacitors(text, instances):
+    """A deck that also prints the capacitance of each kit capacitor as drawn in this sample."""
     prints = []
-    for name, instance in CAPACITORS.items():
+    for name, instance in instances.items():
         prints.append(f"let cap_{name} = @c.{instance}.c1[capacitance]")
         prints.append(f'echo "result cap_{name} $&cap_{name}"')
     index = text.rfind(".endc")
     if index < 0:
-        raise RuntimeError("benches/core.sp has no .endc")
+        raise RuntimeError("a block deck has no .endc")
     return text[:index] + "\n".join(prints) + "\n" + text[index:]
 
 
@@ -128,11 +142,11 @@ def same_capacitors(readings):
     return first
 
 
-def core_parameters(folder, minutes):
+def core_parameters(folder, minutes, texts=None):
     """Capacitor ratios, offsets and gain error from the core bench's two decks."""
+    texts = texts or {name: core_text(slots) for name, slots in CORE_HALVES.items()}
     with concurrent.futures.ThreadPoolExecutor(max_workers=decks_at_once(len(CORE_HALVES))) as pool:
-        futures = {name: pool.submit(run_deck, folder, name, core_text(slots), minutes)
-                   for name, slots in CORE_HALVES.items()}
+        futures = {name: pool.submit(run_deck, folder, name, texts[name], minutes) for name in CORE_HALVES}
         logs = {name: future.result() for name, future in futures.items()}
     caps = same_capacitors([modelmeas.results(log, [f"cap_{name}" for name in CAPACITORS]) for log, _ in logs.values()])
     caps = {name[4:]: value for name, value in caps.items()}
@@ -149,12 +163,61 @@ def core_parameters(folder, minutes):
         "OFFSET_A": fit["offset_a"],
         "OFFSET_B": fit["offset_b"],
     }
-    # The sub-ADC latch offsets stay at zero. Redundancy absorbs any offset within VREF/4, and the
-    # agreement bench feeds the transistors' frozen digits, so a sub-ADC run in every sample would
-    # cost CPU and move no figure.
-    print("sub-ADC latch offsets: zero in the model; the redundancy absorbs offsets within VREF/4 "
-          "and the agreement bench feeds the transistors' frozen digits")
     return parameters, caps, cpu
+
+
+def nominal_header(text):
+    """The corner's header without its mismatch: every '_mismatch' library section becomes the plain
+    one of the same corner, and the seed and the comments, which name the sample, go."""
+    lines = []
+    for line in text.splitlines():
+        if re.match(r"^\.option\s+seed=", line, flags=re.I) or line.startswith("*"):
+            continue
+        lines.append(re.sub(r"^(\.lib\s+\S+\s+\w+?)_mismatch\s*$", r"\1", line, flags=re.I))
+    nominal = "\n".join(lines) + "\n"
+    if re.search(r"mismatch|seed", nominal, flags=re.I):
+        raise RuntimeError("the header names a mismatch library or seed that cannot be taken out")
+    if not re.search(r"^\.lib\s", nominal, flags=re.I | re.M):
+        raise RuntimeError("the header names no model library")
+    return nominal
+
+
+def nominal_core(folder, minutes):
+    """The core bench's gain error and offsets at this corner without mismatch, and the CPU seconds it
+    took in this sample.
+
+    Every sample of a run needs the same nominal core bench, so the first sample to get here runs it
+    into a folder beside the samples' folders and the others read its parameters from there. The
+    folder is named by the nominal header, the netlist and the decks, so a changed circuit or corner
+    never reads an old result.
+    """
+    header_path = os.environ["SIGNOFF_HEADER"]
+    netlist_path = os.environ["SIGNOFF_NETLIST"]
+    header = nominal_header(open(header_path).read())
+    netlist = open(netlist_path).read()
+    texts = {name: core_text(slots) for name, slots in CORE_HALVES.items()}
+    key = hashlib.sha256("\n".join([header, netlist] + [text.replace(netlist_path, "NETLIST").replace(
+        header_path, "HEADER") for text in texts.values()]).encode()).hexdigest()[:16]
+    shared = os.path.join(os.path.dirname(os.path.abspath(folder)), f"core_nominal_{key}")
+    os.makedirs(shared, exist_ok=True)
+    with open(os.path.join(shared, "lock"), "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        result = os.path.join(shared, "parameters.json")
+        if os.path.exists(result):
+            return json.load(open(result)), 0.0
+        nominal_path = os.path.join(shared, "header.spice")
+        open(nominal_path, "w").write(header)
+        include = f".include {header_path}"
+        for name, text in texts.items():
+            if text.count(include) != 1:
+                raise RuntimeError(f"{name}: the deck does not include the run's header once")
+            texts[name] = text.replace(include, f".include {nominal_path}")
+        parameters, _, cpu = core_parameters(shared, minutes, texts)
+        partial = result + ".partial"
+        with open(partial, "w") as out:
+            json.dump(parameters, out)
+        os.replace(partial, result)
+        return parameters, cpu
 
 
 def noise_decks(pool, folder, minutes):
@@ -162,7 +225,8 @@ def noise_decks(pool, folder, minutes):
     comparator = pool.submit(run_deck, folder, "cmp_noise",
                              with_models(os.path.join(ROOT, "benches", "model_cmp.sp")), minutes)
     sampling = pool.submit(run_deck, folder, "sampling_noise",
-                           with_models(os.path.join(ROOT, "benches", "model_sampling.sp")), minutes)
+                           with_capacitors(with_models(os.path.join(ROOT, "benches", "model_sampling.sp")),
+                                           SAMPLING_CAPACITORS), minutes)
     return comparator, sampling
 
 
@@ -214,16 +278,29 @@ def seed_of_sample():
 def block_parameters(folder, minutes):
     """Every model parameter of this corner and sample, with the noise figures and the decks' CPU seconds.
 
-    The .noise decks need the core bench's capacitors only for arithmetic, so the three decks run
-    side by side: a sample then takes about its core bench's time on two or more cores.
+    The capacitors and the noise come from this sample's decks. The core bench's gain error and
+    offsets come from its nominal run at this corner, which all the samples share: its transistor
+    mismatch would move only the comparator's constant offset, which the redundancy and the code's
+    offset take up, and running it in each of the 30 samples and again for the planted capacitor
+    fault costs more than the rest of the sign-off's model benches together.
     """
     with concurrent.futures.ThreadPoolExecutor(max_workers=decks_at_once(3)) as pool:
-        core = pool.submit(core_parameters, folder, minutes)
+        core = pool.submit(nominal_core, folder, minutes)
         comparator, sampling = noise_decks(pool, folder, minutes)
-        parameters, caps, cpu_core = core.result()
+        core_fit, cpu_core = core.result()
         (comparator_log, cpu_cmp), (sampling_log, cpu_sampling) = comparator.result(), sampling.result()
+    caps = modelmeas.results(sampling_log, [f"cap_{name}" for name in SAMPLING_CAPACITORS])
+    caps = {name[4:]: value for name, value in caps.items()}
+    parameters = dict(core_fit)
+    parameters["RATIO_A"] = modelmeas.capacitor_ratio(caps["c1p"], caps["c1n"], caps["cfp"], caps["cfn"])
+    parameters["RATIO_B"] = modelmeas.capacitor_ratio(caps["c3p"], caps["c3n"], caps["cfp"], caps["cfn"])
     noise, figures = noise_parameters(comparator_log, sampling_log, caps, parameters["RATIO_A"])
     parameters.update(noise)
+    # The sub-ADC latch offsets stay at zero. Redundancy absorbs any offset within VREF/4, and the
+    # agreement bench feeds the transistors' frozen digits, so a sub-ADC run in every sample would
+    # cost CPU and move no figure.
+    print("sub-ADC latch offsets: zero in the model; the redundancy absorbs offsets within VREF/4 "
+          "and the agreement bench feeds the transistors' frozen digits")
     return parameters, figures, cpu_core + cpu_cmp + cpu_sampling
 
 

@@ -312,7 +312,8 @@ state, extracted core, rest schematic, 1237 s of CPU), gave 0.52 LSB after remov
 0.46 LSB, and 0.602 mW, against 1 LSB: met. It was not rerun on the circuits of run [H].
 
 Mismatch enters the transistor rows only through the sub-ADC's 30 samples; it enters the model
-through each sample's capacitor ratios and core bench. The drawn core's bench over 30 fixed-seed
+through each sample's capacitor ratios and noise, while the core bench's gain error and offsets
+come from its nominal run at the corner (doc/notes/model-nominal-core.md). The drawn core's bench over 30 fixed-seed
 mismatch samples at tt was run outside CI (`make core-mismatch`, doc/core-mismatch.md). The power
 split covers one input at tt only. The sequencer's power comes from the flow's report with its
 default activity, not from a simulation of the converter's own switching. The logic bench and the
