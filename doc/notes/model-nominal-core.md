@@ -28,6 +28,6 @@ slots in one deck moved the first transfer's offset by 0.02 mV (-1.105 against -
 error by 4e-5 and MDAC B's constant by 0.006 mV.
 
 A design run of the model bench at tt over three samples (`signoff sim signoff/adc.toml model
---corner tt --samples 3`, commit e568539 with this change, extracted core) ran the nominal core bench once
+--corner tt --samples 3` on the circuits and runner of commit f694d17, extracted core) ran the nominal core bench once
 (76 CPU-seconds), and each sample's decks took 1.9 CPU-seconds. model_sndr read 59.23 to 59.51 dB,
 against 59.14 to 59.51 dB over 30 samples with the core bench in every sample (run [H]).
