@@ -9,16 +9,36 @@ XCB CTOP CBOT cap_cmim w=8.2u l=8.2u $ 100 fF, five times the gate node load
 XM2 VDD G CTOP CTOP sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ recharge, well on the top plate
 XM1 CBOT GN VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ bottom plate to ground while off
 
-* The bottom-plate reset waits for the gate to fall: driven from ENB it would meet XM4 still on
-* and pull terminal A towards ground at every turn-off.
-XM7 GN G VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XM8 GN G VDD VDD sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* The boosted gate reaches A + VDD, up to 1.9 V at fast, against 1.65 V allowed across a thin
+* oxide. Every device whose gate or terminal meets G or CTOP is therefore protected: XM3 is gated
+* from P, which follows the bottom plate while on, and G reaches the GN inverter and the discharge
+* path only through devices whose gates sit at VDD.
+
+* enable
+XM9 EN ENB VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ drives 2.3 um of gate in 40 ps
+XM10 EN ENB VDD VDD sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u $ with XM15, ENB sees 1.9 um of gate against the old 1.5 um
+
+* XM3's gate: VDD while off, the bottom plate while on. XM15 lifts P from ENB itself at turn-off,
+* as fast as the old XM3 gate on ENB, and XM11 completes it to VDD.
+XM11 P EN VDD VDD sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ holds XM3 off while off
+XM15 VDD ENB P VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ P to VDD - Vt within 30 ps of ENB
+XM12 P EN CBOT VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ to 0 V at turn-on, then follows A up to VDD - Vt
 
 * on: top plate to gate, bottom plate to A
-XM3 G ENB CTOP CTOP sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ 0.2 ns gate rise into 20 fF
+XM3 G P CTOP CTOP sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ 0.2 ns gate rise into 20 fF
 XM4 CBOT G A VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ bottom plate follows A
 
-* off: gate discharge, cascoded so no device sees the boosted gate across it
+* The bottom-plate reset waits for the gate to fall: driven from ENB it would meet XM4 still on
+* and pull terminal A towards ground at every turn-off. GN is therefore the NOR of EN and G, and
+* G reaches it only through XM13, whose gate at VDD holds GI to VDD - Vt. That level is too low
+* to switch an inverter at the slow corner, but while it is there EN already holds GN low.
+XM13 G VDD GI VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ follows G down at turn-off within 20 ps
+XM7 GN GI VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XM16 GN EN VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ releases the bottom plate at turn-on
+XM17 GM EN VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ two in series, each twice XM8's old width
+XM8 GN GI GM VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* off: gate discharge, cascoded by XM5 so that XM6 sees at most VDD - Vt
 XM5 G VDD GD VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XM6 GD ENB VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ gate falls in 0.15 ns
 .ends bootsw
