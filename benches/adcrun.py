@@ -14,6 +14,7 @@ import time
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "benches"))
 import adcmeas  # noqa: E402
+import oxide  # noqa: E402
 import startstate  # noqa: E402
 
 PARENTS = ["cells/mdac.spice", "cells/mdac_core.spice", "cells/adc.spice", "rtl/seq.spice"]
@@ -29,6 +30,10 @@ POINTS = {
     # below -VREF/4 (digit -1, the longest coarse ramp, from the -VREF - 150 mV preset to about +VREF/2)
     "transfer": [0.127, 0.123, 0.495, -0.127],
 }
+
+# The transfer bench's full-scale point also records every thin-oxide MOS's terminals: the boosted
+# gates of the input switches and OUT links peak there, in S and T1.
+FULL_SCALE = 0.495
 
 
 def timing(bench, period_ns, readout=True):
@@ -57,10 +62,12 @@ def timing(bench, period_ns, readout=True):
     return params
 
 
-def deck_text(vin, params):
+def deck_text(vin, params, saves=()):
     header = os.environ["SIGNOFF_HEADER"]
     netlist = os.environ["SIGNOFF_NETLIST"]
     body = open(os.path.join(ROOT, "benches", "adc_tb.sp")).read()
+    if saves:
+        body = with_oxide_raw(body, saves)
     lines = body.splitlines()
     title, rest = lines[0], lines[1:]
     includes = [f".include {header}", f".include {netlist}"]
@@ -72,6 +79,25 @@ def deck_text(vin, params):
     if not found:
         raise RuntimeError("benches/adc_tb.sp has no '.param vin=' line to set the point")
     return "\n".join([title] + includes + [text]) + "\n"
+
+
+def with_oxide_raw(body, saves):
+    """The deck with the given save lines added and every saved vector written to oxide.raw after the transient."""
+    lines = body.splitlines()
+    found = [i for i, line in enumerate(lines) if re.match(r"tran\s", line)]
+    if len(found) != 1:
+        raise RuntimeError(f"benches/adc_tb.sp has {len(found)} 'tran' lines, needs exactly one")
+    i = found[0]
+    return "\n".join(lines[:i] + list(saves) + [lines[i], "write oxide.raw"] + lines[i + 1:]) + "\n"
+
+
+def oxide_devices():
+    """Thin-oxide MOS of the converter under the bench's top instance, and the thick-oxide count."""
+    files = [(open(os.environ["SIGNOFF_NETLIST"]).read(), os.environ["SIGNOFF_NETLIST"])]
+    for parent in PARENTS:
+        files.append((open(os.path.join(ROOT, parent)).read(), parent))
+    files.append((open(os.path.join(ROOT, "benches", "adc_tb.sp")).read(), "benches/adc_tb.sp"))
+    return oxide.flatten(*oxide.parse(files))
 
 
 IMAGE = "$ROOT/build/rtl/cyclic_seq.vvp"
@@ -115,11 +141,11 @@ def parse_results(output):
     return {match.group(1): match.group(2) for match in re.finditer(r"^result (\S+) (\S+)$", output, flags=re.M)}
 
 
-def run_point(folder, vin, params, minutes):
+def run_point(folder, vin, params, minutes, saves=()):
     os.makedirs(folder, exist_ok=True)
     kit = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.tech", "ngspice", ".spiceinit")
     shutil.copy(kit, os.path.join(folder, ".spiceinit"))
-    text = deck_text(vin, params).replace(os.path.join(ROOT, "rtl/seq.spice"), seq_copy(folder))
+    text = deck_text(vin, params, saves).replace(os.path.join(ROOT, "rtl/seq.spice"), seq_copy(folder))
     deck = os.path.join(folder, "point.sp")
     open(deck, "w").write(text)
     env = dict(os.environ, PDK="ihp-sg13g2")
@@ -199,9 +225,15 @@ def main():
     points = arguments.vin or POINTS[arguments.bench]
     params = timing(arguments.bench, arguments.period_ns)
 
+    # the oxide check runs on the transfer bench's full-scale point only, so it adds no conversion
+    devices, thick = oxide_devices() if arguments.bench == "transfer" else ([], 0)
+    saves = oxide.save_lines(oxide.nodes_of(devices)) if devices else []
+    checked = [arguments.bench == "transfer" and v == FULL_SCALE for v in points]
+
     folders = [os.path.join(out, f"point{i}") for i in range(len(points))]
     with concurrent.futures.ThreadPoolExecutor(max_workers=min(arguments.jobs, len(points))) as pool:
-        futures = [pool.submit(run_point, f, v, params, arguments.minutes) for f, v in zip(folders, points)]
+        futures = [pool.submit(run_point, f, v, params, arguments.minutes, saves if c else ())
+                   for f, v, c in zip(folders, points, checked)]
         results = [future.result() for future in futures]
 
     # CPU of the single-threaded ngspice runs, for the run table; no row reads it
@@ -253,6 +285,15 @@ def main():
         # lowest level of either X pin in T1: below about 0.1 V the off switches at X start to leak
         lowest = min(min(number(r, "xp_min", f), number(r, "xn_min", f)) for r, f in zip(results, folders))
         print(f"x_min_v = {lowest:.4f}")
+
+        # largest gate-oxide stress at full scale; a design run without that point prints none
+        for f, c in zip(folders, checked):
+            if c:
+                waves = oxide.read_raw(os.path.join(f, "oxide.raw"))
+                value, device, kind = oxide.worst(devices, waves)
+                print(f"oxide check: {len(devices)} thin-oxide MOS, {thick} thick-oxide MOS left out")
+                print(f"oxide worst {kind} {value:.4f} V at {device}")
+                print(f"oxide_max_v = {value:.4f}")
         return 0
 
     done = subprocess.run(post, env=dict(os.environ, SIGNOFF_DIR=out), capture_output=True, text=True)
