@@ -15,8 +15,8 @@ XM1 CBOT GN VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.
 * path only through devices whose gates sit at VDD.
 
 * enable
-XM9 EN ENB VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ drives 2.3 um of gate in 40 ps
-XM10 EN ENB VDD VDD sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u $ with XM15, ENB sees 1.9 um of gate against the old 1.5 um
+XM9 EN ENB VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ drives 2.15 um of gate in 40 ps
+XM10 EN ENB VDD VDD sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u $ with XM15 and XM6, ENB sees 1.9 um of gate against the old 1.5 um
 
 * XM3's gate: VDD while off, the bottom plate while on. XM15 lifts P from ENB itself at turn-off,
 * as fast as the old XM3 gate on ENB, and XM11 completes it to VDD.
@@ -25,16 +25,17 @@ XM15 VDD ENB P VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.6
 XM12 P EN CBOT VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ to 0 V at turn-on, then follows A up to VDD - Vt
 
 * on: top plate to gate, bottom plate to A
-XM3 G P CTOP CTOP sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ 0.2 ns gate rise into 20 fF
+XM3 G P CTOP CTOP sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ G at 90% 0.39 ns after ENB falls (tt), 0.1 ns later than gated from ENB
 XM4 CBOT G A VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ bottom plate follows A
 
 * The bottom-plate reset waits for the gate to fall: driven from ENB it would meet XM4 still on
-* and pull terminal A towards ground at every turn-off. GN is therefore the NOR of EN and G, and
-* G reaches it only through XM13, whose gate at VDD holds GI to VDD - Vt. That level is too low
-* to switch an inverter at the slow corner, but while it is there EN already holds GN low.
+* and pull terminal A towards ground at every turn-off. It must not let go before G has started to
+* rise either, or the top plate's first charge into G drags the bottom plate 0.4 V below ground
+* and XM12 sees VDD + 0.4 V. GN is therefore a NOR of EN and G with a slow EN input. G reaches
+* it only through XM13, whose gate at VDD holds GI to VDD - Vt (0.55 V at the slow corner).
 XM13 G VDD GI VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ follows G down at turn-off within 20 ps
-XM7 GN GI VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XM16 GN EN VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ releases the bottom plate at turn-on
+XM7 GN GI VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ releases the bottom plate as G rises
+XM16 GN EN VSS VSS sg13_lv_nmos w=0.15u l=0.6u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ weak: releases it at the slow corner, where GI stays near Vt
 XM17 GM EN VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ two in series, each twice XM8's old width
 XM8 GN GI GM VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 

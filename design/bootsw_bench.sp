@@ -48,6 +48,8 @@ let fall = fall * 1e9
 echo "result fall_ns $&fall"
 meas tran amin min v(a) from=$&toffen to=$&tstop
 echo "result a_min $&amin"
+meas tran cbmin min v(xsw.cbot)
+echo "result cbot_min $&cbmin"
 meas tran vaon find v(a) at=$&tprobe
 meas tran vbon find v(b) at=$&tprobe
 echo "result va_on $&vaon"

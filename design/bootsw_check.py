@@ -56,7 +56,7 @@ def main():
     devices, _ = oxide.flatten(*oxide.parse(files))
     waves = oxide.read_raw(os.path.join(folder, "stress.raw"))
     print(f"gate peak {result['gmax']:.3f} V, rise {result['rise_ns']:.3f} ns, fall {result['fall_ns']:.3f} ns, "
-          f"A after turn-off down to {result['a_min']:.3f} V")
+          f"A after turn-off down to {result['a_min']:.3f} V, bottom plate down to {result['cbot_min']:.3f} V")
     for name, drain, gate, source in devices:
         vg = waves[gate]
         vgs = max(abs(vg - (waves[source] if source != "0" else 0 * vg)))
