@@ -193,18 +193,21 @@ def read_raw(path):
 
 def worst(devices, waves):
     """(value, device, 'VGS' or 'VGD') of the largest |VGS| or |VGD|; a node missing from waves fails."""
-    length = len(next(iter(waves.values())))
-    zero = np.zeros(length)
+    if not devices:
+        raise RuntimeError("no thin-oxide MOS to check")
+    if "time" not in waves:
+        raise RuntimeError("the waveforms have no time vector")
+    zero = np.zeros(len(waves["time"]))
 
     def wave(node):
         if node in GROUND:
             return zero
         if node not in waves:
             raise RuntimeError(f"node {node} is not in the waveforms")
+        if not np.all(np.isfinite(waves[node])):
+            raise RuntimeError(f"node {node} has a value that is not a number")
         return waves[node]
 
-    if not devices:
-        raise RuntimeError("no thin-oxide MOS to check")
     best = (-1.0, None, None)
     for name, drain, gate, source in devices:
         vg = wave(gate)

@@ -99,6 +99,13 @@ def test_missing_node_fails():
         oxide.worst(devices, waves)
 
 
+def test_unreadable_value_fails():
+    devices, _ = devices_of()
+    waves = waves_for(xt__mid=0.0, **{"in": [0, float("nan"), 0, 0, 0]}, vdd=1.2, out=0.0)
+    with pytest.raises(RuntimeError, match="node in has a value"):
+        oxide.worst(devices, waves)
+
+
 @pytest.mark.parametrize("line", [
     "X1 A MID inv_missing_port",
     "M2 Y MID VSS sg13_lv_nmos w=1u",
