@@ -11,8 +11,8 @@ XM1 CBOT GN VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.
 
 * The boosted gate reaches A + VDD, up to 1.9 V at fast, against 1.65 V allowed across a thin
 * oxide. Every device whose gate or terminal meets G or CTOP is therefore protected: XM3 is gated
-* from P, which follows the bottom plate while on, and G reaches the GN inverter and the discharge
-* path only through devices whose gates sit at VDD.
+* from P, which follows the bottom plate while on, and G reaches the bottom-plate reset's gate and the
+* discharge path only through devices whose gates sit at VDD.
 
 * enable
 XM9 EN ENB VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ drives 2.15 um of gate in 40 ps
@@ -36,10 +36,10 @@ XM4 CBOT G A VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $
 XM13 G VDD GI VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ follows G down at turn-off within 20 ps
 XM7 GN GI VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ releases the bottom plate as G rises
 XM16 GN EN VSS VSS sg13_lv_nmos w=0.15u l=0.6u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ weak: releases it at the slow corner, where GI stays near Vt
-XM17 GM EN VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ two in series, each twice XM8's old width
-XM8 GN GI GM VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XM17 GM EN VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ two in series, each twice the old 0.5 um pull-up
+XM8 GN GI GM VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ GN rises once G has fallen
 
 * off: gate discharge, cascoded by XM5 so that XM6 sees at most VDD - Vt
-XM5 G VDD GD VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XM5 G VDD GD VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ as XM6, so the cascode costs no speed
 XM6 GD ENB VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ gate falls in 0.15 ns
 .ends bootsw
