@@ -16,12 +16,12 @@ XM1 CBOT GN VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.
 
 * enable
 XM9 EN ENB VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ drives 2.15 um of gate in 40 ps
-XM10 EN ENB VDD VDD sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u $ with XM15 and XM6, ENB sees 1.9 um of gate against the old 1.5 um
+XM10 EN ENB VDD VDD sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u $ with XM6, ENB sees 1.4 um of gate against the old 1.5 um
 
-* XM3's gate: VDD while off, the bottom plate while on. XM15 lifts P from ENB itself at turn-off,
-* as fast as the old XM3 gate on ENB, and XM11 completes it to VDD.
-XM11 P EN VDD VDD sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ holds XM3 off while off
-XM15 VDD ENB P VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ P to VDD - Vt within 30 ps of ENB
+* XM3's gate: VDD while off, the bottom plate while on. P is lifted from EN alone: a pull-up from
+* ENB would meet XM12 still on and push current into terminal A through XM4 as the switch opens,
+* which moved the first transfer's held level by 0.06 mV at full scale.
+XM11 P EN VDD VDD sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ XM3 off within 40 ps of EN
 XM12 P EN CBOT VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ to 0 V at turn-on, then follows A up to VDD - Vt
 
 * on: top plate to gate, bottom plate to A
