@@ -145,6 +145,10 @@ def run_point(folder, vin, params, minutes, saves=()):
     os.makedirs(folder, exist_ok=True)
     kit = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.tech", "ngspice", ".spiceinit")
     shutil.copy(kit, os.path.join(folder, ".spiceinit"))
+    # a raw file left by an earlier run in the same folder must not stand in for this one's
+    raw = os.path.join(folder, "oxide.raw")
+    if os.path.exists(raw):
+        os.remove(raw)
     text = deck_text(vin, params, saves).replace(os.path.join(ROOT, "rtl/seq.spice"), seq_copy(folder))
     deck = os.path.join(folder, "point.sp")
     open(deck, "w").write(text)
