@@ -1,6 +1,7 @@
 """Gate-oxide stress reader: netlist parse, flattening, raw file and the worst device."""
 
 import os
+import tomllib
 import sys
 
 import numpy as np
@@ -168,8 +169,8 @@ def test_deck_writes_raw_after_the_transient():
 
 def test_converter_netlist_parses():
     # every parent cell the whole-converter benches include, over the schematic leaf cells
-    files = [(open(os.path.join(ROOT, "cells", f"{cell}.spice")).read(), cell)
-             for cell in ("bias", "ladder", "sadc", "cmp", "rampctl", "ramp", "bootsw", "swdrv")]
+    cells = tomllib.load(open(os.path.join(ROOT, "signoff", "adc.toml"), "rb"))["library"]["cells"]
+    files = [(open(os.path.join(ROOT, "cells", f"{cell}.spice")).read(), cell) for cell in cells]
     files += [(open(os.path.join(ROOT, parent)).read(), parent) for parent in adcrun.PARENTS]
     files.append((open(os.path.join(ROOT, "benches", "adc_tb.sp")).read(), "adc_tb.sp"))
     devices, _ = oxide.flatten(*oxide.parse(files))
