@@ -36,9 +36,9 @@ XN5 NC VBNC VSS VSS sg13_lv_nmos w=0.5u l=2.5u as=0.17p ad=0.17p ps=1.68u pd=1.6
 XN3 VBPC VBN VSS VSS sg13_lv_nmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 * cascode density
 XP5 VBPC VBPC PC VDD sg13_lv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-* triode, sets the source's VSD near 0.1 V, so that the PMOS cascodes stay in saturation with OUTN
-* near 0.85 V at ss, 105 C and 1.14 V; 0.5 um left 0.28 V there and cut the fine current at the top of the range
-XP4 PC VBPC VDD VDD sg13_lv_pmos w=2u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* triode, sets the source's VSD near 0.1 V so that the PMOS cascodes stay saturated up to OUTN
+* near 0.85 V at ss, 105 C and 1.14 V, where 0.5 um gave 0.28 V and cut the fine current
+XP4 PC VBPC VDD VDD sg13_lv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * decoupling against kickback from the ramp switches
 * 0.5 pF
