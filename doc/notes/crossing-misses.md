@@ -85,3 +85,115 @@ design/core_crossings.toml) gives 0.554 mV, the ends at 2.90 and 1.83 mV, so abo
 spread goes with the supply. That points at headroom in the ramp or the comparator at the ends of
 the output range when hot at low supply. Both are drawn cells and were not changed here, and the
 cause was not run down further.
+
+## Cause: the fine PMOS source leaves saturation at the top of OUTN
+
+Design runs of the deck that signoff sim wrote for the core bench at ss, 105 C, 1.14 V (commit
+09f5330, extracted core, first three slots, with the currents, drain-source and saturation
+voltages of the fine source and sink saved) show where the first-transfer spread comes from. At
+the end of E2, 0.3 ns before E2 falls:
+
+| | slot 0, residue -0.48 V | slot 2, residue +0.48 V |
+|---|---|---|
+| OUTP, OUTN | 0.411 V, 0.881 V | 0.835 V, 0.355 V |
+| fine PMOS source into OUTN (XSP2) | 10.98 uA | 12.98 uA |
+| its mirror device XMP2, VSD against saturation VSD | 0.196 V, 0.295 V | 0.282 V, 0.297 V |
+| its cascode XCP2, VSD against saturation VSD | 0.051 V, 0.248 V | 0.257 V, 0.200 V |
+| fine NMOS sink out of OUTP (XSN2) | 12.32 uA | 12.79 uA |
+| its cascode XCN2, VDS against saturation VDS | 0.129 V, 0.181 V | 0.269 V, 0.175 V |
+| slope of X | -9.48 mV/ns | -10.45 mV/ns |
+| X when DET falls | 3.75 mV | 2.95 mV |
+
+The PMOS cascode of the fine source is deep in triode in slot 0, so its source node follows OUTN
+up, the mirror device loses VSD and charging those two nodes takes another 0.6 uA. The sink loses 4 %.
+X then ramps 9 % slower in the last nanosecond of E2. The comparator's delay barely changes
+with the slope, so its overshoot falls with it: `design/cmp_bench.py` (ramp delay, E2 on, extracted
+comparator of the same run, 12.9 uA unit bias, at ss, 105 C, 1.14 V added to its corners) gives
+1.092 ns and 10.38 mV at 9.5 mV/ns, and 1.077 ns and 11.31 mV at 10.5 mV/ns, so 0.94 mV of X
+for each mV/ns. The 0.97 mV/ns between the slots accounts for the 0.8 mV by which X ends higher
+in slot 0, about 1.9 mV at OUT, which is the 2.0 mV spread of the first transfers. The trip point
+in E2 moves by 0.01 mV between X common modes of 0.348 and 0.370 V, so the comparator's
+headroom plays no part.
+
+The bias cell set the mirror devices' VSD with a triode PMOS (XP4, 0.5 um by 1 um) meant to give
+about 0.18 V. Hot, its resistance rises, and at ss, 105 C it gave 0.277 V, which leaves the
+cascode too little of the 0.26 V above OUTN = 0.88 V. A DC sweep of the fine source against OUTN
+(design/ramp_headroom.sp's fine copy, schematic, with this corner's models) gives 12.95 uA at
+0.36 V, 5.8 % less at 0.84 V and 9.9 % less at 0.88 V, against 4.5 % less at 0.88 V with a 1.2 V
+supply and 1.1 % at tt.
+
+The core bench makes the top of OUTN higher than the converter does. Its preset lasts 1.3 ns
+where the switch driver's lasts about 3 ns, and at this corner the preset pulls OUTP down with a
+time constant of about 0.7 ns after the -1 digit's DAC step, so OUTP is still 47 mV above VREFN
+when the boost comes. The common mode of OUT ends at 0.647 V in slot 0 against 0.596 V in slot
+2, and OUTN climbs to 0.88 V instead of about 0.84 V. The same deck with tbst at 6.0 ns (a 3 ns
+preset) gave 3.68 mV in slot 0 against 4.16 mV, still 0.705 mV over the first three slots. The
+bench was not changed.
+
+## Fix
+
+The PMOS cascodes need room above OUTN near 0.85 V at 1.14 V, so the mirror devices now run at
+a VSD near 0.1 V. XP4 in cells/bias.spice is 2 um wide in place of 0.5 um, and the mirror devices
+of the ramp (XMP1 and XMP2 in cells/ramp.spice, with the dummies DUMF in layout/core.py) are 1.3
+times wider, 5.2 um a finger, to give back the current that the lower VSD costs. The PMOS
+current stays within 9 % of its old value and within 7 % of the NMOS sink at every corner, and the drawn
+ramp keeps its rows and unit order. The NMOS side is unchanged: lowering its VDS in the same way
+(XN5 wider) made the sink less flat at tt and fast and the result at this corner worse.
+
+Fine source current (DC sweep as above, schematic):
+
+| corner | at OUTN 0.6 V before | now | loss at 0.88 V before | now |
+|---|---|---|---|---|
+| tt | 9.72 uA | 9.22 uA | 1.1 % | 2.1 % |
+| slow | 7.27 uA | 7.10 uA | 1.0 % | 2.3 % |
+| fast | 14.25 uA | 13.12 uA | 1.7 % | 2.0 % |
+| ss, 105 C, 1.14 V | 12.93 uA | 11.82 uA | 9.9 % | 5.0 % |
+| ff, 105 C, 1.14 V | 11.55 uA | 10.65 uA | 7.0 % | 4.2 % |
+
+Other levers tried at ss, 105 C, 1.14 V, as design runs of the same deck with all nine slots
+(the ramp's sizes edited in its extracted netlist, the bias in the deck):
+
+| change | core_residue |
+|---|---|
+| none | 0.937 mV |
+| PMOS cascodes four times wider | 1.287 mV |
+| PMOS and NMOS cascodes four times wider | 1.402 mV |
+| XP4 1 um | 0.647 mV |
+| XP4 1.5 um, PMOS current 15 % lower than the sink's | 0.449 mV |
+| XP4 1.5 um, XN5 1 um | 0.519 mV |
+| XP4 2 um, mirror devices 5.2 um, cascodes and their replica XP5 twice as wide | 0.544 mV |
+| XP4 2 um, mirror devices 5.2 um (the fix) | 0.468 mV |
+
+Wider cascodes alone made it worse: at the same replica XP5 their lower VSG pulled the mirror
+devices' drains down, and in slot 0 they still reached triode with more capacitance to charge.
+
+## Results
+
+Core bench (signoff sim, extracted core, ramp and bias of commit 0f5de75):
+
+| corner | core_residue before | now |
+|---|---|---|
+| ss, 105 C, 1.14 V | 0.937 mV (commit 09f5330) | 0.468 mV |
+| tt | 0.246 mV (commit ae66009) | 0.267 mV |
+| slow | 0.234 mV (commit ae66009) | 0.294 mV |
+| fast | 0.325 mV (commit ae66009) | 0.330 mV |
+| ff, 105 C, 1.14 V | | 0.382 mV |
+| ss, -40 C, low passives | | 0.350 mV |
+| ff, 105 C, high passives | | 0.201 mV |
+
+The three crossings other than ss, 105 C, 1.14 V were not rerun before the change; they gave 0.21
+to 0.32 mV at commit a3ee2eb. At ss, 105 C, 1.14 V the first transfers now end 3.23 to 4.16 mV
+from their ideal, 4.16 mV at -0.48 V and 3.23 mV at +0.48 V (0.94 mV apart, against 1.87 mV
+before), and the first-transfer constant is 3.69 mV against 3.22 mV. The case leaves signoff/pending and stays
+in design/core_crossings.toml. Its margin is small (0.03 mV), and most of what is left comes
+from the bench's short preset described above.
+
+The transfer bench at slow (signoff sim with signoff/adc.toml, commit b55fb4d, extracted core,
+other blocks schematic) gives transfer_spare 18.38 ns, transfer_spare_long 10.66 ns and x_floor
+0.107 V, against 18.47 ns, 10.81 ns and 0.117 V at commit ae66009. DRC and LVS of the redrawn ramp
+pass (signoff run of signoff/core.toml with only those checks).
+
+The bias start-up at slow (signoff sim with signoff/adc.toml, commit b55fb4d, schematic) settles
+in 1.338 us against 1.32 us before. The bias cell's own branch currents are unchanged, because
+XP4 only sets the level of PC, and the ramp's PMOS sources draw at most 9 % less, so the power at
+tt can only fall by about 5 uW. The dc bench was not rerun.
