@@ -105,20 +105,20 @@ the end of E2, 0.3 ns before E2 falls:
 | X when DET falls | 3.75 mV | 2.95 mV |
 
 The PMOS cascode of the fine source is deep in triode in slot 0, so its source node follows OUTN
-up, the mirror device loses VSD and charging those two nodes takes another 0.6 uA. The sink loses 4 %.
-X then ramps 9 % slower in the last nanosecond of E2. The comparator's delay barely changes
+up, the mirror device loses VSD and charging those two nodes takes another 0.6 uA. The sink
+loses 4 %. X then ramps 9 % slower in the last nanosecond of E2. The comparator's delay barely changes
 with the slope, so its overshoot falls with it: `design/cmp_bench.py` (ramp delay, E2 on, extracted
 comparator of the same run, 12.9 uA unit bias, at ss, 105 C, 1.14 V added to its corners) gives
 1.092 ns and 10.38 mV at 9.5 mV/ns, and 1.077 ns and 11.31 mV at 10.5 mV/ns, so 0.94 mV of X
 for each mV/ns. The 0.97 mV/ns between the slots accounts for the 0.8 mV by which X ends higher
-in slot 0, about 1.9 mV at OUT, which is the 2.0 mV spread of the first transfers. The trip point
+in slot 0, about 1.9 mV at OUT, which is the 1.87 mV between the two slots' errors. The trip point
 in E2 moves by 0.01 mV between X common modes of 0.348 and 0.370 V, so the comparator's
 headroom plays no part.
 
 The bias cell set the mirror devices' VSD with a triode PMOS (XP4, 0.5 um by 1 um) meant to give
 about 0.18 V. Hot, its resistance rises, and at ss, 105 C it gave 0.277 V, which leaves the
 cascode too little of the 0.26 V above OUTN = 0.88 V. A DC sweep of the fine source against OUTN
-(design/ramp_headroom.sp's fine copy, schematic, with this corner's models) gives 12.95 uA at
+(built like the fine copy in design/ramp_headroom.sp, schematic, with this corner's models) gives 12.95 uA at
 0.36 V, 5.8 % less at 0.84 V and 9.9 % less at 0.88 V, against 4.5 % less at 0.88 V with a 1.2 V
 supply and 1.1 % at tt.
 
@@ -136,8 +136,8 @@ The PMOS cascodes need room above OUTN near 0.85 V at 1.14 V, so the mirror devi
 a VSD near 0.1 V. XP4 in cells/bias.spice is 2 um wide in place of 0.5 um, and the mirror devices
 of the ramp (XMP1 and XMP2 in cells/ramp.spice, with the dummies DUMF in layout/core.py) are 1.3
 times wider, 5.2 um a finger, to give back the current that the lower VSD costs. The PMOS
-current stays within 9 % of its old value and within 7 % of the NMOS sink at every corner, and the drawn
-ramp keeps its rows and unit order. The NMOS side is unchanged: lowering its VDS in the same way
+current stays within 9 % of its old value and within 7 % of the NMOS sink at every corner, and
+the drawn ramp keeps its rows and unit order. The NMOS side is unchanged: lowering its VDS in the same way
 (XN5 wider) made the sink less flat at tt and fast and the result at this corner worse.
 
 Fine source current (DC sweep as above, schematic):
@@ -177,16 +177,17 @@ Core bench (signoff sim, extracted core, ramp and bias of commit 0f5de75):
 | tt | 0.246 mV (commit ae66009) | 0.267 mV |
 | slow | 0.234 mV (commit ae66009) | 0.294 mV |
 | fast | 0.325 mV (commit ae66009) | 0.330 mV |
-| ff, 105 C, 1.14 V | | 0.382 mV |
-| ss, -40 C, low passives | | 0.350 mV |
-| ff, 105 C, high passives | | 0.201 mV |
+| ff, 105 C, 1.14 V | 0.387 mV (commit 09f5330) | 0.382 mV |
+| ss, -40 C, low passives | 0.352 mV (commit 09f5330) | 0.350 mV |
+| ff, 105 C, high passives | 0.215 mV (commit 09f5330) | 0.201 mV |
 
-The three crossings other than ss, 105 C, 1.14 V were not rerun before the change; they gave 0.21
-to 0.32 mV at commit a3ee2eb. At ss, 105 C, 1.14 V the first transfers now end 3.23 to 4.16 mV
+The figures at commit 09f5330 come from the same signoff sim on an exported copy of that commit.
+At ss, 105 C, 1.14 V the first transfers now end 3.23 to 4.16 mV
 from their ideal, 4.16 mV at -0.48 V and 3.23 mV at +0.48 V (0.94 mV apart, against 1.87 mV
-before), and the first-transfer constant is 3.69 mV against 3.22 mV. The case leaves signoff/pending and stays
-in design/core_crossings.toml. Its margin is small (0.03 mV), and most of what is left comes
-from the bench's short preset described above.
+before), and the first-transfer constant is 3.69 mV against 3.22 mV. The case leaves
+signoff/pending and stays in design/core_crossings.toml. Its margin is small (0.03 mV). Part of
+what is left comes from the bench's short preset described above, which moved slot 0 by 0.48 mV
+before the fix.
 
 The transfer bench at slow (signoff sim with signoff/adc.toml, commit b55fb4d, extracted core,
 other blocks schematic) gives transfer_spare 18.38 ns, transfer_spare_long 10.66 ns and x_floor
