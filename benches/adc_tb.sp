@@ -106,11 +106,12 @@ if whole > 0
   * h = (C vC + CF vF - Cx vX) / (C + CF), the charge at X over C + CF. The last term is the same
   * in every transfer of a kind, because X ends where the comparator trips. Each side is taken with
   * its own capacitors as drawn in this run, and Cx from the transfer's own fine phase, in which X
-  * moves by CF/(C + CF + Cx) of OUT. After S, C1 and CF share X and are read when the later of XRST
-  * and TRA opens (XRST alone if TRA is off in S), with X still at its reset level. After a
-  * transfer, the sampling capacitor is read as its top-plate switch opens, when its top plate is
-  * still at VREFN, and CF and X as the old X link opens, before the new one closes. A switch
-  * counts as open when its gate is 0.1 V above VREFN.
+  * moves by CF/(C + CF + Cx) of OUT. Each node is read once it is isolated and its charge no longer
+  * changes, which is when the gate of the last switch on it has fallen to the node itself (VGS at
+  * 0 on both sides, so the channel charge has gone). After S, C1 and CF share X and are read once
+  * the X reset is off (and TRA, were it on in S). After a transfer, the sampling capacitor is read
+  * once its top-plate switch is off, and CF and X once the old X link is off, which must come
+  * before the new link's gate rises to X on either side.
   let c1p = @c.xadc.xmda.xcp.c1[capacitance]
   let c1n = @c.xadc.xmda.xcn.c1[capacitance]
   let c3p = @c.xadc.xmdb.xcp.c1[capacitance]
@@ -128,6 +129,16 @@ if whole > 0
   let xdiff = v(xadc.xp) - v(xadc.xn)
   let outdiff = v(xadc.outp) - v(xadc.outn)
   let refdiff = v(vrefp) - v(vrefn)
+  let gxrp = v(xadc.xrst) - v(xadc.xp)
+  let gxrn = v(xadc.xrst) - v(xadc.xn)
+  let gxap = v(xadc.txa) - v(xadc.xp)
+  let gxan = v(xadc.txa) - v(xadc.xn)
+  let gxbp = v(xadc.txb) - v(xadc.xp)
+  let gxbn = v(xadc.txb) - v(xadc.xn)
+  let gtap = v(xadc.tra) - v(xadc.xmda.topp)
+  let gtan = v(xadc.tra) - v(xadc.xmda.topn)
+  let gtbp = v(xadc.trb) - v(xadc.xmdb.topp)
+  let gtbn = v(xadc.trb) - v(xadc.xmdb.topn)
   let k = 1
   while k le 9
     let edge = tphase + (k - 1) * tclk
@@ -171,14 +182,33 @@ if whole > 0
     if k = 1
       * TRA counts only when it clamps X in S
       let treset = -1
+      let tresetp = -1
+      let tresetn = -1
       let trabefore = 1e3
-      meas tran treset when v(xadc.xrst)=$&vtopen fall=1 from=$&tfrom
+      meas tran tresetp when gxrp=0 fall=1 from=$&tfrom
+      meas tran tresetn when gxrn=0 fall=1 from=$&tfrom
+      if tresetp > tfrom & tresetn > tfrom
+        let treset = tresetp
+        if tresetn > treset
+          let treset = tresetn
+        end
+      end
       meas tran trabefore find v(xadc.tra) at=$&tfrom
       let tcap = treset
       if trabefore > vtopen & trabefore < 10
-        meas tran tcap when v(xadc.tra)=$&vtopen fall=1 from=$&tfrom
-        if treset > tcap
+        let tcap = -1
+        let tcapp = -1
+        let tcapn = -1
+        meas tran tcapp when gtap=0 fall=1 from=$&tfrom
+        meas tran tcapn when gtan=0 fall=1 from=$&tfrom
+        if tcapp > tfrom & tcapn > tfrom
           let tcap = treset
+          if tcapp > tcap
+            let tcap = tcapp
+          end
+          if tcapn > tcap
+            let tcap = tcapn
+          end
         end
       end
       if treset > tfrom & tcap > tfrom & tcap < tlast & cx > 0 & trabefore < 10
@@ -194,16 +224,48 @@ if whole > 0
       let vcn = 1e3
       let vxp = 1e3
       let vxn = 1e3
+      let tcapp = -1
+      let tcapn = -1
+      let tlinkp = -1
+      let tlinkn = -1
+      let tnextp = -1
+      let tnextn = -1
       if k % 2 eq 1
-        meas tran tcap when v(xadc.tra)=$&vtopen fall=1 from=$&tfrom
-        meas tran tlink when v(xadc.txb)=$&vtopen fall=1 from=$&tfrom
-        meas tran tnext when v(xadc.txa)=$&vtopen rise=1 from=$&tfrom
+        meas tran tcapp when gtap=0 fall=1 from=$&tfrom
+        meas tran tcapn when gtan=0 fall=1 from=$&tfrom
+        meas tran tlinkp when gxbp=0 fall=1 from=$&tfrom
+        meas tran tlinkn when gxbn=0 fall=1 from=$&tfrom
+        meas tran tnextp when gxap=0 rise=1 from=$&tfrom
+        meas tran tnextn when gxan=0 rise=1 from=$&tfrom
       else
-        meas tran tcap when v(xadc.trb)=$&vtopen fall=1 from=$&tfrom
-        meas tran tlink when v(xadc.txa)=$&vtopen fall=1 from=$&tfrom
-        meas tran tnext when v(xadc.txb)=$&vtopen rise=1 from=$&tfrom
+        meas tran tcapp when gtbp=0 fall=1 from=$&tfrom
+        meas tran tcapn when gtbn=0 fall=1 from=$&tfrom
+        meas tran tlinkp when gxap=0 fall=1 from=$&tfrom
+        meas tran tlinkn when gxan=0 fall=1 from=$&tfrom
+        meas tran tnextp when gxbp=0 rise=1 from=$&tfrom
+        meas tran tnextn when gxbn=0 rise=1 from=$&tfrom
       end
-      * the old X link must open before the new one closes, or CF has no level of its own
+      * each switch counts as open once both its sides are, and the new link as closing once
+      * either side starts to
+      if tcapp > tfrom & tcapn > tfrom
+        let tcap = tcapp
+        if tcapn > tcap
+          let tcap = tcapn
+        end
+      end
+      if tlinkp > tfrom & tlinkn > tfrom
+        let tlink = tlinkp
+        if tlinkn > tlink
+          let tlink = tlinkn
+        end
+      end
+      if tnextp > tfrom & tnextn > tfrom
+        let tnext = tnextp
+        if tnextn < tnext
+          let tnext = tnextn
+        end
+      end
+      * the old X link must be off before the new one starts to close, or CF has no level of its own
       if tcap > tfrom & tcap < tlast & tlink > tfrom & tnext > tlink & tnext < tlast & cx > 0
         if k % 2 eq 1
           meas tran vcp find vap at=$&tcap
@@ -224,6 +286,16 @@ if whole > 0
           let vheld = vheld - cx * xs / (cm + cfm)
           let good = 1
         end
+      end
+    end
+    if good = 1
+      let dcap = (tcap - edge) * 1e9
+      if k = 1
+        echo "read instant of T1: $&dcap ns from the edge"
+      else
+        let dlink = (tlink - edge) * 1e9
+        let dnext = (tnext - edge) * 1e9
+        echo "read instants of T$&k: capacitor $&dcap ns, X $&dlink ns, next X link $&dnext ns from the edge"
       end
     end
     let vend = 1e3

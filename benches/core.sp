@@ -351,11 +351,12 @@ let kinds[6] = b7
 let kinds[7] = b8
 
 * Held level as in benches/adc_tb.sp: the charge at X over C + CF, each side with its own kit
-* capacitors as drawn in this run, less the charge of the X parasitics. C1 and CF are read as the
-* X reset opens (or the later of it and C1's top-plate switch, were that on); for MDAC B, C3 as
-* its top-plate switch opens and CF and X as C1's X link opens, before C3's closes. The X
-* parasitics Cx come from the slot's own fine phase, where X, with C and CF on it, moves by
-* CF/(C + CF + Cx) of OUT.
+* capacitors as drawn in this run, less the charge of the X parasitics. Each node is read once the
+* gate of the last switch on it has fallen to the node itself on both sides. C1 and CF are read
+* once the X reset is off (and C1's top-plate switch, were that on); for MDAC B, C3 once its
+* top-plate switch is off and CF and X once C1's X link is off, which must come before the gate
+* of C3's X link rises to X on either side. The X parasitics Cx come from the slot's own fine
+* phase, where X, with C and CF on it, moves by CF/(C + CF + Cx) of OUT.
 let c1p = @c.xma.xcp.c1[capacitance]
 let c1n = @c.xma.xcn.c1[capacitance]
 let c3p = @c.xmb.xcp.c1[capacitance]
@@ -370,6 +371,16 @@ let vfp = v(outp) - v(xp)
 let vfn = v(outn) - v(xn)
 let heldS = (c1p * vap + cfp * vfp) / (c1p + cfp) - (c1n * van + cfn * vfn) / (c1n + cfn)
 let cfm = (cfp + cfn) / 2
+let gxrp = v(xrst) - v(xp)
+let gxrn = v(xrst) - v(xn)
+let gxap = v(txa) - v(xp)
+let gxan = v(txa) - v(xn)
+let gxbp = v(txb) - v(xp)
+let gxbn = v(txb) - v(xn)
+let gtap = v(tra) - v(xma.topp)
+let gtan = v(tra) - v(xma.topn)
+let gtbp = v(trb) - v(xmb.topp)
+let gtbn = v(trb) - v(xmb.topn)
 
 let emax = -1e9
 let emin = 1e9
@@ -429,14 +440,33 @@ while k < slots
   if kind = 0
     * TRA counts only if it is on at the edge; it stays off in the first-transfer slots' sampling
     let treset = -1
+    let tresetp = -1
+    let tresetn = -1
     let trabefore = 1e3
-    meas tran treset when v(xrst)=$&vtopen fall=1 from=$&tnear
+    meas tran tresetp when gxrp=0 fall=1 from=$&tnear
+    meas tran tresetn when gxrn=0 fall=1 from=$&tnear
+    if tresetp > tnear & tresetn > tnear
+      let treset = tresetp
+      if tresetn > treset
+        let treset = tresetn
+      end
+    end
     meas tran trabefore find v(tra) at=$&tnear
     let tcap = treset
     if trabefore > vtopen & trabefore < 10
-      meas tran tcap when v(tra)=$&vtopen fall=1 from=$&tnear
-      if treset > tcap
+      let tcap = -1
+      let tcapp = -1
+      let tcapn = -1
+      meas tran tcapp when gtap=0 fall=1 from=$&tnear
+      meas tran tcapn when gtan=0 fall=1 from=$&tnear
+      if tcapp > tnear & tcapn > tnear
         let tcap = treset
+        if tcapp > tcap
+          let tcap = tcapp
+        end
+        if tcapn > tcap
+          let tcap = tcapn
+        end
       end
     end
     if treset > tnear & tcap > tnear & tcap < tlast & cx > 0 & trabefore < 10
@@ -444,6 +474,8 @@ while k < slots
       meas tran xs find xd at=$&tcap
       if vs < 10 & xs < 10
         let vs = vs - cx * xs / ((c1p + c1n) / 2 + cfm)
+        let dcap = (tcap - te) * 1e9
+        echo "slot $&k: read $&dcap ns from the edge"
       end
     end
   else
@@ -452,9 +484,36 @@ while k < slots
     let vcn = 1e3
     let vxp = 1e3
     let vxn = 1e3
-    meas tran tcap when v(trb)=$&vtopen fall=1 from=$&tprev
-    meas tran tlink when v(txa)=$&vtopen fall=1 from=$&tnear
-    meas tran tnext when v(txb)=$&vtopen rise=1 from=$&tnear
+    let tcapp = -1
+    let tcapn = -1
+    let tlinkp = -1
+    let tlinkn = -1
+    let tnextp = -1
+    let tnextn = -1
+    meas tran tcapp when gtbp=0 fall=1 from=$&tprev
+    meas tran tcapn when gtbn=0 fall=1 from=$&tprev
+    meas tran tlinkp when gxap=0 fall=1 from=$&tnear
+    meas tran tlinkn when gxan=0 fall=1 from=$&tnear
+    meas tran tnextp when gxbp=0 rise=1 from=$&tnear
+    meas tran tnextn when gxbn=0 rise=1 from=$&tnear
+    if tcapp > tprev & tcapn > tprev
+      let tcap = tcapp
+      if tcapn > tcap
+        let tcap = tcapn
+      end
+    end
+    if tlinkp > tnear & tlinkn > tnear
+      let tlink = tlinkp
+      if tlinkn > tlink
+        let tlink = tlinkn
+      end
+    end
+    if tnextp > tnear & tnextn > tnear
+      let tnext = tnextp
+      if tnextn < tnext
+        let tnext = tnextn
+      end
+    end
     if tcap > tprev & tcap < tlast & tlink > tnear & tnext > tlink & tnext < tlast & cx > 0
       meas tran vcp find vbp at=$&tcap
       meas tran vcn find vbn at=$&tcap
@@ -464,6 +523,10 @@ while k < slots
       if vcp < 10 & vcn < 10 & vxp < 10 & vxn < 10 & xs < 10
         let vs = (c3p * vcp + cfp * vxp) / (c3p + cfp) - (c3n * vcn + cfn * vxn) / (c3n + cfn)
         let vs = vs - cx * xs / ((c3p + c3n) / 2 + cfm)
+        let dcap = (tcap - te) * 1e9
+        let dlink = (tlink - te) * 1e9
+        let dnext = (tnext - te) * 1e9
+        echo "slot $&k: C3 read $&dcap ns, X $&dlink ns, C3's X link $&dnext ns from the edge"
       end
     end
   end
