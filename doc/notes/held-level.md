@@ -33,17 +33,35 @@ from the comparator's .noise deck and the wire loads.
 
 ## Read instants
 
+Each node is read once it is isolated and its charge no longer changes, which is when the gate of
+the last switch on it has fallen to the node's own level on both sides. The switch's VGS is then 0
+and its channel charge has left, so whatever share of that charge the node took is counted as part
+of the level that the transfer moves. The node keeps its charge until the next switch on it starts
+to conduct.
+
 | transfer | capacitors | read at |
 |---|---|---|
-| T1, after S | C1 and CF, both on X | the later of XRST and TRA opening; X is still at its reset level |
-| T2 to T9 | the sampling capacitor (C3 in even phases, C1 in odd ones) | its top-plate switch opening, while its top plate is still at VREFN |
-| T2 to T9 | CF and the X parasitics | the old X link opening, before the new one closes |
+| T1, after S | C1 and CF, both on X | the X reset's gate at X on both sides (and TRA's at C1's top plates, were TRA on in S) |
+| T2 to T9 | the sampling capacitor (C3 in even phases, C1 in odd ones) | its top-plate switch's gate at the top plate on both sides |
+| T2 to T9 | CF and the X parasitics | the old X link's gate at X on both sides |
 
-A switch counts as open when its gate has fallen to 0.1 V above VREFN, and the new X link as closed
-when its gate has risen there. The bench reports no held level when the old link has not opened
-before the new one closes, when a switch does not move within 2 ns of the edge, or when the fine
-phase gives no Cx, so the runner fails. Each measure starts from an impossible value, because a
-failed measure keeps its old one.
+The new X link counts as closing when its gate has risen to X on either side, and the old link
+must be off before that. After the read the gate still falls from X to ground, which couples into X
+through the overlap capacitance. Both sides see the same edge, so the differential level moves only
+by the mismatch of the two overlaps.
+
+The bench reports no held level when the old link is not off before the new one starts to close,
+when a gate does not reach its node within 2 ns of the edge, or when the fine phase gives no Cx, so
+the runner fails. Each measure starts from an impossible value, because a failed measure keeps its
+old one. Both benches print the read instants beside the held level (`read instants of T2:
+capacitor 0.5288 ns, X 0.455 ns, next X link 0.9005 ns from the edge` in the converter).
+
+At tt the converter reads CF and X 0.455 to 0.460 ns after the edge, the sampling capacitor 0.529
+(C3) and 0.547 ns (C1) after it, and the new X link starts to close 0.888 to 0.901 ns after it, so
+the window is 0.43 ns wide (agreement design run at tt, commit e8134f6, extracted core). The core
+bench, whose X links and top-plate switches are ideal sources through 200 ohm, reads CF and X
+0.077 ns after the edge, C3 0.078 ns after it, C1 and CF after S 0.273 ns after it, and closes C3's
+X link 0.331 ns after it (core design run at tt, same commit).
 
 The result names are unchanged: `held{k}`, `vout{k}`, `vref{k}`, `fh{k}` and `fl{k}` for T1 to T9,
 and `cx{k}` in farad is new.

@@ -24,6 +24,7 @@ other block schematic.
 | 6 | circuit of 3; one held level (doc/notes/held-level.md), each transfer's pin reference, LSB of 0.977 mV, first-transfer fit from both ends, MDAC B's constant from its own core-bench transfers | 0.5285 LSB | 0.2657 LSB | 0.8091 LSB |
 | 7 | as 6, with the defined start state (reset from power-up, S at the first edge, C3's top plates held at VREFN in reset; doc/notes/start-state.md) | 0.529 LSB | 0.328 LSB | 0.795 LSB |
 | 8 | as 7, with the sampling release (doc/notes/sampling-order.md) in the converter and in the core bench, and C1's top-plate switch off in S | 0.5405 LSB | 0.2768 LSB | 0.8044 LSB |
+| 9 | as 8, each node read once the gate of its last switch has fallen to the node (doc/notes/held-level.md) | 0.5348 LSB | 0.3182 LSB | 0.8044 LSB |
 
 Attempt 0 is kept as a record only: its inputs never left the inner half of the residue range,
 where the misses below do not show.
@@ -112,6 +113,51 @@ MDAC B's constant moved from -0.397 to -0.379 mV and the +0.46 V slot from -0.62
 the edge shape alone does not set the constant. The next step is a read instant outside the
 step in both benches, for instance CF and X read once the old X link's gate has fallen to X
 itself (VGS at 0), when the X node holds its charge until the new link closes.
+
+## Attempt 9: reads at a gate-source voltage of 0
+
+Attempt 9 (agreement design runs at tt, slow and fast on commit e8134f6, extracted core, other
+blocks schematic) changes no circuit. Both benches read each node once the gate of its last switch
+has fallen to the node itself (doc/notes/held-level.md), so the old X link's channel charge is part
+of the held level. In the converter this moves the X read to 0.455 to 0.460 ns after the edge at
+tt, inside the step of attempt 8, and the new link starts to close 0.43 ns later. In the core
+bench the reads move by a few picoseconds, to 0.077 ns, because its gates fall from ideal sources
+in 100 ps. The row reads 0.5348, 0.3182 and 0.8044 LSB.
+
+| corner | T1 of +0.481 V | T1 of -0.481 V | later transfers | worst | core bench MDAC B constant (attempt 8) |
+|---|---|---|---|---|---|
+| tt | +0.221 LSB | -0.057 LSB | -0.120 to -0.535 LSB | T5 of +0.481 V | -0.429 mV (-0.397 mV) |
+| slow | +0.094 LSB | +0.089 LSB | -0.318 to +0.251 LSB | T3 of -0.481 V | -0.262 mV (-0.216 mV) |
+| fast | +0.243 LSB | -0.116 LSB | -0.345 to -0.804 LSB | T9 of +0.481 V | 1.471 mV (1.506 mV) |
+
+The later transfers at tt and fast still sit low together. Waveforms of the same runs show why the
+read instant alone does not settle the constant.
+
+X does not hold still between the read and the new link. In the converter (T2 of +0.481 V at tt)
+X and OUT stay within 0.01 mV of their levels until 0.30 ns after the edge and then fall
+together, X by 2.43 mV and OUT by 2.71 mV by 0.50 ns. X is read at -1.85 mV and is at -2.60 mV 0.1 ns later. In the core bench (a design run of
+its deck at commit e8134f6 with the first four slots at tt, X and OUT written out) X is at -2.96 mV
+at the read in the +0.46 V slot, at -3.93 mV 70 ps later with OUT 1.15 mV lower, and back at
+-2.46 mV by 0.30 ns with OUT 1.50 mV higher. With its charge kept, X follows OUT by
+CF/(CF + Cx). The first 70 ps after the read give Cx of 97 fF (+0.46 V slot) and 103 fF (-0.46 V
+slot), while later parts of the window give X moving as far as OUT or the other way, so something
+besides OUT moves X there. It was not identified. The comparator's input is the only other device
+on X whose state can change in that window.
+
+The held level removes Cx vX with the fine phase's Cx (151 fF at tt), which includes C3's top-plate
+parasitics and the comparator with E2 on, while the X node at the read has about 100 fF. X at the
+read lies between -1.85 and +0.44 mV in the converter's later transfers and at -2.96 and +0.41 mV
+in the core bench's MDAC B slots. Taking 100 fF in both benches would move the MDAC B constant to
+-0.30 mV and the converter's later transfers at tt to -0.18 to -0.52 LSB (worked out from the
+waveforms and logs of these runs, not run), so the Cx term alone does not close the row.
+
+The converter's later transfers at tt need constants of -0.31 to +0.09 mV (the model's -0.429 mV
+less each transfer's difference), a spread of 0.40 mV among themselves. A constant taken from two
+core-bench transfers can therefore meet the row at tt only if it lands near the middle of that
+spread, about -0.11 mV. The next step is to find what moves X between the read and the new link
+in both benches, with the release of the OUT links and the sub-ADC clock (through OUT) and the
+comparator's input as the candidates, and to take the Cx of the held level in the state of the X node at the read rather
+than from the fine phase.
 
 ## What limits it
 
