@@ -63,6 +63,12 @@ bench, whose X links and top-plate switches are ideal sources through 200 ohm, r
 0.077 ns after the edge, C3 0.078 ns after it, C1 and CF after S 0.273 ns after it, and closes C3's
 X link 0.331 ns after it (core design run at tt, same commit).
 
+The rows that use the held level moved little with these reads. core_residue (`signoff sim
+signoff/core.toml core`, extracted core, commit e8134f6) reads 0.253, 0.288 and 0.335 mV at tt,
+slow and fast, against 0.220, 0.264 and 0.324 mV before, and the dc bench's residue row
+(`signoff sim signoff/adc.toml dc --corner fast`, same commit, extracted core, other blocks
+schematic) reads 0.358 mV at fast, against 0.4695 mV in run [H] of the README.
+
 The result names are unchanged: `held{k}`, `vout{k}`, `vref{k}`, `fh{k}` and `fl{k}` for T1 to T9,
 and `cx{k}` in farad is new.
 
