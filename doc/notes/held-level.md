@@ -65,7 +65,8 @@ X link 0.331 ns after it (core design run at tt, same commit).
 
 The rows that use the held level moved little with these reads. core_residue (`signoff sim
 signoff/core.toml core`, extracted core, commit e8134f6) reads 0.253, 0.288 and 0.335 mV at tt,
-slow and fast, against 0.220, 0.264 and 0.324 mV before, and the dc bench's residue row
+slow and fast, against 0.220, 0.264 and 0.324 mV with the earlier reads (doc/notes/sampling-order.md,
+core bench at commits 927cc1e and 23b804d), and the dc bench's residue row
 (`signoff sim signoff/adc.toml dc --corner fast`, same commit, extracted core, other blocks
 schematic) reads 0.358 mV at fast, against 0.4695 mV in run [H] of the README.
 
