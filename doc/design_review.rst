@@ -6,10 +6,11 @@ concrete cases by hand. A second review of the plan added case S1, and the revie
 landing added cases F1 to F8 (found by running the landed converter) and L7 to L10 (found by
 reading the plan and the work orders). Cases M1 to M3 were found by the model, agreement and
 logic benches. Cases D1 to D6 come from the review of the converter with its core drawn, which
-read the benches that measure each row, and case D7 from the first runs after D1's repair. Each
-row gives the failing case, its severity, what the
-design does about it, and the test or run that covers it. A row whose run has not been made yet
-says so.
+read the benches that measure each row, and case D7 from the first runs after D1's repair. The
+same review found cases C1 to C4 in the circuits, and its reading of the work orders found P3 to
+P5. Case K1 comes from the runs after the repairs of C1 to C3. Each row gives the failing case, its
+severity, what the design does about it, and the test or run that covers it. A row whose run has
+not been made yet says so.
 
 Switch resistances come from the design runs recorded in doc/notes/bootsw-turnoff.md and
 doc/notes/dac-path-resistance.md (schematic), the comparator noise from the ``.noise`` estimate of
@@ -285,3 +286,85 @@ layout and every other block is schematic.
      - Reset also closes C3's X link, so its top plates sit at VREFN with X until the release, as they are
        when C3 opens at the start of a normal S (doc/notes/start-state.md).
      - ``dc`` bench's residue row and ``agreement`` bench at every corner, run [H].
+   * - C1
+     - The bootstrapped switch put 1.7 to 1.9 V across thin oxides: XM3 had its gate on ENB with
+       its source near A + VDD, and the GN inverter had its gates on the boosted gate. Measured
+       over S and T1 at full scale: 1.867, 1.825 and 1.903 V at tt, slow and fast (XM3 of an OUT
+       link).
+     - serious
+     - XM3's gate follows the bottom plate while on and sits at VDD while off; the boosted gate
+       reaches the bottom-plate reset's drive only through a device with its gate at VDD, and the
+       gate discharge stays cascoded. Every thin-oxide MOS of the converter now sees at most
+       1.442, 1.383 and 1.514 V (design runs, the worst a switch-driver gate on T3N; inside the
+       switch 1.417 V at fast), with the on-resistance spread unchanged
+       (doc/notes/bootsw-oxide.md).
+     - Own row ``oxide_stress`` (benches/oxide.py over every MOS of the transfer bench's
+       full-scale point, tests/test_oxide.py) at tt, slow and fast, run [J].
+   * - C2
+     - The sampling instant was set by unequal loads and inverter delays: X reset, C1's top
+       plate, input switch, OUT link and sub-ADC clock opened 0.40 to 1.26 ns after the edge in
+       an order that moved between corners.
+     - serious
+     - One switch sets each instant (the X reset in S, the sampling capacitor's top-plate switch
+       in transfers). cells/release.spice reads its gate with an NMOS whose source is at ground,
+       a VREFN below the switch's own, and opens the input switches, then the OUT links, then
+       the sub-ADC clock from that reading (doc/notes/sampling-order.md). The smallest gap is
+       93, 127 and 73 ps at tt, slow and fast and 73 to 130 ps at the four crossings (design
+       runs, schematic).
+     - Own row ``sampling_order`` (the ``edges`` bench, benches/orderrun.py and its tests) at tt,
+       slow and fast, run [J]; ``make crossings``.
+   * - P3
+     - In S, X and C1's top plates were one node clamped by both the X reset and C1's top-plate
+       switch, so the later of the two set the instant.
+     - serious
+     - C1's top-plate switch stays off in S (TRA is gated with EVENQN); the X reset alone sets
+       the instant there. C3's DAC, whose window TRA is, now rests in S.
+     - ``edges`` bench, which measures from the last switch to open on the sampled node.
+   * - C3
+     - START was a fixed delay after the boost, and the ramp control read DET high at START as a
+       residue below its preset, so a late X ran E2 from above with another overshoot.
+     - serious
+     - cells/rampstart.spice arms START after the boost edge and fires it only when DET reads the
+       side the preset chose, with a late fallback edge; the boost switches are three times
+       wider (6 um PMOS, 3 um NMOS), so X is within 0.06 mV of its level at START in every
+       first-transfer slot of the core bench but one (1.75 mV at slow). The arming delay itself
+       is timed; it only keeps DET unread during the boost, and an early arming still runs E1
+       and E2 in order. The remaining miss at ss, 105 C, 1.14 V came from the fine PMOS source's
+       cascode leaving saturation at the top of the output range: the bias's XP4 and the ramp's
+       PMOS mirror devices were resized and the ramp redrawn (doc/notes/crossing-misses.md):
+       0.468 mV against 0.937 mV (design run, extracted core).
+     - ``core`` bench at tt, slow and fast (signoff/core.toml, run [J]) and at the crossings
+       (``make crossings``); ``transfer`` bench's spare rows.
+   * - P4
+     - At the fallback, E2 run from above starts under the comparator's E2 threshold shift and
+       ends up to 9 mV low.
+     - moderate
+     - When the fallback edge finds DET still high and no START, the DOWN latch flips the boost
+       latch to its -1 level, and then E1 and E2 run as usual.
+     - Slot 9 of the core bench (+0.05 V given the digit +1, residue 50 mV below its preset), at
+       every corner of signoff/core.toml, run [J].
+   * - P5
+     - CF has no switch of its own, so its share of the held level has no read instant.
+     - moderate
+     - Each node is read once the gate of its last switch has fallen to the node itself (VGS at
+       0), in both benches (doc/notes/held-level.md). The agreement row stays open: X still moves
+       between that read and the new X link in both benches, and the X-parasitic correction uses
+       the fine phase's Cx (attempt 9 of doc/notes/model-agreement.md).
+     - ``agreement`` bench at every corner, run [J]; model_agreement is listed in
+       signoff/pending.
+   * - C4
+     - The comparator and the ramp sources run through the whole phase, 83 % of the power, while
+       nothing is converted in its last 20 ns.
+     - moderate
+     - Not changed: the power row holds, and duty-cycling both is the converter's main power
+       lever for a later step.
+     - ``dc`` bench's power row at tt.
+   * - K1
+     - The repairs of C1 to C3 add about 45 % to the CPU of every whole-converter run (the
+       protected switch, the release and ramp-start cells), which would have taken the two-core
+       sign-off past 120 minutes.
+     - serious
+     - The model bench takes the core bench's gain error and offsets from one nominal run a
+       corner that its samples share, with each sample's capacitors and noise from its own
+       decks (doc/notes/model-nominal-core.md), and the edge-order bench caps its step at 50 ps.
+     - README run table, run [J].
