@@ -63,3 +63,9 @@ preset switches have opened. The transfer bench with this driver
 The ramp now starts about 3 ns later at tt than before (10.3 ns against
 7.1 ns), which the spare absorbs. If the comparator needs more time to
 recover from the boost, T7 is the stage to lengthen (its MIM load, XL7).
+
+## Since the armed ramp start
+
+T7 and its MIM load are gone. The ramp start is now cells/rampstart.spice, armed about 2 ns after
+T6 and fired once DET reads the side the preset chose, with a boost step-down and a late start as
+fallbacks (doc/notes/core-ramp-start.md). The figures above are those of the fixed T7.
