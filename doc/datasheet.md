@@ -76,22 +76,30 @@ the start of T1 decides D0 from the held input, and each later transfer's sub-AD
 digit from the residue before it; D9 is decided at the start of the following S.
 
 The sequencer sets the phase levels on the falling edge, and the switch driver makes every
-accuracy edge from the rising edge with a chain of inverter delays. The sub-ADC clocks follow the
-sampling switches through two slow inverters, so that a sub-ADC never kicks a capacitor that is
-still sampling (doc/notes/sampling-order.md). At tt a phase (T9 into S, the driver's bench) runs as
-follows (driver-alone bench, `python3 design/swdrv_check.py --corners tt` on the driver of run [H],
-commit a3ee2eb, schematic, 51.5 s of CPU):
+accuracy edge from the rising edge with a chain of inverter delays. One switch sets each sampling
+instant: the X reset in S, and the sampling capacitor's top-plate switch in a transfer. The input
+switches, then the OUT links, then the sub-ADC clock open only once a gate that reads that switch's
+own gate has seen it off (cells/release.spice, doc/notes/sampling-order.md), so no corner can
+reorder them. The ramp starts once DET reads the side that the preset chose, armed about 2 ns after
+the boost; if DET still reads the other side at the fallback edge, the boost steps down once more
+before the ramp runs (cells/rampstart.spice, doc/notes/core-ramp-start.md). At tt a phase (T9
+into S, the driver's bench) runs as follows (driver-alone bench, `python3 design/swdrv_check.py
+--corners tt` at commit a222e3c, schematic, 87.9 s of CPU):
 
 | step, from the rising CLK edge | tt |
 |---|---|
 | old X link opens | 0.43 ns |
-| top plates of the sampling capacitor open | 0.48 ns |
+| top plates of the sampling capacitor open | 0.49 ns |
 | new X link closes | 0.92 ns |
-| sub-ADC fires | 1.12 ns |
+| sub-ADC fires | 1.26 ns |
 | digit frozen, DAC step | 3.32 ns |
-| preset of OUT | 4.75 to 7.89 ns |
-| boost | 8.53 ns |
-| ramp start, E1 | 10.34 ns |
+| preset of OUT | 4.77 to 7.91 ns |
+| boost | 8.86 ns |
+| ramp start, E1 (DET reading low) | 10.83 ns |
+
+The same check flags FL at the start of T2 as a 2 ps pulse: read from its waveform, FL's rising
+edge pauses for about 10 ps at exactly VDD/2 with a 0.4 mV dip before it goes on to the rail, which
+the check's crossing count reads as two edges. It is not a second edge of the digit.
 
 E1 then runs until the comparator trips, and E2 until it trips back. The rising edge of the next
 phase forces both off, so a missed crossing cannot carry a running source into the next phase. The
