@@ -198,3 +198,20 @@ The bias start-up at slow (signoff sim with signoff/adc.toml, commit b55fb4d, sc
 in 1.338 us against 1.32 us before. The bias cell's own branch currents are unchanged, because
 XP4 only sets the level of PC, and the ramp's PMOS sources draw at most 9 % less, so the power at
 tt can only fall by about 5 uW. The dc bench was not rerun.
+
+### With every repair merged
+
+`make crossings` at commit a222e3c (the protected bootstrapped switch, the sampling release, the
+armed ramp start, the bias and ramp of this section and the held level read at a gate-source
+voltage of 0; extracted core, rest schematic) gives core_residue of 0.435, 0.505, 0.419 and 0.226
+mV at ff/105 C/1.14 V, ss/105 C/1.14 V, ss/-40 C with low passives and ff/105 C with high passives.
+The case at ss, 105 C, 1.14 V misses again, by 5 uV, and goes back to signoff/pending. The whole
+converter meets its rows at all four crossings (residue 0.108 to 0.300 mV from two conversions a
+corner, sampling_order 71.6 to 127.6 ps, start-up 1.19 to 1.33 us).
+
+One variant was run on the same commit: the core bench's preset made as long as the switch
+driver's (3.1 ns from 4.0 ns after the edge, boost at 7.1 ns, against 1.3 ns from 3.0 ns). It
+gave 0.411 mV at ss, 105 C, 1.14 V, but core_residue rose to 0.338, 0.327 and 0.388 mV at tt,
+slow and fast, and model_agreement moved to 0.663, 0.258 and 0.937 LSB (from 0.535, 0.318 and
+0.804 LSB), so it was not taken. The first-transfer constant at the hot crossings is 3.6 to 4.2 mV
+in the whole converter, still above the plan's 3 mV; no row of the specification reads it.
