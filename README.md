@@ -145,10 +145,10 @@ value there and the MDAC capacitor fault could not be judged. Every other row ga
 (doc/notes/model-spiceinit-race.md), and the model bench over its 30 samples on eight cores then
 gave 59.14 to 59.51 dB, as in [H]. The whole run was not repeated after the mend.
 
-Rows still unmet, and parts not built yet, are listed in `signoff/pending`, which CI prints. Besides
-model_agreement and the core bench's crossing miss, it lists two hazards that the review of the
-drawn converter found and no row covers yet: the bootstrapped switch's oxide stress (about 1.7 V
-at tt against the thin-oxide limit of 1.65 V) and a sampling order that rests on matched delays.
+Rows still unmet, and parts not built yet, are listed in `signoff/pending`, which CI prints:
+model_agreement (attempt 9 of doc/notes/model-agreement.md), the drawn core's bench at ss, 105 C,
+1.14 V, 5 uV over its limit (doc/notes/crossing-misses.md), and an error in the kit notes that the
+project cannot change.
 
 ## Use
 
