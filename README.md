@@ -41,75 +41,90 @@ doc/plots.py from the same run, with the main curves.
 
 | row | limit | tt | slow | fast | status |
 |---|---|---|---|---|---|
-| dc_error_typ: code error after offset removal, ten DC inputs | 1 LSB at tt | 0.304 LSB (offset 0.244 LSB) [H] | | | met |
-| dc_error: the same at every corner | 2 LSB | 0.304 LSB [H] | 0.304 LSB (offset 0.244 LSB) [H] | 0.392 LSB (offset 1.844 LSB) [H] | met |
-| power, with reference charge at 1.2 V | 0.8 mW at tt | 0.595 mW [H] | (0.432 mW) [H] | (0.898 mW) [H] | met |
-| transfer_spare: time left in T1 after the fine phase, input +VREF/4 + 2 mV | at least 4 ns | 21.31 ns [H] | 19.70 ns [H] | 22.63 ns [H] | met |
-| residue: every transfer of the dc bench's ten conversions against 2 Vin - D VREF, three offsets removed | 0.5 mV | 0.2245 mV [H] | 0.3185 mV [H] | 0.4695 mV [H] | met |
-| sadc_offset: sub-ADC latch offset sigma, 30 mismatch samples | 10 mV | 7.14 mV [H] | | | met |
-| startup: bias within 2% after a 1 us supply ramp, every cell that the bias feeds attached | 2 us | 1.03 us [H] | 1.32 us [H] | 1.22 us [H] | met |
-| model_sndr: model, -1 dBFS at 1.249 MHz, 4096 coherent samples, 30 mismatch samples | at least 55 dB | 59.14 to 59.51 dB [H] | | | met |
-| model_sndr_stretch (stretch) | at least 58 dB | 59.14 dB worst [H] | | | met |
-| model_agreement: model residue against the transistors', one transfer at a time | 0.5 LSB | 0.529 LSB [H] | 0.328 LSB [H] | 0.795 LSB [H] | missed at tt and fast, pending |
-| logic_bench: self-checking bench around the model and the sequencer | 0 failures | 0 [H] | | | met |
-| logic_reset: unknown outputs after reset in Icarus | 0 | 0 [H] | | | met |
-| flow_violations: sequencer through the kit's OpenROAD flow | 0 | 0 [H] | | | met |
-| flow_setup, flow_hold: worst slack, slow and fast corners, 5% derate | at least 0 ns | 15.03 ns, 0.130 ns [H] | | | met |
-| x_floor (own row): lowest X level in T1 | at least 0.05 V | 0.115 V [H] | 0.118 V [H] | 0.121 V [H] | met |
-| transfer_spare_long (own row): spare of the longest coarse ramp, input -VREF/4 - 2 mV | at least 4 ns | 16.19 ns [H] | 12.34 ns [H] | 19.56 ns [H] | met |
-| core_residue (signoff/core.toml): drawn core alone, eight transfers | 0.5 mV | 0.223 mV [H] | 0.257 mV [H] | 0.344 mV [H] | met |
+| dc_error_typ: code error after offset removal, ten DC inputs | 1 LSB at tt | 0.392 LSB (offset -0.156 LSB) [J] | | | met |
+| dc_error: the same at every corner | 2 LSB | 0.392 LSB [J] | 0.56 LSB (offset -0.5 LSB) [J] | 0.56 LSB (offset 1.5 LSB) [J] | met |
+| power, with reference charge at 1.2 V | 0.8 mW at tt | 0.602 mW [J] | (0.440 mW) [J] | (0.900 mW) [J] | met |
+| transfer_spare: time left in T1 after the fine phase, input +VREF/4 + 2 mV | at least 4 ns | 20.32 ns [J] | 18.40 ns [J] | 21.84 ns [J] | met |
+| residue: every transfer of the dc bench's ten conversions against 2 Vin - D VREF, three offsets removed | 0.5 mV | 0.3305 mV [J] | 0.3225 mV [J] | 0.388 mV [J] | met |
+| sadc_offset: sub-ADC latch offset sigma, 30 mismatch samples | 10 mV | 7.14 mV [J] | | | met |
+| startup: bias within 2% after a 1 us supply ramp, every cell that the bias feeds attached | 2 us | 0.93 us [J] | 1.34 us [J] | 1.25 us [J] | met |
+| model_sndr: model, -1 dBFS at 1.249 MHz, 4096 coherent samples, 30 mismatch samples | at least 55 dB | 59.20 to 59.48 dB [J] | | | met |
+| model_sndr_stretch (stretch) | at least 58 dB | 59.20 dB worst [J] | | | met |
+| model_agreement: model residue against the transistors', one transfer at a time | 0.5 LSB | 0.643 LSB [J] | 0.184 LSB [J] | 0.878 LSB [J] | missed at tt and fast, pending |
+| logic_bench: self-checking bench around the model and the sequencer | 0 failures | 0 [J] | | | met |
+| logic_reset: unknown outputs after reset in Icarus | 0 | 0 [J] | | | met |
+| flow_violations: sequencer through the kit's OpenROAD flow | 0 | 0 [J] | | | met |
+| flow_setup, flow_hold: worst slack, slow and fast corners, 5% derate | at least 0 ns | 15.03 ns, 0.130 ns [J] | | | met |
+| x_floor (own row): lowest X level in T1 | at least 0.05 V | 0.114 V [J] | 0.106 V [J] | 0.117 V [J] | met |
+| transfer_spare_long (own row): spare of the longest coarse ramp, input -VREF/4 - 2 mV | at least 4 ns | 15.01 ns [J] | 10.69 ns [J] | 18.59 ns [J] | met |
+| oxide_stress (own row): largest thin-oxide VGS or VGD over S and T1 at full scale | at most 1.65 V | 1.442 V [J] | 1.382 V [J] | 1.517 V [J] | met |
+| sampling_order (own row): smallest gap between the sampling edges (edge-order bench) | at least 0 ps | 90.6 ps [J] | 123.2 ps [J] | 70.9 ps [J] | met |
+| core_residue (signoff/core.toml): drawn core alone, nine transfers | 0.5 mV | 0.343 mV [J] | 0.344 mV [J] | 0.375 mV [J] | met |
 | fast_clock_stretch: dc error at 30 MHz (stretch, `make stretch`) | 1 LSB at tt | 0.52 LSB (offset 0.46 LSB), 0.602 mW, `make stretch` at 93fe451, before the defined start state | | | met, outside CI, not rerun |
 
-Run [H]: `.ci/run` in a clean clone of commit a3ee2eb, in a folder with capitals
-(/tmp/CiRunH.NsWz), with an empty HOME and ../shared beside it, held to two of the machine's eight
+Run [J]: `.ci/run` in a clean clone of commit a222e3c, in a folder with capitals
+(/tmp/CiRunJ.H8sO), with an empty HOME and ../shared beside it, held to two of the machine's eight
 cores (`taskset -c 0,1`; other work ran on the remaining cores). It ran `make all`, the RTL and
-d_cosim tests, `make test` (288 passed) and `make signoff`, and ended with exit status 0 in
-97 minutes and 177 CPU-minutes: signoff/adc.toml ended SIGNOFF OPEN with
-model_agreement as its only open row (listed in signoff/pending), and signoff/core.toml SIGNOFF
-PASS. Every planted fault was caught: in signoff/adc.toml the MDAC capacitor slip by model_sndr (42.0 to 42.6 dB) and the sequencer's phase-count slip by logic_bench (770 failures); in signoff/core.toml the layout's dump gate by LVS and the ramp's fine-dump phase by core_residue (29 to 72 mV). The residue offsets (first transfer, MDAC A, MDAC B) are 0.04, -0.04 and -0.08 mV
-at tt, 0.05, -0.22 and -0.21 mV at slow, and 2.01, 2.05 and 1.98 mV at fast. Power at slow and fast
-is printed for reference only; the sequencer's own power, which the flow reports (93.2 uW at fast,
-layout), is not in the power row. The model's noise terms at tt (all `.noise` estimates, because
-ngspice has no periodic noise analysis): comparator 106 to 115 uV rms through a noise gain of 2.24 to 2.26, input sampling 95.7 uV, the next capacitor's kT/C 136 uV, so 276 to 291 uV added to each residue. The model bench prints that its sub-ADC latch offsets are zero, because the redundancy absorbs them and the agreement bench feeds the transistors' own frozen digits.
+d_cosim tests, `make test` (322 passed) and `make signoff`, and ended with exit status 0 in
+108 minutes and 202 CPU-minutes: signoff/adc.toml ended SIGNOFF OPEN with model_agreement as its
+only open row (listed in signoff/pending), and signoff/core.toml SIGNOFF PASS. Every planted fault
+was caught: in signoff/adc.toml the MDAC capacitor slip by model_sndr (42.0 to 42.3 dB) and the
+sequencer's phase-count slip by logic_bench (770 failures); in signoff/core.toml the layout's dump
+gate by LVS and the ramp's fine-dump phase by core_residue (no fine phase found at any corner, so
+the row has no value and fails). The residue offsets (first transfer, MDAC A, MDAC B) are -0.66,
+-0.72 and -0.77 mV at tt, -1.02, -1.16 and -1.12 mV at slow, and 1.60, 1.60 and 1.55 mV at fast.
+Power at slow and fast is printed for reference only; the sequencer's own power, which the flow
+reports (93.2 uW at fast, layout), is not in the power row. The model's noise terms at tt (all
+`.noise` estimates, because ngspice has no periodic noise analysis): comparator 106 to 115 uV rms
+through a noise gain of 2.24 to 2.26, input sampling 95.8 uV, the next capacitor's kT/C 136 uV, so
+276 to 291 uV added to each residue. The model bench prints that its sub-ADC latch offsets are
+zero, because the redundancy absorbs them and the agreement bench feeds the transistors' own
+frozen digits.
 
-Against run [F] (commit 015f896), the converter now starts from reset at power-up with S at the
-first clock edge (doc/notes/start-state.md), every bench reads one held level, the charge at X over
-C + CF (doc/notes/held-level.md), the residue row reads the dc bench's ten conversions a corner in
-place of the residue bench's seven, the start-up bench carries every cell that the bias feeds,
-and the core bench has eight slots with MDAC B transfers of its own. The residue row fell to
-0.2245 and 0.3185 mV at tt and slow and rose to 0.4695 mV at fast (0.3445, 0.429 and 0.274 mV in
-[F]). model_agreement now misses at tt and fast rather than at slow: its first transfers agree
-within 0.24 LSB, and every later transfer sits low because the core bench's MDAC B constant is read
-across the bench's ideal X-link edge (doc/notes/model-agreement.md, attempts 6 and 7). It stays in
-signoff/pending until the core bench drives its switches through the converter's own release
-logic.
+Against run [H] (commit a3ee2eb), every bootstrapped switch is protected so no thin oxide sees more
+than 1.52 V (doc/notes/bootsw-oxide.md); one switch sets each sampling instant and
+cells/release.spice opens the input switches, OUT links and sub-ADC clocks from its gate level,
+with C1's top-plate switch off in S (doc/notes/sampling-order.md); the ramp start is armed after the
+boost and fired by DET, with a boost step-down and a late start as fallbacks, and the boost
+switches are three times wider (cells/rampstart.spice, doc/notes/core-ramp-start.md); the bias
+and the ramp's PMOS mirror keep the fine source's cascode in saturation at the top of the output
+range when hot at low supply (doc/notes/crossing-misses.md); each held level is read once the gate
+of its last switch has fallen to the node (doc/notes/held-level.md); and the model bench takes the
+core bench's gain error and offsets from one nominal run a corner (doc/notes/model-nominal-core.md).
+The margins fell: dc_error 0.304 to 0.392 LSB at tt and 0.56 LSB at slow and fast, the residue row
+0.2245 to 0.3305 mV at tt (0.388 mV at fast, from 0.4695), the spare by about 1 ns (the ramp now
+starts about 0.5 ns later at tt), and the residue offsets moved by about -0.7 mV at tt, which the
+comparator's E2 shift trim (doc/notes/cmp-shift-trim.md) has not been redone for. model_agreement
+still misses at tt and fast (doc/notes/model-agreement.md, attempts 8 and 9).
 
-After [H] only documents, the text of signoff/pending's own rows and one sentence that doc/plots.py (the datasheet's generator, which the sign-off does not use) writes changed, and after run [I] the model runner's copy of `.spiceinit` (commit c17daa8); `make test` was rerun on them.
+After [J] only documents and the text of signoff/pending changed (the crossing row below); `make
+test` was rerun on them.
 
 The crossed corners (fast and slow, hot at 1.14 V, and MOS against passives) run outside CI with
-`make crossings` (doc/crossings.md, last at commit a3ee2eb, the circuits of [H]; extracted core,
-rest schematic). Every whole-converter row holds there (residue 0.054 to 0.310 mV from two
-conversions a corner, start-up 1.18 to 1.29 us with the real loads). One row misses and is listed
-in signoff/pending (doc/notes/crossing-misses.md): the core bench at ss, 105 C, 1.14 V (0.987 mV,
-from the first transfers at the two ends of the range). `make core-mismatch` last ran at commit
-93fe451 with the six-slot core bench (doc/core-mismatch.md) and was not rerun.
+`make crossings` (doc/crossings.md, at commit a222e3c, the circuits of [J]; extracted core, rest
+schematic). Every whole-converter row holds there (residue 0.108 to 0.300 mV from two conversions a
+corner, sampling_order 71.6 to 127.6 ps, oxide stress at most 1.517 V, start-up 1.19 to 1.33 us
+with the real loads). One row misses and is listed in signoff/pending
+(doc/notes/crossing-misses.md): the core bench at ss, 105 C, 1.14 V, 0.505 mV against 0.5 mV. The
+first-transfer constant at the hot crossings is 3.6 to 4.2 mV, above the plan's 3 mV, which no row
+of the specification reads. `make core-mismatch` at commit a222e3c gives core_residue of 0.313 to
+0.438 mV over 30 samples at tt (doc/core-mismatch.md).
 
 ### Run time
 
-CPU time of the single-threaded ngspice runs of run [H] (the runners report it per bench), held to
+CPU time of the single-threaded ngspice runs of run [J] (the runners report it per bench), held to
 two cores with other work on the remaining six.
 
 | bench | runs a corner | CPU, tt | slow | fast |
 |---|---|---|---|---|
-| transfer | 4 single transfers | 130 s | 131 s | 119 s |
-| dc | 10 conversions | 1702 s | 1681 s | 1538 s |
-| agreement | core bench and 2 conversions that end after T9 | 359 s | 370 s | 388 s |
-| model | 30 samples at tt, each the core bench's first four slots and two .noise decks | 1515 s in all (45 to 59 s a sample) | | |
-| sadc | 30 samples at tt | about 13 s a sample | | |
-| flow | one ORFS run, no corner | about 90 s | | |
+| transfer | 4 single transfers | 183 s | 179 s | 181 s |
+| dc | 10 conversions | 2581 s | 2595 s | 2361 s |
+| agreement | core bench and 2 conversions that end after T9 | 564 s | 564 s | 591 s |
+| edges | the switch driver and what it drives, reset to T3 | 41 s | 39 s | 38 s |
+| model | 30 samples at tt, each two .noise decks, and one nominal core bench shared by them | 180 s in all | | |
 
-The model bench runs a second time for the MDAC capacitor fault, about as long again, on one core
-of two. `make signoff` starts signoff/core.toml once adc's fault stage has begun, so the core
+The model bench runs a second time for the MDAC capacitor fault, again with one nominal core bench.
+`make signoff` starts signoff/core.toml once adc's fault stage has begun, so the core
 configuration runs beside that fault.
 
 | full run | commit | cores | wall | CPU-minutes |
@@ -125,17 +140,26 @@ configuration runs beside that fault.
 | [G] | dd0ec56 | 2 (`taskset -c 4,5`) | 124 min | 221 |
 | [H] | a3ee2eb | 2 (`taskset -c 0,1`) | 97 min | 177 |
 | [I] | 153615d | 8 | 24 min | 164, failed: 3 model samples (doc/notes/model-spiceinit-race.md) |
+| [J] | a222e3c | 2 (`taskset -c 0,1`) | 108 min | 202 |
 
-Run [H] took 97 minutes on two cores (5841 s of wall time, 10618 CPU-seconds of user and system
-time of `.ci/run` and all it started, from /usr/bin/time), within the 100 minutes it aims at and the
-120 a CI run may take. The adc rows took 71 minutes (4248 s), its two faults 26 minutes (1541 s,
-the model fault's 30 samples one after another on one core) and the core configuration ran beside
-them. Against [G] the sign-off saves the residue bench's 21 conversions, the idle phase before S in
-every run, the agreement conversions' code readout and the core configuration's own 6 minutes at the
-end, while the dc bench's conversions went from 24 to 30 a run and the model's core bench from three
-slots to four. An eight-core run was not made for this commit; doc/notes/run-count.md estimates it
-at about 27 minutes. The two-core figure is the one that matters, because a later machine may have
-only two cores.
+Run [J] took 108 minutes on two cores (6491 s of wall time, 12137 CPU-seconds of user and system
+time of `.ci/run` and all it started, from /usr/bin/time): within the 120 minutes a CI run may take,
+but 8 minutes over the 100 minutes it aims at. The adc rows took 89 minutes (5327 s), its two faults
+5 minutes (284 s), and the core configuration, started as that fault stage began, ran another 14
+minutes after adc had ended (rows 519 s, faults 585 s). Against [H] every whole-converter run costs
+about 45 % more CPU, because the protected bootstrapped switches (15 MOS each, ten of them), the
+release cell (34 MOS) and the ramp-start cell (52 MOS) add about 130 MOS to the converter's 450 and
+ngspice spends nine tenths of a run evaluating them (doc/notes/run-speed.md). The model bench,
+which had cost about 50 CPU-minutes with its fault, now runs the core bench once a corner (3
+CPU-minutes for both), and the edge-order bench caps its step at 50 ps. The rest of the overrun is
+the core configuration's tail, which runs on a single core's worth of work after adc ends; the
+levers left are a smaller ramp-start cell and the core configuration started beside adc's rows
+rather than after them (design review K1).
+
+Run [H] took 97 minutes on two cores (5841 s of wall time, 10618 CPU-seconds), within the 100
+minutes it aimed at. Its adc rows took 71 minutes (4248 s) and its two faults 26 minutes (1541 s,
+the model fault's 30 samples one after another on one core), and the core configuration ran beside
+them.
 
 Run [I] repeated `.ci/run` on all eight cores at commit 153615d, which differs from a3ee2eb only
 in documents. It took 24 minutes (1410 s) and 164 CPU-minutes and failed: three of the model

@@ -105,3 +105,16 @@ the bench took 193 s of wall time against about 206 s with the core bench first.
 The transfer bench, whose runs end after T1 and so never reach the readout parameter, was run
 the same way at commit 6e80573 (`signoff sim signoff/adc.toml transfer --corner tt`): spare 21.325 ns,
 longest coarse ramp 16.169 ns and X floor 0.1152 V, the figures of [F], in 147.2 s of CPU.
+
+## Device count after the sampling and ramp-start repairs
+
+The sampling release, the armed ramp start and the protected bootstrapped switch add about 130 MOS
+to the converter. One transfer-bench point (+0.127 V, tt) was run with ngspice's `rusage all` on
+the circuits of commit 09f5330 (release and ramp start, old bootstrapped switch), each run pinned
+to its own core: 29.4 s of analysis, of which 25.8 s is matrix load (device evaluation), 2.1 s
+factoring and 0.5 s solving. Against the same point at commit 4fa3d9c (release only) it took
+5 % more iterations and 17 % more time, and a paired run of the whole transfer bench against
+commit cf99413 took 28 % more CPU (135.2 against 105.9 s). KLU as the solver (28.96 s), device
+bypass (29.9 s) and trtol=10 (33.8 s) gave nothing, because the cost is the evaluation of the
+OSDI PSP103 devices. The protected switch then adds six MOS to each of ten instances. In run [J]
+a conversion took about 45 % more CPU than in run [H] (README, run time).
