@@ -367,4 +367,7 @@ layout and every other block is schematic.
      - The model bench takes the core bench's gain error and offsets from one nominal run a
        corner that its samples share, with each sample's capacitors and noise from its own
        decks (doc/notes/model-nominal-core.md), and the edge-order bench caps its step at 50 ps.
-     - README run table, run [J].
+       Run [J] still took 108 minutes on two cores against the 100 it aims at (202 CPU-minutes);
+       a smaller ramp-start cell and the core configuration started beside adc's rows are the
+       levers left.
+     - README run table, run [J]: open.
