@@ -23,7 +23,9 @@ sg13_lv MOS, rppd and cap_cmim devices; the sequencer is synthesisable SystemVer
                    |    |   +-- preset to -VREF, boost capacitors CB (mdac_core)
                    |    +-- sadc A, sadc B (StrongARM, thresholds +-VREF/4 from the ladder)
                    |              | HI,LO
-  CLK ---------> swdrv: edges T1..T8 from the rising edge, digit freeze, DAC decode, switch drive
+  CLK ---------> swdrv: edges T1..T6 from the rising edge, digit freeze, DAC decode, switch drive
+                   |              release: input switches, OUT links, sub-ADC clocks after the instant
+                   |              rampstart: START once DET reads low after the boost (DET from cmp)
                    ^ PO,PS        | FH,FL (frozen digit)
                    +------- cyclic_seq (RTL): phases, digit capture, correction --> CODE[9:0], VALID
   bias (beta multiplier, rppd) --> VBP, VBN, VBPC, VBNC
@@ -35,8 +37,8 @@ The shared comparator, ramp control and current sources (cmp, rampctl, ramp) are
 (layout/core.py, plots in layout/*.png) and every transistor row below simulates them as extracted
 from their layout (capacitance only); every other block is simulated from its schematic with
 junction areas and estimated wire loads. The model rows come from the real-number model
-(rtl/cyclic_adc_model.sv) with its parameters from block runs at the same corner and sample. Each
-figure names the run that made it. The datasheet (doc/datasheet.md) has the same table, made by
+(rtl/cyclic_adc_model.sv) with its parameters from block runs at the same corner (capacitors and
+noise from each sample). Each figure names the run that made it. The datasheet (doc/datasheet.md) has the same table, made by
 doc/plots.py from the same run, with the main curves.
 
 | row | limit | tt | slow | fast | status |
