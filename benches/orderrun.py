@@ -10,6 +10,7 @@ import sys
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "benches"))
 import adcrun  # noqa: E402
+import modelrun  # noqa: E402
 import ordermeas  # noqa: E402
 import startstate  # noqa: E402
 
@@ -33,30 +34,11 @@ ORDER = {
 }
 
 
-def netlist_cells():
-    text = open(os.environ["SIGNOFF_NETLIST"]).read()
-    return {m.group(1).lower() for m in re.finditer(r"^\.subckt\s+(\S+)", text, re.M | re.I)}
-
-
-def deck_text():
-    """benches/order.sp with the run's models and cells; its own includes of supplied cells are dropped."""
-    lines = open(os.path.join(ROOT, "benches", "order.sp")).read().splitlines()
-    supplied = netlist_cells()
-    kept = []
-    for line in lines[1:]:
-        m = re.match(r"^\.include \$ROOT/cells/(\w+)\.spice$", line.strip())
-        if m and m.group(1).lower() in supplied:
-            continue
-        kept.append(line.replace("$ROOT", ROOT))
-    includes = [f".include {os.environ['SIGNOFF_HEADER']}", f".include {os.environ['SIGNOFF_NETLIST']}"]
-    return "\n".join([lines[0]] + includes + kept) + "\n"
-
-
 def run(folder, minutes):
     os.makedirs(folder, exist_ok=True)
     kit = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.tech", "ngspice", ".spiceinit")
     shutil.copy(kit, os.path.join(folder, ".spiceinit"))
-    open(os.path.join(folder, "order.sp"), "w").write(deck_text())
+    open(os.path.join(folder, "order.sp"), "w").write(modelrun.with_models(os.path.join(ROOT, "benches", "order.sp")))
     env = dict(os.environ, PDK="ihp-sg13g2")
     with open(os.path.join(folder, "order.log"), "w") as log:
         process = subprocess.Popen(["ngspice", "-b", "order.sp"], cwd=folder, env=env, stdout=log,

@@ -99,8 +99,10 @@ starts about 0.5 ns later at tt), and the residue offsets moved by about -0.7 mV
 comparator's E2 shift trim (doc/notes/cmp-shift-trim.md) has not been redone for. model_agreement
 still misses at tt and fast (doc/notes/model-agreement.md, attempts 8 and 9).
 
-After [J] only documents and the text of signoff/pending changed (the crossing row below); `make
-test` was rerun on them.
+After [J] only documents, the text of signoff/pending (the crossing row below) and the edge-order
+runner changed: it now builds its deck with the model runner's `with_models` in place of its own
+copy of that function, and the edge-order bench at tt gave the gaps of [J] again (90.6 ps the
+smallest). `make test` was rerun on them (322 passed).
 
 The crossed corners (fast and slow, hot at 1.14 V, and MOS against passives) run outside CI with
 `make crossings` (doc/crossings.md, at commit a222e3c, the circuits of [J]; extracted core, rest
