@@ -181,3 +181,10 @@ variant, and the three variants above show the order moving in opposite directio
 slow. Giving the model a first-transfer sampling term needs a short bench of the real sampling
 path (bootstrapped switch, switch driver, MDAC and sub-ADC) in every one of the model bench's 30
 samples and again for its planted fault, on a sign-off that already runs above its CPU budget.
+
+## Run [J]
+
+The sign-off run [J] of the README (commit a222e3c: attempt 9's read instants with the protected
+bootstrapped switch, the armed ramp start and the bias and ramp headroom repair merged; extracted
+core, other blocks schematic) gives 0.643, 0.184 and 0.878 LSB at tt, slow and fast. The row stays
+in signoff/pending.
