@@ -8,7 +8,9 @@
 * which cover both digit signs at the ends of the range for the first transfer and for MDAC B.
 .param tslot=44n tsmp=12n
 * The ramp start comes from cells/rampstart.spice, armed from the boost edge as in the switch driver.
-.param tdac=2.5n tpre=3.0n tbst=4.3n tend={tslot - tsmp - 0.4n}
+* DAC step, preset and boost as the switch driver makes them at tt (3.3, 4.8 to 7.9 and 8.9 ns after
+* the edge), the preset as long as the driver's
+.param tdac=2.5n tpre=4.0n tbst=7.1n tend={tslot - tsmp - 0.4n}
 
 * inputs, digits and kinds (b = 1 for MDAC B): both ends with their MDAC B transfers, the
 * wrong-way DAC step (+VREF/4 + 2 mV, +1), the longest coarse ramp (-VREF/4 - 2 mV, -1), zero, and

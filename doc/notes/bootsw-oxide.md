@@ -103,7 +103,7 @@ OUT and X start to move about 40 ps earlier in the new cell, because XM15 lifted
 XM4 were still on and pushed current from VDD into terminal A. Removing XM15 (commit 8ae4478)
 gives 0.5545 mV in the same design runs, and leaves the gate's fall time unchanged. A slower gate
 discharge (XM6 at 0.35 um, which puts G's crossing of 1.2 V back at the old time) gave 0.5995 mV,
-so the gate's own fall is not the cause. What remains is consistent with the brief overlap of XM11
+so the gate's own fall is not the cause. What remains is consistent with the short overlap of XM11
 and XM12 as EN falls, which has not been shown.
 
 The residue row therefore misses at fast by 0.055 mV. Most of the change is in the held level's reading rather than in OUT: the switches still open

@@ -215,3 +215,15 @@ gave 0.411 mV at ss, 105 C, 1.14 V, but core_residue rose to 0.338, 0.327 and 0.
 slow and fast, and model_agreement moved to 0.663, 0.258 and 0.937 LSB (from 0.535, 0.318 and
 0.804 LSB), so it was not taken. The first-transfer constant at the hot crossings is 3.6 to 4.2 mV
 in the whole converter, still above the plan's 3 mV; no row of the specification reads it.
+
+### The core bench's preset as long as the switch driver's
+
+The variant above is now the bench: its preset runs 3.1 ns from 4.0 ns after the edge and the boost
+follows at 7.1 ns, as the switch driver makes them at tt (4.8 to 7.9 ns and 8.9 ns), where it had run
+1.3 ns. The shorter preset left OUTP about 47 mV above VREFN at ss, 105 C, 1.14 V, which pushed
+OUTN higher than the converter ever takes it and the fine source's cascode out of saturation, so
+the bench had a harsher case there than the chip. It was first left out because the sign-off rows
+and the agreement read worse with it, which is no reason to keep a bench that drives the core
+differently from the converter. With it the case at ss, 105 C, 1.14 V is met (0.411 mV, design run
+at commit a222e3c with only this change) and leaves signoff/pending; the figures at the sign-off
+corners are those of the README's latest run.

@@ -129,3 +129,12 @@ latches' kickback reached OUT and, through CF, X. Two slow inverters on each clo
 latches about 0.6 ns later and brought the agreement row from 0.68 to 0.43 LSB at tt. Releasing
 OUT 0.25 ns later as well mended slow and spoiled tt, which showed the order moving between the
 corners (attempts 3 to 5 of doc/notes/model-agreement.md). The release cell replaces those delays.
+
+## After the merge with the armed ramp start
+
+The armed ramp start gave the switch driver a DET input, and the edge-order bench, written against
+the driver's old port list, then stopped with an ngspice error at its first run on the merged tree
+(a design run at tt). The bench now drives DET low through 1 kohm, as for a residue above its
+preset, and includes cells/rampstart.spice; its gaps came out as before (93.5 ps the smallest at
+tt). The oxide reader's test had the leaf-cell list typed in and failed on the new cells the same
+way; it now reads the list from signoff/adc.toml.

@@ -86,7 +86,7 @@ fast; after is commit d0e384f.
 | x_min_v | 0.1152 | 0.1153 | 0.130 | 0.1282 | 0.121 | 0.1207 |
 | CPU of the bench | 139.8 s | 117.2 s | 189 s | 140.4 s | 201 s | 146.6 s |
 
-The tt runs were made side by side in one session, so their CPU times compare: the shorter start
+The tt runs were made side by side at one time, so their CPU times compare: the shorter start
 saves 16%. After the bias start-up change (commit aab138f, doc/notes/bias-startup.md) the bench
 gave at tt 21.316, 21.365, 16.788 and 16.191 ns and 0.1153 V (105.6 s), at slow 19.861, 19.873,
 13.561 and 12.486 ns and 0.1282 V (95.9 s), and at fast 22.630, 22.650, 20.027 and 19.561 ns and
