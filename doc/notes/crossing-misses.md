@@ -227,3 +227,8 @@ and the agreement read worse with it, which is no reason to keep a bench that dr
 differently from the converter. With it the case at ss, 105 C, 1.14 V is met (0.411 mV, design run
 at commit a222e3c with only this change) and leaves signoff/pending; the figures at the sign-off
 corners are those of the README's latest run.
+
+`make crossings-table` at commit a5a5641 rebuilt doc/crossings.md: its whole-converter figures are
+those of `make crossings` at commit a222e3c (the converter's circuits and benches did not change
+between the two), and its core figures come from `signoff sim design/core_crossings.toml core` at
+a5a5641 with the longer preset: 0.212 to 0.411 mV at the four crossings, all met.
