@@ -108,8 +108,8 @@ The crossed corners (fast and slow, hot at 1.14 V, and MOS against passives) run
 `make crossings` (doc/crossings.md, at commit a222e3c, the circuits of [J]; extracted core, rest
 schematic). Every whole-converter row holds there (residue 0.108 to 0.300 mV from two conversions a
 corner, sampling_order 71.6 to 127.6 ps, oxide stress at most 1.517 V, start-up 1.19 to 1.33 us
-with the real loads). One row misses and is listed in signoff/pending
-(doc/notes/crossing-misses.md): the core bench at ss, 105 C, 1.14 V, 0.505 mV against 0.5 mV. The
+with the real loads). The core bench, with its preset now as long as the switch driver's, meets
+core_residue at all four (0.212 to 0.411 mV, at commit a5a5641, doc/notes/crossing-misses.md). The
 first-transfer constant at the hot crossings is 3.6 to 4.2 mV, above the plan's 3 mV, which no row
 of the specification reads. `make core-mismatch` at commit a222e3c gives core_residue of 0.313 to
 0.438 mV over 30 samples at tt (doc/core-mismatch.md).

@@ -312,9 +312,9 @@ commit a222e3c, whose circuits are those of run [J]; their results are in doc/cr
 (extracted core, rest schematic), with each block's shortest bench and two conversions a corner
 rather than the sign-off's benches. Every whole-converter row holds there (residue 0.108 to
 0.300 mV, transfer spare at least 11.5 ns, sampling order at least 71.6 ps, oxide stress at most
-1.517 V, start-up with the real loads 1.19 to 1.33 us). One row misses and is listed in
-signoff/pending (doc/notes/crossing-misses.md): the drawn core's bench at ss, 105 C, 1.14 V
-(0.505 mV against 0.5 mV), where the whole converter meets the residue row (0.230 mV).
+1.517 V, start-up with the real loads 1.19 to 1.33 us). The drawn core's bench, with its preset as long
+as the switch driver's, meets core_residue at all four crossings (0.212 to 0.411 mV at commit
+a5a5641, doc/notes/crossing-misses.md).
 
 The stretch row at 3 MS/s from a 30 MHz clock runs outside CI with `make stretch` and is not part
 of run [J]. Its last run, at commit 93fe451 (the circuits of run [F], before the defined start
