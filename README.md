@@ -174,9 +174,9 @@ value there and the MDAC capacitor fault could not be judged. Every other row ga
 gave 59.14 to 59.51 dB, as in [H]. The whole run was not repeated after the mend.
 
 Rows still unmet, and parts not built yet, are listed in `signoff/pending`, which CI prints:
-model_agreement (attempt 9 of doc/notes/model-agreement.md), the drawn core's bench at ss, 105 C,
-1.14 V, 5 uV over its limit (doc/notes/crossing-misses.md), and an error in the kit notes that the
-project cannot change.
+model_agreement (attempt 9 of doc/notes/model-agreement.md), the two-core run time of `.ci/run`
+(108 minutes in run [J] against 100), and an error in the kit notes that the project cannot
+change.
 
 ## Use
 
