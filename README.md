@@ -50,9 +50,9 @@ doc/plots.py from the same run, with the main curves.
 | residue: every transfer of the dc bench's ten conversions against 2 Vin - D VREF, three offsets removed | 0.5 mV | 0.3305 mV [J] | 0.3225 mV [J] | 0.388 mV [J] | met |
 | sadc_offset: sub-ADC latch offset sigma, 30 mismatch samples | 10 mV | 7.14 mV [J] | | | met |
 | startup: bias within 2% after a 1 us supply ramp, every cell that the bias feeds attached | 2 us | 0.93 us [J] | 1.34 us [J] | 1.25 us [J] | met |
-| model_sndr: model, -1 dBFS at 1.249 MHz, 4096 coherent samples, 30 mismatch samples | at least 55 dB | 59.20 to 59.48 dB [J] | | | met |
-| model_sndr_stretch (stretch) | at least 58 dB | 59.20 dB worst [J] | | | met |
-| model_agreement: model residue against the transistors', one transfer at a time | 0.5 LSB | 0.643 LSB [J] | 0.184 LSB [J] | 0.878 LSB [J] | missed at tt and fast, pending |
+| model_sndr: model, -1 dBFS at 1.249 MHz, 4096 coherent samples, 30 mismatch samples | at least 55 dB | 59.20 to 59.49 dB [K] | | | met |
+| model_sndr_stretch (stretch) | at least 58 dB | 59.20 dB worst [K] | | | met |
+| model_agreement: model residue against the transistors', one transfer at a time | 0.5 LSB | 0.663 LSB [K] | 0.258 LSB [K] | 0.937 LSB [K] | missed at tt and fast, pending |
 | logic_bench: self-checking bench around the model and the sequencer | 0 failures | 0 [J] | | | met |
 | logic_reset: unknown outputs after reset in Icarus | 0 | 0 [J] | | | met |
 | flow_violations: sequencer through the kit's OpenROAD flow | 0 | 0 [J] | | | met |
@@ -61,7 +61,7 @@ doc/plots.py from the same run, with the main curves.
 | transfer_spare_long (own row): spare of the longest coarse ramp, input -VREF/4 - 2 mV | at least 4 ns | 15.01 ns [J] | 10.69 ns [J] | 18.59 ns [J] | met |
 | oxide_stress (own row): largest thin-oxide VGS or VGD over S and T1 at full scale | at most 1.65 V | 1.442 V [J] | 1.382 V [J] | 1.517 V [J] | met |
 | sampling_order (own row): smallest gap between the sampling edges (edge-order bench) | at least 0 ps | 90.6 ps [J] | 123.2 ps [J] | 70.9 ps [J] | met |
-| core_residue (signoff/core.toml): drawn core alone, nine transfers | 0.5 mV | 0.343 mV [J] | 0.344 mV [J] | 0.375 mV [J] | met |
+| core_residue (signoff/core.toml): drawn core alone, nine transfers | 0.5 mV | 0.338 mV [K] | 0.327 mV [K] | 0.388 mV [K] | met |
 | fast_clock_stretch: dc error at 30 MHz (stretch, `make stretch`) | 1 LSB at tt | 0.52 LSB (offset 0.46 LSB), 0.602 mW, `make stretch` at 93fe451, before the defined start state | | | met, outside CI, not rerun |
 
 Run [J]: `.ci/run` in a clean clone of commit a222e3c, in a folder with capitals
@@ -99,10 +99,15 @@ starts about 0.5 ns later at tt), and the residue offsets moved by about -0.7 mV
 comparator's E2 shift trim (doc/notes/cmp-shift-trim.md) has not been redone for. model_agreement
 still misses at tt and fast (doc/notes/model-agreement.md, attempts 8 and 9).
 
-After [J] only documents, the text of signoff/pending (the crossing row below) and the edge-order
-runner changed: it now builds its deck with the model runner's `with_models` in place of its own
-copy of that function, and the edge-order bench at tt gave the gaps of [J] again (90.6 ps the
-smallest). `make test` was rerun on them (322 passed).
+Run [K]: the same `.ci/run` in a clean clone of commit a5a5641 on all eight cores, with an empty
+HOME and ../shared beside it. It ended with exit status 0 in 30 minutes (1820 s) and 189
+CPU-minutes; make test passed 322, adc ended SIGNOFF OPEN with model_agreement its only open row,
+core SIGNOFF PASS, and all four planted faults were caught as in [J]. Against [J] the commit changes
+the core bench's preset and boost to the switch driver's times (3.1 ns of preset, where the bench
+had 1.3 ns; doc/notes/crossing-misses.md), folds the edge-order runner's copy of a model-runner
+function, and changes documents. Every whole-converter row gave the figures of [J]. The core
+bench's rows moved: core_residue 0.338, 0.327 and 0.388 mV, model_agreement 0.663, 0.258 and
+0.937 LSB, and model_sndr 59.20 to 59.49 dB; the table above carries them as [K].
 
 The crossed corners (fast and slow, hot at 1.14 V, and MOS against passives) run outside CI with
 `make crossings` (doc/crossings.md, at commit a222e3c, the circuits of [J]; extracted core, rest
@@ -145,6 +150,7 @@ configuration runs beside that fault.
 | [H] | a3ee2eb | 2 (`taskset -c 0,1`) | 97 min | 177 |
 | [I] | 153615d | 8 | 24 min | 164, failed: 3 model samples (doc/notes/model-spiceinit-race.md) |
 | [J] | a222e3c | 2 (`taskset -c 0,1`) | 108 min | 202 |
+| [K] | a5a5641 | 8 | 30 min | 189 |
 
 Run [J] took 108 minutes on two cores (6491 s of wall time, 12137 CPU-seconds of user and system
 time of `.ci/run` and all it started, from /usr/bin/time): within the 120 minutes a CI run may take,

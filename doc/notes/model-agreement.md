@@ -188,3 +188,9 @@ The sign-off run [J] of the README (commit a222e3c: attempt 9's read instants wi
 bootstrapped switch, the armed ramp start and the bias and ramp headroom repair merged; extracted
 core, other blocks schematic) gives 0.643, 0.184 and 0.878 LSB at tt, slow and fast. The row stays
 in signoff/pending.
+
+Run [K] (commit a5a5641, eight cores), whose only change against [J] is the core bench's preset and
+boost moved to the switch driver's times (doc/notes/crossing-misses.md), gives 0.663, 0.258 and
+0.937 LSB. The longer preset moves the MDAC B constant further from what the converter's later
+transfers need; the bench now drives the core as the converter does, so the gap is the model's or
+the converter's to close, not the bench's.
